@@ -1,0 +1,110 @@
+# =============================================================================
+# trim.py   Trim search on the transistor macro, controller in the loop
+# =============================================================================
+
+import os
+import subprocess
+import sys
+
+from bench_io import ROOT, measure, report
+
+TARGET    = 2.0e6
+ENABLE    = 0.2e-6
+RELEASE   = 1.0e-6
+AFTER     = 3            # whole periods needed after done
+STOP      = 236e-6
+
+DECK = """* trim search, controller through d_cosim
+.include {header}
+.include {netlist}
+.include {root}/spice/tansy.spice
+.include {root}/benches/fixture.spice
+
+vdd    vdd 0 {vdd}
+vss    vss 0 0
+ven    en_drive 0 pwl(0 0 {enable} 0 {enable_end} {vdd})
+xfix   vdd vss en_drive trim4_drive trim3_drive trim2_drive trim1_drive trim0_drive clk
++      tansy_fixture reference={iref}
+
+* tester clock and controls through 2 kohm, 1 ns edges
+vtclk  tclk_drive 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
+rtclk  tclk_drive tclk_pin 2k
+ctclk  tclk_pin 0 5f
+vrst   rst_drive 0 pwl(0 0 {release} 0 {release_end} {vdd})
+rrst   rst_drive rst_pin 2k
+vtest  test_pin 0 {vdd}
+
+* controller
+aadc   [vss vss vss vss vss test_pin rst_pin tclk_pin clk]
++      [fuse4 fuse3 fuse2 fuse1 fuse0 test_mode rst_n tclk clk_osc] to_digital
+atrim  [fuse4 fuse3 fuse2 fuse1 fuse0 test_mode rst_n tclk clk_osc]
++      [no_clock done out4 out3 out2 out1 out0 trim4 trim3 trim2 trim1 trim0] trim_cosim
+adac   [trim4 trim3 trim2 trim1 trim0 done no_clock]
++      [trim4_drive trim3_drive trim2_drive trim1_drive trim0_drive done_a no_clock_a] to_analog
+
+.model to_digital adc_bridge(in_low={half} in_high={half})
+.model to_analog  dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.model trim_cosim d_cosim(simulation="{library}")
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n {stop}
+wrdata trim.txt v(clk) v(done_a) v(no_clock_a) v(trim4_drive) v(trim3_drive) v(trim2_drive) v(trim1_drive) v(trim0_drive)
+.endc
+.end
+"""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set")
+    return value
+
+
+folder = environment("SIGNOFF_DIR")
+vdd = float(environment("SIGNOFF_VDD"))
+library = os.path.join(ROOT, "build", "cosim", "tansy_trim_cosim.so")
+if not os.path.isfile(library):
+    raise SystemExit(f"no controller library at {library}; run make cosim")
+
+deck = DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
+                   root=ROOT, vdd=vdd, half=vdd / 2, iref=environment("SIGNOFF_IREF"),
+                   enable=ENABLE, enable_end=ENABLE + 1e-9, release=RELEASE,
+                   release_end=RELEASE + 1e-9, library=library, stop=STOP)
+with open(os.path.join(folder, "trim.sp"), "w") as handle:
+    handle.write(deck)
+
+# simulation
+with open(os.path.join(folder, "trim.log"), "w") as log:
+    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+text = open(os.path.join(folder, "trim.log")).read()
+if result.returncode != 0 or "rror" in text:
+    sys.stdout.write(text[-3000:])
+    raise SystemExit(f"ngspice failed with exit code {result.returncode}")
+
+# search result
+signals = ["v(clk)", "v(done_a)", "v(no_clock_a)"] + [f"v(trim{bit}_drive)" for bit in range(4, -1, -1)]
+columns = measure.read_columns(os.path.join(folder, "trim.txt"))
+time, clk, done, stopped, *bits = [columns["time"]] + [measure.column(columns, name) for name in signals]
+done_edges = measure.crossings(time, done, vdd / 2, "rise")
+if not done_edges:
+    raise SystemExit("done never rose")
+if measure.value_at(time, stopped, time[-1]) > vdd / 2:
+    raise SystemExit("the search ended with no_clock")
+code = sum(16 >> index for index, bit in enumerate(bits) if measure.value_at(time, bit, time[-1]) > vdd / 2)
+
+# frequency after done, over whole periods
+edges = measure.rising_edges(time, clk, vdd / 2, start=done_edges[0])
+if len(edges) < AFTER + 1:
+    raise SystemExit(f"{len(edges) - 1} whole periods after done, {AFTER} needed")
+frequency = measure.frequency(time, clk, vdd / 2, start=done_edges[0], min_periods=AFTER)
+
+report("code", code, 0)
+report("done_us", done_edges[0] * 1e6, 3)
+report("periods_after_done", len(edges) - 1, 0)
+report("f_mhz", frequency / 1e6, 4)
+report("error_pct", abs(frequency / TARGET - 1) * 100, 3)

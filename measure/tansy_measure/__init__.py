@@ -1,0 +1,30 @@
+# =============================================================================
+# __init__.py  Waveform measurements for the TANSY oscillator benches
+# =============================================================================
+
+from .errors import MeasureError
+from .timing import (
+    crossings,
+    frequency,
+    last_period,
+    mean_between,
+    periods,
+    rising_edges,
+    value_at,
+    worst_deviation,
+)
+from .wrdata import column, read_columns
+
+__all__ = [
+    "MeasureError",
+    "column",
+    "crossings",
+    "frequency",
+    "last_period",
+    "mean_between",
+    "periods",
+    "read_columns",
+    "rising_edges",
+    "value_at",
+    "worst_deviation",
+]

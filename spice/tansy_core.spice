@@ -1,0 +1,37 @@
+* ============================================================================
+* tansy_core.spice   Oscillator core: DAC, comparators, ramp, latch
+* ============================================================================
+
+.subckt tansy_core vdd vss ibias en trim4 trim3 trim2 trim1 trim0 clk vref
+
+* bias, trim DAC and steering
+xdac  vdd vss ibias en trim4 trim3 trim2 trim1 trim0 phi1_n phi2_n vref vbp
++     ramp1 ramp2 tansy_dac
+
+* comparators
+xcmp1 vdd vss ramp1 vref vbp en set_n   tansy_comp
+xcmp2 vdd vss ramp2 vref vbp en reset_n tansy_comp
+
+* timing capacitors
+xramp vss ramp1 ramp2 rst1 rst2 tansy_ramp
+
+* latch and clock buffer
+xlat  vdd vss en set_n reset_n clk phi1_n phi2_n rst1 rst2 tansy_latch
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* Schematic only. They go once the core is drawn and extracted.
+cw_ramp1   ramp1   vss  6f
+cw_ramp2   ramp2   vss  6f
+cw_vref    vref    vss  12f
+cw_vbp     vbp     vss  20f
+cw_set     set_n   vss  3f
+cw_reset   reset_n vss  3f
+cw_phi1    phi1_n  vss  4f
+cw_phi2    phi2_n  vss  4f
+cw_rst1    rst1    vss  3f
+cw_rst2    rst2    vss  3f
+cw_clk     clk     vss  5f
+
+.ends

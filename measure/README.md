@@ -1,0 +1,62 @@
+# TANSY waveform measurements
+
+## 1 Design
+
+The `tansy_measure` package reads the waveform files written by the oscillator testbenches and finds edge times, periods, frequencies and window averages. Every bench post-processing script imports it, so edges and periods are found in one place only. It uses the Python 3.11 standard library and nothing else.
+
+A bench writes its waveforms with `wrdata` after `set wr_singlescale` and `set wr_vecnames`. The first line holds the column names and every further line holds one time point, with the time first. Names are folded to lower case. A lookup by name accepts either form that ngspice writes, so `clk` finds `v(clk)` and `i(vdd)` finds `vdd#branch`.
+
+## 2 Functions
+
+The package exports the functions below. Times are in seconds, and levels are in the unit of the signal.
+
+| Function | Returns |
+| --- | --- |
+| `read_columns(path)` | dict of column name to list of floats |
+| `column(columns, name)` | values of one column, found by either name form |
+| `crossings(time, values, level, edge, hysteresis=None)` | interpolated times of `"rise"` or `"fall"` crossings |
+| `rising_edges(time, values, level, start=None, stop=None, hysteresis=None)` | rising crossings inside the window |
+| `periods(edges)` | differences of consecutive edge times |
+| `frequency(time, values, level, start=None, stop=None, min_periods=1, hysteresis=None)` | whole periods between the first and last rising edge, divided by the time between them |
+| `last_period(time, values, level, start, stop, hysteresis=None)` | last rising-to-rising period inside the window |
+| `worst_deviation(periods, reference)` | `(index, deviation)` of the period farthest from `reference`, as a signed fraction |
+| `mean_between(time, values, start, stop)` | trapezoid time average, interpolated at both ends |
+
+A window given as `None` extends to that end of the data. Edges that lie exactly on a window limit are inside the window.
+
+## 3 Edge detection
+
+An edge is counted when the signal passes from below a band around the level to above it (or the reverse for a falling edge). The band is `hysteresis` wide and centred on the level. It defaults to 10 % of the peak-to-peak swing of the waveform, and `hysteresis=0.0` gives a bare level crossing. The edge time is the last crossing of the level itself before the signal leaves the band, interpolated linearly between samples. Chatter inside the band is therefore counted once, and a signal that only touches the level gives no edge.
+
+The worst deviation does not depend on the order of the periods. Two deviations of equal magnitude go to the longer period, and the index points to the first occurrence of the worst value.
+
+## 4 Errors
+
+Every failure raises `MeasureError`, a subclass of `ValueError`. File errors name the file and the line. The reader rejects the following inputs:
+
+- a missing, unreadable or empty file
+- a first line that holds numbers instead of names
+- a header whose first column is not `time`, or with a repeated name
+- a header without data rows
+- a row with the wrong number of fields
+- a field that is not a number, or that is NaN, infinite or out of range
+- a time that goes backwards
+
+A repeated time is accepted, because ngspice can write a breakpoint twice. A step at such a point gives a crossing at that time.
+
+The measurements fail on a window that is empty or extends beyond the data, on a window without a rising edge, and on fewer whole periods than `min_periods`.
+
+## 5 Command line
+
+The package runs as a program with `measure` on the Python path.
+
+```
+PYTHONPATH=measure python3 -m tansy_measure FILE --signal NAME --level V \
+    [--start S] [--stop S] [--min-periods N] [--hysteresis V]
+```
+
+It prints two lines, for example `f_mhz = 2.000000` and `periods = 9`. On any failure it prints the error on standard error and exits with status 1 (status 2 for bad arguments).
+
+## 6 Verification
+
+The tests run from the repository root with `python3 -m pytest -q tests/test_measure.py`. Their input files are kept in `tests/cases/measure`.
