@@ -22,15 +22,17 @@ foreach code 0 16 31
   alterparam code=$code
   reset
   tran 1n 7u
-  wrdata drift_here_code{$code}.txt v(clk)
+  wrdata drift_here_code{$code}.txt v(clk) v(xfix.xdut.xcore.ramp1) v(xfix.xdut.xcore.xdac.steer1)
++        v(xfix.xdut.xcore.xdac.sum)
 end
 
-* reference condition at the same corner
-option temp=27
+* Reference condition at the same corner. A reset reloads the deck's own
+* temperature, so the option follows it.
 alterparam supply=1.2
 foreach code 0 16 31
   alterparam code=$code
   reset
+  option temp=27
   tran 1n 7u
   wrdata drift_nominal_code{$code}.txt v(clk)
 end

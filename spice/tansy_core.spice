@@ -18,20 +18,4 @@ xramp vss ramp1 ramp2 rst1 rst2 tansy_ramp
 * latch and clock buffer
 xlat  vdd vss en set_n reset_n clk phi1_n phi2_n rst1 rst2 tansy_latch
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* Schematic only. They go once the core is drawn and extracted.
-cw_ramp1   ramp1   vss  6f
-cw_ramp2   ramp2   vss  6f
-cw_vref    vref    vss  12f
-cw_vbp     vbp     vss  20f
-cw_set     set_n   vss  3f
-cw_reset   reset_n vss  3f
-cw_phi1    phi1_n  vss  4f
-cw_phi2    phi2_n  vss  4f
-cw_rst1    rst1    vss  3f
-cw_rst2    rst2    vss  3f
-cw_clk     clk     vss  5f
-
 .ends

@@ -298,9 +298,9 @@ C {lab_pin.sym} 2080 850 0 0 {name=l182 sig_type=std_logic lab=boost_n}
 C {lab_pin.sym} 2120 880 0 1 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 850 0 1 {name=l184 sig_type=std_logic lab=vss}
 T {minimum, leakage} 2170 880 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1020 0 0 {name=Mboost l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1020 0 0 {name=Mboost l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 990 0 1 {name=l185 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2080 1020 0 0 {name=l186 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 2120 1050 0 1 {name=l187 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 1020 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {about 20 uA, slow enough to stop on the level} 2170 1050 0 0 0.18 0.18 {}
+T {about 5 uA, slow enough to stop on the level} 2170 1050 0 0 0.18 0.18 {}

@@ -60,6 +60,7 @@ module tansy_trim_tb;
             1:       return 1.42e6 + 26.2e3 * code;
             2:       return 1.50e6 + 15.0e3 * code;
             3:       return 2.10e6 + 20.0e3 * code;
+            4:       return 2.005e6;
             default: return 1.00e6;
         endcase
     endfunction
@@ -127,6 +128,26 @@ module tansy_trim_tb;
         error = osc_frequency(select, code) - TARGET_HZ;
         return error < 0.0 ? -error : error;
     endfunction
+
+    // -------------------------------------------------------------------------
+    // Window counts
+    // -------------------------------------------------------------------------
+
+    // Each window result is read as the controller takes it, to show that a
+    // 2.005 MHz clock reads 128 or 130 and never an odd count.
+    bit watch_counts = 1'b0;
+    int counts_seen  = 0;
+    int counts_wrong = 0;
+
+    always @(posedge tclk) begin
+        if (watch_counts && dut.state == 3'd3 && dut.returned) begin
+            counts_seen++;
+            if (dut.edges != 9'd128 && dut.edges != 9'd130) begin
+                counts_wrong++;
+                $display("window count %0d at 2.005 MHz", dut.edges);
+            end
+        end
+    end
 
     // -------------------------------------------------------------------------
     // Sequences
@@ -283,6 +304,17 @@ module tansy_trim_tb;
         wait_done(SEARCH_LIMIT, seen);
         check(!seen && !no_clock && fuse_out === 5'd0 && trim === 5'b01101,
               "no search outside test mode");
+
+        // count resolution at 2.005 MHz
+        test_mode    = 1'b1;
+        profile      = 4;
+        osc_run      = 1'b1;
+        watch_counts = 1'b1;
+        apply_reset(211.0);
+        wait_done(SEARCH_LIMIT, seen);
+        watch_counts = 1'b0;
+        check(seen && counts_seen >= 5 && counts_wrong == 0,
+              $sformatf("2.005 MHz: %0d windows, each read 128 or 130", counts_seen));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);

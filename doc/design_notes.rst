@@ -1,0 +1,85 @@
+.. ============================================================================
+.. design_notes.rst   Design failures met on the way, with cause and fix
+.. ============================================================================
+
+=====================
+TANSY Design Notes
+=====================
+
+1 Failures of the First Circuit
+===============================
+
+Each failure below was seen in a transistor-level run of the first circuit at
+the corner given. The notes keep the cause and the fix so that the same slip
+is not made again.
+
+1.1 CLK high while disabled
+---------------------------
+
+The first latch drove the CLK buffer from the inverted latch output, so CLK
+sat at VDD with EN low and fell at the first comparator event. The buffer is
+now driven from q, which the enable input of the latch forces low.
+
+1.2 Cascode gate above the cascodes at start-up
+-----------------------------------------------
+
+VBPC was first taken from a PMOS diode from VDD with an NMOS sink mirrored
+from VBP. At EN the sink carried nothing, so VBPC rose to VDD - |Vth| and cut
+the VREF cascode off while the boost pulled VBP far down. VREF then jumped to
+1.1 V and both comparators lost their input range. VBPC now comes from an
+NMOS diode fed by a 54 nA copy of the mirror, so it starts at VSS and follows
+VBP up (0.32 V at typical, 0.43 V at slow, 0.23 V at fast).
+
+1.3 Mirror ratio against the gate length
+----------------------------------------
+
+A 5 um input diode against 20 um units gave a mirror ratio of 1.35 in weak
+inversion at typical instead of 1.0, and VREF came out at 0.55 V. A diode at
+L = 10 um and the units at L = 20 um agree within 0.3% over tt, ss, ff and
+-40 to 85 C, so the input diode, the VREF branch and the 40-unit base use
+L = 10 um. Only the bits, whose mismatch sets the steps, keep L = 20 um.
+
+1.4 Boost stopped by its own sense device
+-----------------------------------------
+
+A sense copy at L = 20 um took its channel charge from the detector node
+when VBP first moved, and stopped the boost at half level. The sense copy is
+now 0.15/1 um.
+
+1.5 Boost overshoot at the fast corner
+--------------------------------------
+
+With the boost device at 0.15/1 um, VBP fell 170 mV below its final value at
+the fast corner before VREF, which lags by its RC and cascode, turned the
+level device on. VREF reached 1.0 V before the first edge at code 31. The
+boost device is now 0.15/4 um, which moves VBP slowly enough for the
+detector. VREF then peaks 16% above its final value at fast and 50% at slow,
+and the first edge stays under 0.5 us.
+
+1.6 Leakage of wide switches
+----------------------------
+
+The 1 um IBIAS switch and the 0.5 um second stage of each comparator leaked
+16 nA together at ff, 1.32 V, 85 C (46 nA in all). Both are now stacks, the
+IBIAS switch of two minimum devices and the second stage with an enable
+device in its source. The disabled current fell to 30 nA.
+
+1.7 Time step of the benches
+----------------------------
+
+A 5 ns maximum step moved the typical frequency by 1% against a 1 ns step,
+while 0.5 ns moved it by 0.13%. Every bench runs with a 1 ns maximum step.
+
+1.8 Range centre
+----------------
+
+With a 0.53 pF MIM, f(1) at the fast corner was 1.999 MHz and left no margin,
+while f(30) at slow was 13% above 2.00 MHz. The MIM was raised to 19.3 um
+square (about 0.56 pF), which brings f(16) at typical to 2.04 MHz.
+
+1.9 Temperature of the drift reference
+--------------------------------------
+
+An ngspice ``reset`` reloads the deck's ``.temp``, so the drift bench's
+reference runs first stayed at the corner temperature. The option is now set
+after each reset.

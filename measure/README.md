@@ -21,6 +21,7 @@ The package exports the functions below. Times are in seconds, and levels are in
 | `last_period(time, values, level, start, stop, hysteresis=None)` | last rising-to-rising period inside the window |
 | `worst_deviation(periods, reference)` | `(index, deviation)` of the period farthest from `reference`, as a signed fraction |
 | `mean_between(time, values, start, stop)` | trapezoid time average, interpolated at both ends |
+| `value_at(time, values, moment)` | value at one moment, interpolated linearly |
 
 A window given as `None` extends to that end of the data. Edges that lie exactly on a window limit are inside the window.
 
