@@ -12,12 +12,7 @@
 vref_supply  ref_top vss  {vdd}
 iref_source  ref_top ref_gate {reference}
 xsink_diode  ref_gate ref_gate vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
-xsink        ibias sink_gate vss vss   sg13_lv_nmos w=1u l=2u ng=1 m=1
-
-* Gate filter of the sink. Without it ngspice stopped with 'timestep too
-* small' at ref_gate in mismatch runs, at comparator events.
-rsink_gate   ref_gate sink_gate 100k
-csink_gate   sink_gate vss 1p
+xsink        ibias ref_gate vss vss    sg13_lv_nmos w=1u l=2u ng=1 m=1
 
 * source resistance
 ren    en_drive    en    2k

@@ -75,9 +75,38 @@ while 0.5 ns moved it by 0.13%. Every bench runs with a 1 ns maximum step.
 
 With a 0.53 pF MIM, f(1) at the fast corner was 1.999 MHz and left no margin,
 while f(30) at slow was 13% above 2.00 MHz. The MIM was raised to 19.3 um
-square (about 0.56 pF), which brings f(16) at typical to 2.04 MHz.
+square, which brought f(16) at typical to 2.04 MHz. The range runs at
+1.2 V and 27 C then left 2.8% above 2.00 MHz at code 30 in the worst slow
+sample and 8% below it at code 1 at fast, so the MIM was set back to 19 um
+square to centre the two margins.
 
-1.9 Temperature of the drift reference
+1.9 Steps at the low codes
+--------------------------
+
+With every bit unit at 0.3/20 um (about 1% current sigma), the largest step
+in the mismatch samples reached 2.50% at typical, from code 1 to 2, against
+the 2.5% limit. The step in percent is largest at the low codes, so bits 0
+to 2 now use units of two 0.3/40 um devices, which halves their sigma.
+These track the 0.3/20 um units within 0.7% over every corner and
+temperature. Bits 3 and 4 keep the smaller units, because their steps lie
+at codes where one unit is below 2.2% of the current.
+
+1.10 Time step failures at switching events
+-------------------------------------------
+
+ngspice stopped with 'timestep too small' in most range runs and in the trim
+run, at a comparator event or at start-up, naming the node of the bench's
+IBIAS sink (or the IBIAS pin with an ideal sink in its place). A larger
+capacitor on that node, a gate filter for the sink, rshunt, a tighter
+abstol, more Newton iterations and the trapezoidal method each moved the
+failure or kept it. The cause was the inner nets of the leaf cells, above
+all the middle nodes of the stacks in the latch and the enable gating, which
+had junction capacitance alone. Every inner net now carries an estimated
+wire load of at least 0.5 fF in the simulated schematic, as the main nets
+of the core already did, and the failing runs go through. The benches keep
+Gear integration with up to 100 Newton iterations per time point (itl4).
+
+1.11 Temperature of the drift reference
 --------------------------------------
 
 An ngspice ``reset`` reloads the deck's ``.temp``, so the drift bench's

@@ -60,8 +60,10 @@ otherwise.
        the steps only by (1 - alpha) s. With a 2% unit mismatch the
        three-sigma step from code 1 to 2 at slow is 2.57%.
      - serious
-     - Unit mismatch set to about 1% one sigma (6 um2 units at L = 20 um).
-       The compression of the first step is measured.
+     - Unit mismatch of bits 3 and 4 about 1% one sigma (0.3/20 um units),
+       bits 0 to 2 about 0.5% (units of two 0.3/40 um), because the low
+       codes have the largest steps. The compression of the first step is
+       measured.
      - ``range`` at every corner with six mismatch samples prints every step
        and ``compression_pct``.
    * - DR-5
@@ -76,8 +78,9 @@ otherwise.
      - A 0.55 pF MIM gives a 226 ns ramp at slow, so f(30) is 1.97 MHz. The
        charge left on a fresh capacitor was not counted.
      - serious
-     - MIM of 19.3 um square, set from the range run of the first circuit,
-       with the starting voltage inside the ramp.
+     - MIM of 19 um square, set from the range runs of the first circuit at
+       slow and fast. Steering above the cascode leaves no swinging node on
+       a fresh capacitor.
      - ``range`` at slow and fast prints ``margin_low_pct`` and
        ``margin_high_pct``. ``supply`` prints ``ramp_start_mv_code*``.
    * - DR-7

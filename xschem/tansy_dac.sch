@@ -172,24 +172,24 @@ C {lab_pin.sym} 1240 0 0 0 {name=l98 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 -30 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 0 0 1 {name=l100 sig_type=std_logic lab=vdd}
 T {8 units} 1330 30 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 170 0 0 {name=Mbit2 l=20u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 170 0 0 {name=Mbit2 l=40u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 200 0 1 {name=l101 sig_type=std_logic lab=bit2_d}
 C {lab_pin.sym} 1240 170 0 0 {name=l102 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 140 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 170 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {4 units} 1330 200 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 340 0 0 {name=Mbit1 l=20u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {4 units of two 0.3/40, 0.5% sigma for the low steps} 1330 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 340 0 0 {name=Mbit1 l=40u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 370 0 1 {name=l105 sig_type=std_logic lab=bit1_d}
 C {lab_pin.sym} 1240 340 0 0 {name=l106 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 310 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 340 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {2 units} 1330 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 510 0 0 {name=Mbit0 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 units of two 0.3/40} 1330 370 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 510 0 0 {name=Mbit0 l=40u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 540 0 1 {name=l109 sig_type=std_logic lab=bit0_d}
 C {lab_pin.sym} 1240 510 0 0 {name=l110 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 480 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 510 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {unit, 18 nA} 1330 540 0 0 0.18 0.18 {}
+T {unit of two 0.3/40, 18 nA} 1330 540 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 680 0 0 {name=Msel4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 710 0 1 {name=l113 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1240 680 0 0 {name=l114 sig_type=std_logic lab=trim4_n}

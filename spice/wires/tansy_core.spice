@@ -1,9 +1,10 @@
 * ============================================================================
-* tansy_core_wires.spice   Estimated wire loads of the core, schematic only
+* tansy_core.spice   Estimated wire loads of the core, schematic only
 * ============================================================================
 
-* The build places these lines inside tansy_core for simulation of the
-* schematic. The core's own netlist stays free of them for LVS.
+* The build places the lines of each file here inside its cell for
+* simulation of the schematic. The cells' own netlists stay free of them
+* for LVS.
 cw_ramp1   ramp1   vss  6f
 cw_ramp2   ramp2   vss  6f
 cw_vref    vref    vss  12f

@@ -1,0 +1,89 @@
+# TANSY
+
+TANSY is a trimmed 2.00 MHz relaxation-oscillator hard macro in IHP SG13G2 for the digital core of a passive HF/UHF RFID tag. In UHF mode the tag has no carrier to recover a clock from, so PIE decoding and backscatter timing run from this oscillator. The macro is enabled only while the field powers the tag, so its first edge comes within a microsecond of EN.
+
+## 1 Design
+
+One trimmed current charges a timing capacitor from 0 V until it reaches VREF. A comparator then flips an SR latch, the latch steers the current to the second capacitor, and the first capacitor is reset while the second one ramps. The reset is hidden, so it takes no part in the period.
+
+The 1 uA reference sunk from IBIAS sets both the threshold and the charge. A PMOS mirror copies it 1:1 into a 400 kohm rppd resistor (VREF = 0.40 V), and the five-bit DAC gives Ich = Iref (40 + code)/56, so
+
+    T/2 = Ceff VREF / Ich + td = 56 R Ceff / (40 + code) + td
+
+Iref and VDD cancel from the first term. The comparator and latch delay td carries most of the remaining supply and temperature dependence.
+
+```
+            VDD
+             |
+ IBIAS --[input diode]--VBP--+--[VREF copy]----VREF----[rppd 400k]-- VSS
+             |               |                   |
+          (boost)            +--[DAC 40+code]--SUM--+--[steer 1]--[cascode]--RAMP1--[comp 1]--+
+                             |                      +--[steer 2]--[cascode]--RAMP2--[comp 2]--+
+                             |                                      |  |                  |
+                             +--> comparator tails       [MIM][reset]  [MIM][reset]    [SR latch]-- CLK
+```
+
+The design points that set TANSY apart are listed below.
+
+- Threshold and charge come from one reference, so the ramp time follows R times C.
+- Two capacitors run ping-pong with the reset hidden in the other ramp.
+- Steering sits above one cascode per capacitor, so each ramp sees a cascode drain directly and keeps its headroom at 1.1 V.
+- The comparators are two-stage amplifiers with PMOS input pairs whose n-wells are tied to their common source.
+- A start-up boost pulls VBP down until VREF, the 1:1 copy of the mirror current, turns on a level device against a small copy of that current. It ends on a level, not after a time.
+
+The blocks and their files are listed below.
+
+| Block | File | Contents |
+|---|---|---|
+| `tansy_dac` | `xschem/tansy_dac.sch` | input diode with low-voltage cascode, VREF copy, cascode bias, 40-unit base and 1-2-4-8-16 bits, steering, start-up boost, enable gating |
+| `tansy_comp` | `xschem/tansy_comp.sch` | PMOS-input first stage, NMOS common-source second stage |
+| `tansy_ramp` | `xschem/tansy_ramp.sch` | two cap_cmim of 19 um square, NMOS reset switches |
+| `tansy_latch` | `xschem/tansy_latch.sch` | SR latch, make-before-break steering phases, reset drive, CLK buffer |
+| `tansy_rref` | `xschem/tansy_rref.sch` | 400 kohm rppd, eight segments 0.5 um wide |
+| `tansy_core` | `spice/tansy_core.spice` | DAC, two comparators, ramp, latch |
+| `tansy` | `spice/tansy.spice` | core and resistor |
+| `tansy_trim` | `rtl/tansy_trim.sv` | trim controller, successive approximation over both-edge counts |
+
+## 2 Ports
+
+The macro ports are listed below. Digital levels are VSS and VDD.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.1 to 1.32 V |
+| IBIAS | input | 1 uA reference sunk by the tag's bias generator, cut inside when EN is low |
+| EN | input | 1 runs the oscillator, 0 stops it, resets both capacitors and holds CLK low |
+| TRIM[4:0] | input | trim code, static while running |
+| CLK | output | oscillator clock |
+
+The trim controller ports are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_osc | input | CLK of the macro |
+| tclk | input | 1 MHz tester clock |
+| rst_n | input | asynchronous reset, active low |
+| test_mode | input | 1 runs the search after reset is released |
+| fuse_in[4:0] | input | stored code, driven to trim outside test mode |
+| trim[4:0] | output | code to the macro's TRIM pins |
+| fuse_out[4:0] | output | code found by the search |
+| done | output | search finished and fuse_out valid |
+| no_clock | output | a window counted no oscillator edge |
+
+## 3 Results
+
+RESULTS
+
+## 4 Use
+
+A fresh machine needs the tools of the `chip` image (ngspice 45, xschem, Verilator, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+The trimmed oscillator at typical, with the controller in the loop, runs with the command below. It prints the code found, the time of done and the trimmed frequency.
+
+    make demo
+
+The tests (measurement code and the controller's own testbench and d_cosim runs) pass with the command below. CI runs it through `.ci/run`, followed by `signoff run` on every configuration in `signoff/`.
+
+    make test
+
+BENCHTIMES
