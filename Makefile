@@ -13,7 +13,7 @@ NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS))) \
               $(addprefix build/sim/,$(addsuffix .spice,$(WIRED) tansy_core))
 PYTHON     ?= python3
 
-.PHONY: all netlists test signoff demo clean
+.PHONY: all netlists test signoff demo plots clean
 
 all: netlists cosim
 
@@ -64,6 +64,10 @@ signoff: all
 
 demo: all
 	signoff sim signoff/tansy.toml trim --corner typical
+
+# datasheet curves from the last signoff run (needs matplotlib)
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@
 from bench_io import measure, report, supply, waveform
 
 LEAD, HOLD = 3e-6, 2.4e-6     # as in the deck
-UNIT_STEP = 1 / 41            # current step from code 0 to 1
+UNIT_STEP = 1 / 40            # current step from code 0 to 1
 
 time, clk = waveform("range.txt", "v(clk)")
 frequencies = []

@@ -80,16 +80,19 @@ square, which brought f(16) at typical to 2.04 MHz. The range runs at
 sample and 8% below it at code 1 at fast, so the MIM was set back to 19 um
 square to centre the two margins.
 
-1.9 Steps at the low codes
---------------------------
+1.9 Steps and the shared mismatch draw
+--------------------------------------
 
-With every bit unit at 0.3/20 um (about 1% current sigma), the largest step
-in the mismatch samples reached 2.50% at typical, from code 1 to 2, against
-the 2.5% limit. The step in percent is largest at the low codes, so bits 0
-to 2 now use units of two 0.3/40 um devices, which halves their sigma.
-These track the 0.3/20 um units within 0.7% over every corner and
-temperature. Bits 3 and 4 keep the smaller units, because their steps lie
-at codes where one unit is below 2.2% of the current.
+With every bit unit at 0.3/20 um, the largest step in the mismatch samples
+reached 2.50% at typical, from code 1 to 2, against the 2.5% limit. Bits 0
+to 2 were first moved to units of two 0.3/40 um devices, which track the
+0.3/20 um units within 0.7% over every corner and temperature. The samples
+then showed steps from 0.6% to 1.5% at code 15 to 16 (1.7% nominal) and up
+to 2.48% at code 0 to 1. The cause was the bit written as one device with
+m: the kit's mismatch model draws the width error (4 nm one sigma) once for
+all copies, so a 16-unit bit carried a 1.3% error of its own instead of
+averaging sixteen. Every bit unit is now a separate instance, as it will be
+drawn.
 
 1.10 Time step failures at switching events
 -------------------------------------------

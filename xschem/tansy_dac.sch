@@ -160,147 +160,345 @@ C {lab_pin.sym} 820 1020 0 0 {name=l90 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 860 990 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1020 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {40 units, mismatch only scales the period} 910 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1190 0 0 {name=Mbit4 l=20u w=0.3u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1190 0 0 {name=Mbit4_1 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1220 0 1 {name=l93 sig_type=std_logic lab=bit4_d}
 C {lab_pin.sym} 820 1190 0 0 {name=l94 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 860 1160 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1190 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {16 units, 6 um2 each for 1.05% sigma} 910 1220 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=Mbit3 l=20u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 30 0 1 {name=l97 sig_type=std_logic lab=bit3_d}
+T {16 units, separate so that each draws its own mismatch} 910 1220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=Mbit4_2 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 30 0 1 {name=l97 sig_type=std_logic lab=bit4_d}
 C {lab_pin.sym} 1240 0 0 0 {name=l98 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 -30 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 0 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {8 units} 1330 30 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 170 0 0 {name=Mbit2 l=40u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 200 0 1 {name=l101 sig_type=std_logic lab=bit2_d}
+T {unit} 1330 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 170 0 0 {name=Mbit4_3 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 200 0 1 {name=l101 sig_type=std_logic lab=bit4_d}
 C {lab_pin.sym} 1240 170 0 0 {name=l102 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 140 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 170 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {4 units of two 0.3/40, 0.5% sigma for the low steps} 1330 200 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 340 0 0 {name=Mbit1 l=40u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 370 0 1 {name=l105 sig_type=std_logic lab=bit1_d}
+T {unit} 1330 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 340 0 0 {name=Mbit4_4 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 370 0 1 {name=l105 sig_type=std_logic lab=bit4_d}
 C {lab_pin.sym} 1240 340 0 0 {name=l106 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 310 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 340 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {2 units of two 0.3/40} 1330 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 510 0 0 {name=Mbit0 l=40u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 540 0 1 {name=l109 sig_type=std_logic lab=bit0_d}
+T {unit} 1330 370 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 510 0 0 {name=Mbit4_5 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 540 0 1 {name=l109 sig_type=std_logic lab=bit4_d}
 C {lab_pin.sym} 1240 510 0 0 {name=l110 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 480 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 510 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {unit of two 0.3/40, 18 nA} 1330 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 680 0 0 {name=Msel4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 710 0 1 {name=l113 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1240 680 0 0 {name=l114 sig_type=std_logic lab=trim4_n}
-C {lab_pin.sym} 1280 650 0 1 {name=l115 sig_type=std_logic lab=bit4_d}
+T {unit} 1330 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 680 0 0 {name=Mbit4_6 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 710 0 1 {name=l113 sig_type=std_logic lab=bit4_d}
+C {lab_pin.sym} 1240 680 0 0 {name=l114 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1280 650 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 680 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {bit switch, static} 1330 710 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 850 0 0 {name=Msel3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 880 0 1 {name=l117 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1240 850 0 0 {name=l118 sig_type=std_logic lab=trim3_n}
-C {lab_pin.sym} 1280 820 0 1 {name=l119 sig_type=std_logic lab=bit3_d}
+T {unit} 1330 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 850 0 0 {name=Mbit4_7 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 880 0 1 {name=l117 sig_type=std_logic lab=bit4_d}
+C {lab_pin.sym} 1240 850 0 0 {name=l118 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1280 820 0 1 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 850 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {bit switch, static} 1330 880 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1020 0 0 {name=Msel2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1050 0 1 {name=l121 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1240 1020 0 0 {name=l122 sig_type=std_logic lab=trim2_n}
-C {lab_pin.sym} 1280 990 0 1 {name=l123 sig_type=std_logic lab=bit2_d}
+T {unit} 1330 880 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1020 0 0 {name=Mbit4_8 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1050 0 1 {name=l121 sig_type=std_logic lab=bit4_d}
+C {lab_pin.sym} 1240 1020 0 0 {name=l122 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1280 990 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 1020 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {bit switch, static} 1330 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1190 0 0 {name=Msel1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1220 0 1 {name=l125 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1240 1190 0 0 {name=l126 sig_type=std_logic lab=trim1_n}
-C {lab_pin.sym} 1280 1160 0 1 {name=l127 sig_type=std_logic lab=bit1_d}
+T {unit} 1330 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1190 0 0 {name=Mbit4_9 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1220 0 1 {name=l125 sig_type=std_logic lab=bit4_d}
+C {lab_pin.sym} 1240 1190 0 0 {name=l126 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1280 1160 0 1 {name=l127 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 1190 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {bit switch, static} 1330 1220 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=Msel0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 30 0 1 {name=l129 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1660 0 0 0 {name=l130 sig_type=std_logic lab=trim0_n}
-C {lab_pin.sym} 1700 -30 0 1 {name=l131 sig_type=std_logic lab=bit0_d}
+T {unit} 1330 1220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=Mbit4_10 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 30 0 1 {name=l129 sig_type=std_logic lab=bit4_d}
+C {lab_pin.sym} 1660 0 0 0 {name=l130 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1700 -30 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {bit switch, static} 1750 30 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 170 0 0 {name=Msteer1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 200 0 1 {name=l133 sig_type=std_logic lab=steer1}
-C {lab_pin.sym} 1660 170 0 0 {name=l134 sig_type=std_logic lab=phi1_n}
-C {lab_pin.sym} 1700 140 0 1 {name=l135 sig_type=std_logic lab=sum}
+T {unit} 1750 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 170 0 0 {name=Mbit4_11 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 200 0 1 {name=l133 sig_type=std_logic lab=bit4_d}
+C {lab_pin.sym} 1660 170 0 0 {name=l134 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1700 140 0 1 {name=l135 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 170 0 1 {name=l136 sig_type=std_logic lab=vdd}
-T {steering above the cascode, 10 mV at 1.3 uA} 1750 200 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 340 0 0 {name=Msteer2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 370 0 1 {name=l137 sig_type=std_logic lab=steer2}
-C {lab_pin.sym} 1660 340 0 0 {name=l138 sig_type=std_logic lab=phi2_n}
-C {lab_pin.sym} 1700 310 0 1 {name=l139 sig_type=std_logic lab=sum}
+T {unit} 1750 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 340 0 0 {name=Mbit4_12 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 370 0 1 {name=l137 sig_type=std_logic lab=bit4_d}
+C {lab_pin.sym} 1660 340 0 0 {name=l138 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1700 310 0 1 {name=l139 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 340 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {steering above the cascode, 10 mV at 1.3 uA} 1750 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 510 0 0 {name=Mcas1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 540 0 1 {name=l141 sig_type=std_logic lab=ramp1}
-C {lab_pin.sym} 1660 510 0 0 {name=l142 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1700 480 0 1 {name=l143 sig_type=std_logic lab=steer1}
+T {unit} 1750 370 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 510 0 0 {name=Mbit4_13 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 540 0 1 {name=l141 sig_type=std_logic lab=bit4_d}
+C {lab_pin.sym} 1660 510 0 0 {name=l142 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1700 480 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 510 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {ramp sees this drain directly} 1750 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 680 0 0 {name=Mcas2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 710 0 1 {name=l145 sig_type=std_logic lab=ramp2}
-C {lab_pin.sym} 1660 680 0 0 {name=l146 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1700 650 0 1 {name=l147 sig_type=std_logic lab=steer2}
+T {unit} 1750 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 680 0 0 {name=Mbit4_14 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 710 0 1 {name=l145 sig_type=std_logic lab=bit4_d}
+C {lab_pin.sym} 1660 680 0 0 {name=l146 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1700 650 0 1 {name=l147 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 680 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {ramp sees this drain directly} 1750 710 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 850 0 0 {name=Msense l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 880 0 1 {name=l149 sig_type=std_logic lab=det}
+T {unit} 1750 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 850 0 0 {name=Mbit4_15 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 880 0 1 {name=l149 sig_type=std_logic lab=bit4_d}
 C {lab_pin.sym} 1660 850 0 0 {name=l150 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1700 820 0 1 {name=l151 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 850 0 1 {name=l152 sig_type=std_logic lab=vdd}
-T {small copy, short gate keeps det fast} 1750 880 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1020 0 0 {name=Mlevel l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 990 0 1 {name=l153 sig_type=std_logic lab=det}
-C {lab_pin.sym} 1660 1020 0 0 {name=l154 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1700 1050 0 1 {name=l155 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 1020 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {wins once VREF nears its level} 1750 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1190 0 0 {name=Marm l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1220 0 1 {name=l157 sig_type=std_logic lab=det}
-C {lab_pin.sym} 1660 1190 0 0 {name=l158 sig_type=std_logic lab=en}
+T {unit} 1750 880 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1020 0 0 {name=Mbit4_16 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1050 0 1 {name=l153 sig_type=std_logic lab=bit4_d}
+C {lab_pin.sym} 1660 1020 0 0 {name=l154 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1700 990 0 1 {name=l155 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 1020 0 1 {name=l156 sig_type=std_logic lab=vdd}
+T {unit} 1750 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1190 0 0 {name=Mbit3_1 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1220 0 1 {name=l157 sig_type=std_logic lab=bit3_d}
+C {lab_pin.sym} 1660 1190 0 0 {name=l158 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1700 1160 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 1190 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {arms the boost while disabled} 1750 1220 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mnand_pa l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 30 0 1 {name=l161 sig_type=std_logic lab=boost_n}
-C {lab_pin.sym} 2080 0 0 0 {name=l162 sig_type=std_logic lab=det}
+T {8 units, separate} 1750 1220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mbit3_2 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 30 0 1 {name=l161 sig_type=std_logic lab=bit3_d}
+C {lab_pin.sym} 2080 0 0 0 {name=l162 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 -30 0 1 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 0 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {minimum, leakage} 2170 30 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 170 0 0 {name=Mnand_pb l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 200 0 1 {name=l165 sig_type=std_logic lab=boost_n}
-C {lab_pin.sym} 2080 170 0 0 {name=l166 sig_type=std_logic lab=en}
+T {unit} 2170 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 170 0 0 {name=Mbit3_3 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 200 0 1 {name=l165 sig_type=std_logic lab=bit3_d}
+C {lab_pin.sym} 2080 170 0 0 {name=l166 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 140 0 1 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 170 0 1 {name=l168 sig_type=std_logic lab=vdd}
-T {minimum, leakage} 2170 200 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 340 0 0 {name=Mnand_na l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 310 0 1 {name=l169 sig_type=std_logic lab=boost_n}
-C {lab_pin.sym} 2080 340 0 0 {name=l170 sig_type=std_logic lab=det}
-C {lab_pin.sym} 2120 370 0 1 {name=l171 sig_type=std_logic lab=nand_x}
-C {lab_pin.sym} 2120 340 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {stack, off at EN low} 2170 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 510 0 0 {name=Mnand_nb l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 480 0 1 {name=l173 sig_type=std_logic lab=nand_x}
-C {lab_pin.sym} 2080 510 0 0 {name=l174 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2120 540 0 1 {name=l175 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 510 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {stack, off at EN low} 2170 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 680 0 0 {name=Mboost_p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 710 0 1 {name=l177 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 2080 680 0 0 {name=l178 sig_type=std_logic lab=boost_n}
+T {unit} 2170 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 340 0 0 {name=Mbit3_4 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 1 {name=l169 sig_type=std_logic lab=bit3_d}
+C {lab_pin.sym} 2080 340 0 0 {name=l170 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2120 310 0 1 {name=l171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 340 0 1 {name=l172 sig_type=std_logic lab=vdd}
+T {unit} 2170 370 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 510 0 0 {name=Mbit3_5 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 540 0 1 {name=l173 sig_type=std_logic lab=bit3_d}
+C {lab_pin.sym} 2080 510 0 0 {name=l174 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2120 480 0 1 {name=l175 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 510 0 1 {name=l176 sig_type=std_logic lab=vdd}
+T {unit} 2170 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 680 0 0 {name=Mbit3_6 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 710 0 1 {name=l177 sig_type=std_logic lab=bit3_d}
+C {lab_pin.sym} 2080 680 0 0 {name=l178 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 650 0 1 {name=l179 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 680 0 1 {name=l180 sig_type=std_logic lab=vdd}
-T {minimum, leakage} 2170 710 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 850 0 0 {name=Mboost_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 820 0 1 {name=l181 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 2080 850 0 0 {name=l182 sig_type=std_logic lab=boost_n}
-C {lab_pin.sym} 2120 880 0 1 {name=l183 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 850 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {minimum, leakage} 2170 880 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1020 0 0 {name=Mboost l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 990 0 1 {name=l185 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2080 1020 0 0 {name=l186 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 2120 1050 0 1 {name=l187 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 1020 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {about 5 uA, slow enough to stop on the level} 2170 1050 0 0 0.18 0.18 {}
+T {unit} 2170 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 850 0 0 {name=Mbit3_7 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 880 0 1 {name=l181 sig_type=std_logic lab=bit3_d}
+C {lab_pin.sym} 2080 850 0 0 {name=l182 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2120 820 0 1 {name=l183 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 850 0 1 {name=l184 sig_type=std_logic lab=vdd}
+T {unit} 2170 880 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1020 0 0 {name=Mbit3_8 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1050 0 1 {name=l185 sig_type=std_logic lab=bit3_d}
+C {lab_pin.sym} 2080 1020 0 0 {name=l186 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2120 990 0 1 {name=l187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 1020 0 1 {name=l188 sig_type=std_logic lab=vdd}
+T {unit} 2170 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1190 0 0 {name=Mbit2_1 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1220 0 1 {name=l189 sig_type=std_logic lab=bit2_d}
+C {lab_pin.sym} 2080 1190 0 0 {name=l190 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2120 1160 0 1 {name=l191 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 1190 0 1 {name=l192 sig_type=std_logic lab=vdd}
+T {4 units of two 0.3/40, 0.5% sigma for the low steps} 2170 1220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=Mbit2_2 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 30 0 1 {name=l193 sig_type=std_logic lab=bit2_d}
+C {lab_pin.sym} 2500 0 0 0 {name=l194 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2540 -30 0 1 {name=l195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 0 0 1 {name=l196 sig_type=std_logic lab=vdd}
+T {unit} 2590 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 170 0 0 {name=Mbit2_3 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 200 0 1 {name=l197 sig_type=std_logic lab=bit2_d}
+C {lab_pin.sym} 2500 170 0 0 {name=l198 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2540 140 0 1 {name=l199 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 170 0 1 {name=l200 sig_type=std_logic lab=vdd}
+T {unit} 2590 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 340 0 0 {name=Mbit2_4 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 370 0 1 {name=l201 sig_type=std_logic lab=bit2_d}
+C {lab_pin.sym} 2500 340 0 0 {name=l202 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2540 310 0 1 {name=l203 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 340 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {unit} 2590 370 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 510 0 0 {name=Mbit2_5 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 540 0 1 {name=l205 sig_type=std_logic lab=bit2_d}
+C {lab_pin.sym} 2500 510 0 0 {name=l206 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2540 480 0 1 {name=l207 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 510 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {unit} 2590 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 680 0 0 {name=Mbit2_6 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 710 0 1 {name=l209 sig_type=std_logic lab=bit2_d}
+C {lab_pin.sym} 2500 680 0 0 {name=l210 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2540 650 0 1 {name=l211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 680 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {unit} 2590 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 850 0 0 {name=Mbit2_7 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 880 0 1 {name=l213 sig_type=std_logic lab=bit2_d}
+C {lab_pin.sym} 2500 850 0 0 {name=l214 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2540 820 0 1 {name=l215 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 850 0 1 {name=l216 sig_type=std_logic lab=vdd}
+T {unit} 2590 880 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1020 0 0 {name=Mbit2_8 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 1050 0 1 {name=l217 sig_type=std_logic lab=bit2_d}
+C {lab_pin.sym} 2500 1020 0 0 {name=l218 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2540 990 0 1 {name=l219 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 1020 0 1 {name=l220 sig_type=std_logic lab=vdd}
+T {unit} 2590 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1190 0 0 {name=Mbit1_1 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 1220 0 1 {name=l221 sig_type=std_logic lab=bit1_d}
+C {lab_pin.sym} 2500 1190 0 0 {name=l222 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2540 1160 0 1 {name=l223 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 1190 0 1 {name=l224 sig_type=std_logic lab=vdd}
+T {2 units of two 0.3/40} 2590 1220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 0 0 0 {name=Mbit1_2 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 30 0 1 {name=l225 sig_type=std_logic lab=bit1_d}
+C {lab_pin.sym} 2920 0 0 0 {name=l226 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2960 -30 0 1 {name=l227 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2960 0 0 1 {name=l228 sig_type=std_logic lab=vdd}
+T {unit} 3010 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 170 0 0 {name=Mbit1_3 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 200 0 1 {name=l229 sig_type=std_logic lab=bit1_d}
+C {lab_pin.sym} 2920 170 0 0 {name=l230 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2960 140 0 1 {name=l231 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2960 170 0 1 {name=l232 sig_type=std_logic lab=vdd}
+T {unit} 3010 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 340 0 0 {name=Mbit1_4 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 370 0 1 {name=l233 sig_type=std_logic lab=bit1_d}
+C {lab_pin.sym} 2920 340 0 0 {name=l234 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2960 310 0 1 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2960 340 0 1 {name=l236 sig_type=std_logic lab=vdd}
+T {unit} 3010 370 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 510 0 0 {name=Mbit0_1 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 540 0 1 {name=l237 sig_type=std_logic lab=bit0_d}
+C {lab_pin.sym} 2920 510 0 0 {name=l238 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2960 480 0 1 {name=l239 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2960 510 0 1 {name=l240 sig_type=std_logic lab=vdd}
+T {unit of two 0.3/40, 18 nA} 3010 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 680 0 0 {name=Mbit0_2 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 710 0 1 {name=l241 sig_type=std_logic lab=bit0_d}
+C {lab_pin.sym} 2920 680 0 0 {name=l242 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2960 650 0 1 {name=l243 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2960 680 0 1 {name=l244 sig_type=std_logic lab=vdd}
+T {unit} 3010 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 850 0 0 {name=Msel4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 880 0 1 {name=l245 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 2920 850 0 0 {name=l246 sig_type=std_logic lab=trim4_n}
+C {lab_pin.sym} 2960 820 0 1 {name=l247 sig_type=std_logic lab=bit4_d}
+C {lab_pin.sym} 2960 850 0 1 {name=l248 sig_type=std_logic lab=vdd}
+T {bit switch, static} 3010 880 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 1020 0 0 {name=Msel3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 1050 0 1 {name=l249 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 2920 1020 0 0 {name=l250 sig_type=std_logic lab=trim3_n}
+C {lab_pin.sym} 2960 990 0 1 {name=l251 sig_type=std_logic lab=bit3_d}
+C {lab_pin.sym} 2960 1020 0 1 {name=l252 sig_type=std_logic lab=vdd}
+T {bit switch, static} 3010 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 1190 0 0 {name=Msel2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 1220 0 1 {name=l253 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 2920 1190 0 0 {name=l254 sig_type=std_logic lab=trim2_n}
+C {lab_pin.sym} 2960 1160 0 1 {name=l255 sig_type=std_logic lab=bit2_d}
+C {lab_pin.sym} 2960 1190 0 1 {name=l256 sig_type=std_logic lab=vdd}
+T {bit switch, static} 3010 1220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 0 0 0 {name=Msel1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 30 0 1 {name=l257 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 3340 0 0 0 {name=l258 sig_type=std_logic lab=trim1_n}
+C {lab_pin.sym} 3380 -30 0 1 {name=l259 sig_type=std_logic lab=bit1_d}
+C {lab_pin.sym} 3380 0 0 1 {name=l260 sig_type=std_logic lab=vdd}
+T {bit switch, static} 3430 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 170 0 0 {name=Msel0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 200 0 1 {name=l261 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 3340 170 0 0 {name=l262 sig_type=std_logic lab=trim0_n}
+C {lab_pin.sym} 3380 140 0 1 {name=l263 sig_type=std_logic lab=bit0_d}
+C {lab_pin.sym} 3380 170 0 1 {name=l264 sig_type=std_logic lab=vdd}
+T {bit switch, static} 3430 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 340 0 0 {name=Msteer1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 370 0 1 {name=l265 sig_type=std_logic lab=steer1}
+C {lab_pin.sym} 3340 340 0 0 {name=l266 sig_type=std_logic lab=phi1_n}
+C {lab_pin.sym} 3380 310 0 1 {name=l267 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 3380 340 0 1 {name=l268 sig_type=std_logic lab=vdd}
+T {steering above the cascode, 10 mV at 1.3 uA} 3430 370 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 510 0 0 {name=Msteer2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 540 0 1 {name=l269 sig_type=std_logic lab=steer2}
+C {lab_pin.sym} 3340 510 0 0 {name=l270 sig_type=std_logic lab=phi2_n}
+C {lab_pin.sym} 3380 480 0 1 {name=l271 sig_type=std_logic lab=sum}
+C {lab_pin.sym} 3380 510 0 1 {name=l272 sig_type=std_logic lab=vdd}
+T {steering above the cascode, 10 mV at 1.3 uA} 3430 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 680 0 0 {name=Mcas1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 710 0 1 {name=l273 sig_type=std_logic lab=ramp1}
+C {lab_pin.sym} 3340 680 0 0 {name=l274 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 3380 650 0 1 {name=l275 sig_type=std_logic lab=steer1}
+C {lab_pin.sym} 3380 680 0 1 {name=l276 sig_type=std_logic lab=vdd}
+T {ramp sees this drain directly} 3430 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 850 0 0 {name=Mcas2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 880 0 1 {name=l277 sig_type=std_logic lab=ramp2}
+C {lab_pin.sym} 3340 850 0 0 {name=l278 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 3380 820 0 1 {name=l279 sig_type=std_logic lab=steer2}
+C {lab_pin.sym} 3380 850 0 1 {name=l280 sig_type=std_logic lab=vdd}
+T {ramp sees this drain directly} 3430 880 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 1020 0 0 {name=Msense l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 1050 0 1 {name=l281 sig_type=std_logic lab=det}
+C {lab_pin.sym} 3340 1020 0 0 {name=l282 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 3380 990 0 1 {name=l283 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 1020 0 1 {name=l284 sig_type=std_logic lab=vdd}
+T {small copy, short gate keeps det fast} 3430 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 1190 0 0 {name=Mlevel l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 1160 0 1 {name=l285 sig_type=std_logic lab=det}
+C {lab_pin.sym} 3340 1190 0 0 {name=l286 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 3380 1220 0 1 {name=l287 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3380 1190 0 1 {name=l288 sig_type=std_logic lab=vss}
+T {wins once VREF nears its level} 3430 1220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3780 0 0 0 {name=Marm l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3800 30 0 1 {name=l289 sig_type=std_logic lab=det}
+C {lab_pin.sym} 3760 0 0 0 {name=l290 sig_type=std_logic lab=en}
+C {lab_pin.sym} 3800 -30 0 1 {name=l291 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3800 0 0 1 {name=l292 sig_type=std_logic lab=vdd}
+T {arms the boost while disabled} 3850 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3780 170 0 0 {name=Mnand_pa l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3800 200 0 1 {name=l293 sig_type=std_logic lab=boost_n}
+C {lab_pin.sym} 3760 170 0 0 {name=l294 sig_type=std_logic lab=det}
+C {lab_pin.sym} 3800 140 0 1 {name=l295 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3800 170 0 1 {name=l296 sig_type=std_logic lab=vdd}
+T {minimum, leakage} 3850 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3780 340 0 0 {name=Mnand_pb l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3800 370 0 1 {name=l297 sig_type=std_logic lab=boost_n}
+C {lab_pin.sym} 3760 340 0 0 {name=l298 sig_type=std_logic lab=en}
+C {lab_pin.sym} 3800 310 0 1 {name=l299 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3800 340 0 1 {name=l300 sig_type=std_logic lab=vdd}
+T {minimum, leakage} 3850 370 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 510 0 0 {name=Mnand_na l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3800 480 0 1 {name=l301 sig_type=std_logic lab=boost_n}
+C {lab_pin.sym} 3760 510 0 0 {name=l302 sig_type=std_logic lab=det}
+C {lab_pin.sym} 3800 540 0 1 {name=l303 sig_type=std_logic lab=nand_x}
+C {lab_pin.sym} 3800 510 0 1 {name=l304 sig_type=std_logic lab=vss}
+T {stack, off at EN low} 3850 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 680 0 0 {name=Mnand_nb l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3800 650 0 1 {name=l305 sig_type=std_logic lab=nand_x}
+C {lab_pin.sym} 3760 680 0 0 {name=l306 sig_type=std_logic lab=en}
+C {lab_pin.sym} 3800 710 0 1 {name=l307 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3800 680 0 1 {name=l308 sig_type=std_logic lab=vss}
+T {stack, off at EN low} 3850 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3780 850 0 0 {name=Mboost_p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3800 880 0 1 {name=l309 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 3760 850 0 0 {name=l310 sig_type=std_logic lab=boost_n}
+C {lab_pin.sym} 3800 820 0 1 {name=l311 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3800 850 0 1 {name=l312 sig_type=std_logic lab=vdd}
+T {minimum, leakage} 3850 880 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 1020 0 0 {name=Mboost_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3800 990 0 1 {name=l313 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 3760 1020 0 0 {name=l314 sig_type=std_logic lab=boost_n}
+C {lab_pin.sym} 3800 1050 0 1 {name=l315 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3800 1020 0 1 {name=l316 sig_type=std_logic lab=vss}
+T {minimum, leakage} 3850 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 1190 0 0 {name=Mboost l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3800 1160 0 1 {name=l317 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 3760 1190 0 0 {name=l318 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 3800 1220 0 1 {name=l319 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3800 1190 0 1 {name=l320 sig_type=std_logic lab=vss}
+T {about 5 uA, slow enough to stop on the level} 3850 1220 0 0 0.18 0.18 {}

@@ -1,0 +1,74 @@
+# =============================================================================
+# plots.py   Datasheet curves from a signoff run of the schematic
+# =============================================================================
+
+# Writes doc/range.png and doc/startup.png from the run folders that
+# `signoff run signoff/tansy.toml` leaves in build/signoff/tansy/spec.
+
+import glob
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
+import tansy_measure as measure  # noqa: E402
+
+SPEC = os.path.join(ROOT, "build", "signoff", "tansy", "spec")
+LEAD, HOLD = 3e-6, 2.4e-6     # as in benches/range.sp
+
+
+def range_plot():
+    """Frequency against code, every corner and sample."""
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    colours = {"typical": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
+    folders = sorted(glob.glob(os.path.join(SPEC, "range", "*_sample_*")))
+    if not folders:
+        raise SystemExit(f"no range runs under {SPEC}")
+    for folder in folders:
+        corner = os.path.basename(folder).split("_")[0]
+        columns = measure.read_columns(os.path.join(folder, "range.txt"))
+        time, clk = columns["time"], measure.column(columns, "v(clk)")
+        codes = range(32)
+        frequencies = [1e-6 / measure.last_period(time, clk, 0.6, LEAD + code * HOLD, LEAD + (code + 1) * HOLD)
+                       for code in codes]
+        axes.plot(codes, frequencies, color=colours[corner], lw=0.8, label=corner)
+    handles, labels = axes.get_legend_handles_labels()
+    unique = dict(zip(labels, handles))
+    axes.legend(unique.values(), unique.keys(), fontsize=8)
+    axes.axhline(2.0, color="black", lw=0.6, ls="--")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title("Schematic, 1.2 V, 27 C, six mismatch samples per corner", fontsize=9)
+    axes.grid(True, lw=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "range.png"), dpi=80)
+
+
+def startup_plot():
+    """CLK and VREF after EN at typical, codes 0 and 31."""
+    folder = os.path.join(SPEC, "startup", "typical")
+    figure, axes = plt.subplots(2, 1, figsize=(6, 3.6), sharex=True)
+    for code, colour in ((0, "tab:blue"), (31, "tab:red")):
+        columns = measure.read_columns(os.path.join(folder, f"startup_code{code}.txt"))
+        time = [moment * 1e6 for moment in columns["time"]]
+        axes[0].plot(time, measure.column(columns, "v(clk)"), color=colour, lw=0.7, label=f"code {code}")
+        axes[1].plot(time, measure.column(columns, "v(xfix.xdut.vref)"), color=colour, lw=0.7)
+    axes[0].set_ylabel("CLK (V)")
+    axes[1].set_ylabel("VREF (V)")
+    axes[1].set_xlabel("time (us), EN rises at 1 us")
+    axes[1].set_xlim(0.8, 4)
+    axes[0].legend(fontsize=8, loc="upper right")
+    axes[0].set_title("Schematic, typical corner", fontsize=9)
+    for axis in axes:
+        axis.grid(True, lw=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "startup.png"), dpi=80)
+
+
+range_plot()
+startup_plot()
