@@ -22,9 +22,10 @@ def environment(name):
 def simulate(name, text):
     """Run one deck in the run folder, and again with trapezoidal integration on a stall.
 
-    ngspice's Gear runs of the PSP models stop now and then with 'timestep too
-    small' at a latch event, at a point that any change of option moves. The
-    trapezoidal run of the same deck is taken then, and the bench says so.
+    ngspice stops now and then with 'timestep too small' at a latch event, at
+    a point that any change of option moves. Backward Euler stalled least,
+    and the trapezoidal run of the same deck is taken when it does. The
+    bench prints which one it took.
     """
     folder = run_dir()
     includes = f".include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n"
