@@ -102,16 +102,18 @@ run, at a comparator event or at start-up, naming the node of the bench's
 IBIAS sink (or the IBIAS pin with an ideal sink in its place). A larger
 capacitor on that node, a gate filter for the sink, rshunt, a tighter
 abstol, more Newton iterations and the trapezoidal method each moved the
-failure or kept it. Inner nets without wire loads, above all the middle nodes of the stacks in
-the latch and the enable gating, made it worse, so every inner net now
-carries an estimated wire load of at least 0.5 fF in the simulated
-schematic, as the main nets of the core already did. Gear of second order
-still stalled in 9 of the first 11 range runs after that. Backward Euler
-(Gear of first order, 1 ns maximum step) ran every case that had stalled,
-and its frequencies lie within 0.1% of the trapezoidal ones. The benches use
-it with up to 100 Newton iterations per time point, and each bench runs the
-same deck again with the trapezoidal method when a stall still happens. The
-figure ``trapezoidal_rerun`` says which run a bench's figures come from.
+failure or kept it. Inner nets without wire loads, above all the middle
+nodes of the stacks in the latch and the enable gating, made it worse, so
+every inner net now carries an estimated wire load of at least 0.5 fF in the
+simulated schematic, as the main nets of the core already did.
+
+Second-order Gear still stalled in 9 of the first 11 range runs after that.
+Backward Euler (first-order Gear, 1 ns maximum step) ran through the four
+stalled runs that were tried with it, and its frequencies lie within 0.1% of
+the trapezoidal ones. The benches use it with up to 100 Newton iterations per
+time point, and each bench runs the same deck again with the trapezoidal
+method when a stall still happens. The figure ``trapezoidal_rerun`` says
+which run a bench's figures come from.
 
 1.11 Temperature of the drift reference
 --------------------------------------
