@@ -74,7 +74,17 @@ The trim controller ports are listed below.
 
 RESULTS
 
-## 4 Use
+## 4 Verification
+
+Every row of the specification has one bench in `benches/`, named as its figure (`trim.error_pct`, `range.max_step_pct` and so on). A bench is a plain ngspice deck with a Python script that reads the waveforms through the measurement package in `measure/`, which has its own tests. `benches/spice_run.py` runs each deck for signoff. The IBIAS reference comes from a kit NMOS sink fed by the corner's `iref`, EN and TRIM come through 2 kohm with 1 ns edges, and CLK drives a kit buffer and 20 fF. The trim bench runs the controller in the loop through ngspice's d_cosim with a Verilator model built by `make cosim`.
+
+The simulated schematics carry estimated wire loads on every net, from `spice/wires/`. The build inserts them into copies of the netlists under `build/sim/`, so the netlists of the cells stay free of them for LVS.
+
+ngspice stops now and then with 'timestep too small' at a latch event in these circuits. The benches use backward Euler with up to 100 Newton iterations per time point, which stalled least, and run a deck again with the trapezoidal method when it still stalls. Each bench prints `trapezoidal_rerun` to say which run its figures come from. The design notes give the history.
+
+The review findings DR-1 to DR-12 and the run that covers each are in `doc/design_review.rst`. Design failures met on the way are in `doc/design_notes.rst`.
+
+## 5 Use
 
 A fresh machine needs the tools of the `chip` image (ngspice 45, xschem, Verilator, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -85,5 +95,7 @@ The trimmed oscillator at typical, with the controller in the loop, runs with th
 The tests (measurement code and the controller's own testbench and d_cosim runs) pass with the command below. CI runs it through `.ci/run`, followed by `signoff run` on every configuration in `signoff/`.
 
     make test
+
+One bench at one corner runs with `signoff sim signoff/tansy.toml BENCH --corner typical`. `make plots` redraws the curves in `doc/` from the last signoff run and needs matplotlib.
 
 BENCHTIMES
