@@ -9,9 +9,11 @@ TANSY Design Notes
 1 Failures of the First Circuit
 ===============================
 
-Each failure below was seen in a transistor-level run of the first circuit at
-the corner given. The notes keep the cause and the fix so that the same slip
-is not made again.
+Each failure below was seen in a transistor-level run of the schematic of the
+first circuit, either one bench at one corner with ``signoff sim`` or a bench
+deck run by hand with ngspice. The figures describe the circuit as it stood at
+that step, not the final one, whose figures are in the README. The notes keep
+the cause and the fix so that the same slip is not made again.
 
 1.1 CLK high while disabled
 ---------------------------

@@ -44,7 +44,11 @@ The blocks and their files are listed below.
 | `tansy` | `spice/tansy.spice` | core and resistor |
 | `tansy_trim` | `rtl/tansy_trim.sv` | trim controller, successive approximation over both-edge counts |
 
-## 2 Ports
+## 2 Results
+
+RESULTS
+
+## 3 Ports
 
 The macro ports are listed below. Digital levels are VSS and VDD.
 
@@ -70,10 +74,6 @@ The trim controller ports are listed below.
 | done | output | search finished and fuse_out valid |
 | no_clock | output | a window counted no oscillator edge |
 
-## 3 Results
-
-RESULTS
-
 ## 4 Verification
 
 Every row of the specification has one bench in `benches/`, named as its figure (`trim.error_pct`, `range.max_step_pct` and so on). A bench is a plain ngspice deck with a Python script that reads the waveforms through the measurement package in `measure/`, which has its own tests. `benches/spice_run.py` runs each deck for signoff. The IBIAS reference comes from a kit NMOS sink fed by the corner's `iref`, EN and TRIM come through 2 kohm with 1 ns edges, and CLK drives a kit buffer and 20 fF. The trim bench runs the controller in the loop through ngspice's d_cosim with a Verilator model built by `make cosim`.
@@ -98,4 +98,3 @@ The tests (measurement code and the controller's own testbench and d_cosim runs)
 
 One bench at one corner runs with `signoff sim signoff/tansy.toml BENCH --corner typical`. `make plots` redraws the curves in `doc/` from the last signoff run and needs matplotlib.
 
-BENCHTIMES
