@@ -117,7 +117,16 @@ time point, and each bench runs the same deck again with the trapezoidal
 method when a stall still happens. The figure ``trapezoidal_rerun`` says
 which run a bench's figures come from.
 
-1.11 Temperature of the drift reference
+1.11 Run time of the sign-off
+-----------------------------
+
+With backward Euler and reltol = 1e-4, each trim run had taken more than 76
+minutes of CPU time, and the whole signoff run had not finished after 80
+minutes on 8 cores, against the 120 minutes that CI allows. The benches now run at ngspice's default reltol
+of 1e-3, which in an earlier comparison at typical ran 30% faster and moved
+the frequency by 0.1%.
+
+1.12 Temperature of the drift reference
 --------------------------------------
 
 An ngspice ``reset`` reloads the deck's ``.temp``, so the drift bench's

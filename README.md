@@ -46,7 +46,35 @@ The blocks and their files are listed below.
 
 ## 2 Results
 
-RESULTS
+Every figure below comes from the schematic. They were read from the run folders of `signoff run signoff/tansy.toml` in a run of `.ci/run` on a clean clone of commit 7ef5b2c, 80 minutes after it started on 8 cores. That run used reltol = 1e-4. It had not finished the trim, most drift runs, start-up, supply, leakage and reference runs, so those rows show no figure here. The committed configuration runs at ngspice's default reltol of 1e-3 to fit CI's time, which moved the frequency by 0.1% in an earlier comparison. No figure comes from an extracted layout or from the model yet. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner. The figures of the complete run are in CI's log, and `signoff/pending` lists every row and part that is not built.
+
+The rows measured so far are listed below.
+
+| Row | Limit | Worst | Where | Runs read | Status |
+|---|---|---|---|---|---|
+| Frequency error after the trim search, typical | at most 3.5 % | | | 0 of 1 | run not finished |
+| Frequency error after the trim search, every corner | at most 3.5 % | | | 0 of 3 | run not finished |
+| Frequency at code 1, every corner and sample | at most 2.0 MHz | 1.9022 MHz | fast temp 27 vdd 1.2 sample 1 | 15 of 18 | met in the runs read |
+| Frequency at code 30, every corner and sample | at least 2.0 MHz | 2.1042 MHz | slow temp 27 vdd 1.2 sample 6 | 15 of 18 | met in the runs read |
+| Largest step between adjacent codes | at most 2.5 % | 2.454 % | slow temp 27 vdd 1.2 sample 1 | 15 of 18 | met in the runs read |
+| Drift with the code frozen, 1.1 to 1.32 V, -40 to 85 C | at most 8 % | 1.589 % | typical temp -40 vdd 1.32 | 2 of 12 | met in the runs read |
+| First rising CLK edge after EN | at most 1.0 us | | | 0 of 3 | run not finished |
+| Worst period from the third on | at most 2.0 % | | | 0 of 3 | run not finished |
+| Enabled supply current, typical | at most 8 uA | | | 0 of 1 | run not finished |
+| Disabled supply current, fast | at most 50 nA | | | 0 of 1 | run not finished |
+| Enabled current against the 4.5 uA budget (stretch) | at most 4.5 uA | | | 0 of 1 | run not finished |
+| Drift with the code frozen (stretch) | at most 4 % | 1.589 % | typical temp -40 vdd 1.32 | 2 of 12 | met in the runs read |
+| Shift for a 30% move of Iref (stretch) | at most 1 % | | | 0 of 3 | run not finished |
+
+The benches took the times below in that run, with eight runs sharing the 8 cores. The trim runs took over 76 minutes of CPU time each at reltol = 1e-4 and had not ended.
+
+| Bench | Runs | Time of one run |
+|---|---|---|
+| `trim` | 3 | over 76 min |
+| `range` | 18 | 13 to 25 min (15 runs read) |
+| `drift` | 12 | not measured yet |
+| `startup`, `supply`, `leakage`, `iref` | 8 | not measured yet |
+
 
 ## 3 Ports
 
@@ -80,7 +108,7 @@ Every row of the specification has one bench in `benches/`, named as its figure 
 
 The simulated schematics carry estimated wire loads on every net, from `spice/wires/`. The build inserts them into copies of the netlists under `build/sim/`, so the netlists of the cells stay free of them for LVS.
 
-ngspice stops now and then with 'timestep too small' at a latch event in these circuits. The benches use backward Euler with up to 100 Newton iterations per time point, which stalled least, and run a deck again with the trapezoidal method when it still stalls. Each bench prints `trapezoidal_rerun` to say which run its figures come from. The design notes give the history.
+ngspice stops now and then with 'timestep too small' at a latch event in these circuits. The benches use backward Euler at ngspice's default reltol, with up to 100 Newton iterations per time point, which stalled least, and run a deck again with the trapezoidal method when it still stalls. Each bench prints `trapezoidal_rerun` to say which run its figures come from. The design notes give the history.
 
 The review findings DR-1 to DR-12 and the run that covers each are in `doc/design_review.rst`. Design failures met on the way are in `doc/design_notes.rst`.
 
