@@ -66,6 +66,17 @@ The rows measured so far are listed below.
 | Drift with the code frozen (stretch) | at most 4 % | 1.589 % | typical temp -40 vdd 1.32 | 2 of 12 | met in the runs read |
 | Shift for a 30% move of Iref (stretch) | at most 1 % | | | 0 of 3 | run not finished |
 
+The short benches were also run one corner each with `signoff sim signoff/tansy.toml BENCH --corner CORNER` on commit 1debc6b, the committed configuration at reltol = 1e-3. Their figures, from the schematic, are listed below.
+
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| First rising CLK edge after EN (`startup.first_edge_us`) | at most 1.0 us | 0.441 us | typical |
+| Worst period from the third on (`startup.settle_pct`) | at most 2.0 % | 0.282 % | typical |
+| Enabled supply current (`supply.idd_on_ua`, codes 16 and 31) | at most 8 uA | 4.564 uA | typical |
+| Enabled current against the budget (stretch) | at most 4.5 uA | 4.564 uA, missed at code 31 (4.211 uA at code 16) | typical |
+| Disabled supply current (`leakage.idd_off_na`) | at most 50 nA | 27.2 nA (DAC 16.1, latch 10.5, comparators 0.3 each) | fast |
+| Shift for a 30% move of Iref (stretch, `iref.shift_pct`) | at most 1 % | 3.06 %, missed as the review expected | typical |
+
 The benches took the times below in that run, with eight runs sharing the 8 cores. The trim runs took over 76 minutes of CPU time each at reltol = 1e-4 and had not ended.
 
 | Bench | Runs | Time of one run |
