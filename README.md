@@ -66,7 +66,7 @@ The rows measured so far are listed below.
 | Drift with the code frozen (stretch) | at most 4 % | 1.589 % | typical temp -40 vdd 1.32 | 2 of 12 | met in the runs read |
 | Shift for a 30% move of Iref (stretch) | at most 1 % | | | 0 of 3 | run not finished |
 
-The short benches were also run one corner each with `signoff sim signoff/tansy.toml BENCH --corner CORNER` on commit 1debc6b, the committed configuration at reltol = 1e-3. Their figures, from the schematic, are listed below.
+The short benches and one drift condition were also run one corner each with `signoff sim signoff/tansy.toml BENCH --corner CORNER` on commit 1debc6b, the committed configuration at reltol = 1e-3. Their figures, from the schematic, are listed below.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
@@ -76,6 +76,7 @@ The short benches were also run one corner each with `signoff sim signoff/tansy.
 | Enabled current against the budget (stretch) | at most 4.5 uA | 4.564 uA, missed at code 31 (4.211 uA at code 16) | typical |
 | Disabled supply current (`leakage.idd_off_na`) | at most 50 nA | 27.2 nA (DAC 16.1, latch 10.5, comparators 0.3 each) | fast |
 | Shift for a 30% move of Iref (stretch, `iref.shift_pct`) | at most 1 % | 3.06 %, missed as the review expected | typical |
+| Drift with the code frozen (`drift.drift_pct`, one of the four conditions) | at most 8 % | 0.774 % | fast, 1.32 V, 85 C |
 
 The benches took the times below in that run, with eight runs sharing the 8 cores. The trim runs took over 76 minutes of CPU time each at reltol = 1e-4 and had not ended.
 
