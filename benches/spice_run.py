@@ -32,6 +32,10 @@ def simulate(name, text):
     title, _, body = text.replace("$ROOT", ROOT).partition("\n")
 
     for attempt, extra in enumerate(("", ".option method=trap\n")):
+        # a stalled run leaves partial waveforms, which the rerun must not inherit
+        for stale in os.listdir(folder):
+            if stale.endswith(".txt"):
+                os.remove(os.path.join(folder, stale))
         deck = f"{name}_{attempt}.sp"
         with open(os.path.join(folder, deck), "w") as handle:
             handle.write(f"{title}\n{includes}{extra}{body}")

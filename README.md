@@ -6,7 +6,7 @@ TANSY is a trimmed 2.00 MHz relaxation-oscillator hard macro in IHP SG13G2 for t
 
 One trimmed current charges a timing capacitor from 0 V until it reaches VREF. A comparator then flips an SR latch, the latch steers the current to the second capacitor, and the first capacitor is reset while the second one ramps. The reset is hidden, so it takes no part in the period.
 
-The 1 uA reference sunk from IBIAS sets both the threshold and the charge. A PMOS mirror copies it 1:1 into a 400 kohm rppd resistor (VREF = 0.40 V), and the five-bit DAC gives Ich = Iref (40 + code)/56, so
+The 1 uA reference sunk from IBIAS sets both the threshold and the charge. A PMOS mirror copies it 1:1 into a 400 kohm rppd resistor (VREF = 0.40 V nominally, 0.429 V at typical in the schematic's startup run listed in section 2), and the five-bit DAC gives Ich = Iref (40 + code)/56, so
 
     T/2 = Ceff VREF / Ich + td = 56 R Ceff / (40 + code) + td
 
