@@ -113,9 +113,8 @@ Second-order Gear still stalled in 9 of the first 11 range runs after that.
 Backward Euler (first-order Gear, 1 ns maximum step) ran through the four
 stalled runs that were tried with it, and its frequencies lie within 0.1% of
 the trapezoidal ones. The benches use it with up to 100 Newton iterations per
-time point, and each bench runs the same deck again with the trapezoidal
-method when a stall still happens. The figure ``trapezoidal_rerun`` says
-which run a bench's figures come from.
+time point. A rerun of the whole deck with the trapezoidal method was meant
+to take the stalls that were left; section 1.13 tells why it never did.
 
 1.11 Run time of the sign-off
 -----------------------------
@@ -132,3 +131,33 @@ the frequency by 0.1%.
 An ngspice ``reset`` reloads the deck's ``.temp``, so the drift bench's
 reference runs first stayed at the corner temperature. The option is now set
 after each reset.
+
+1.13 Stalls left at reltol 1e-3
+-------------------------------
+
+The CI run of the configuration at reltol = 1e-3 failed: 9 of the 18 range
+runs, one drift condition (typical, 1.32 V, -40 C) and the reference run at
+slow stopped with 'timestep too small'. The whole-deck rerun had repeated
+each stall to the same time point, because ``method=trap`` with the
+configuration's ``maxord=1`` is backward Euler again.
+
+The stall is a Newton failure at the latch's regenerative edge: the raw
+waveforms of the stalled drift run (code 16) end with ``q_x`` and ``q_n``
+moving at 3 V/ns while ``reset_n`` crosses 0.6 V. The node that ngspice names
+(the bench sink's gate ``ref_gate``) is only the first node of its list:
+with that gate held by a voltage source the same run stalled naming ``trim1``,
+a node at a constant 0 V. A 2 pF capacitor on the sink's gate, rshunt,
+a larger gmin and a relaxed vntol and abstol each moved stalls in time and
+kept some of them.
+
+A stalled transient runs through when it is run again with reltol = 1e-4
+(three of three stalls of the drift run at typical, 1.32 V and -40 C, with
+the stalling sink capacitor in place). So every transient of a bench is now
+followed by a check of its end time: one that ends early runs again with
+reltol = 1e-4, then with the trapezoidal method at ``maxord=2``, and the run
+fails when the third attempt ends early too. The runner adds these lines to
+the deck that it writes in the run folder, and each bench prints
+``stall_reruns``. The range bench runs in four transients of eight codes, so
+that a rerun repeats 22 us and not 80 us. The trim deck holds the controller
+through d_cosim, which a second transient in the same ngspice does not
+restart, so it is run again as a whole in a fresh ngspice instead.

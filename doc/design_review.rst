@@ -106,8 +106,9 @@ otherwise.
    * - DR-10
      - 1.56 us per code leaves no clean period for code 0 at slow.
      - minor
-     - Each code is held 2.4 us (three periods of code 0 at slow) after a
-       3 us lead-in, and the last whole period is measured.
+     - Each code is held 2.4 us (three periods of code 0 at slow), in four
+       runs of eight codes, each after a 3 us lead-in, and the last whole
+       period of each code is measured.
      - ``range``. Its script fails when a code has no whole period.
    * - DR-11
      - The trim run ended near done.

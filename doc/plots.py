@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.join(ROOT, "measure"))
 import tansy_measure as measure  # noqa: E402
 
 SPEC = os.path.join(ROOT, "build", "signoff", "tansy", "spec")
-LEAD, HOLD = 3e-6, 2.4e-6     # as in benches/range.sp
+LEAD, HOLD = 3e-6, 2.4e-6     # as in benches/range.sp, eight codes a run
 
 
 def range_plot():
@@ -31,12 +31,13 @@ def range_plot():
         raise SystemExit(f"no range runs under {SPEC}")
     for folder in folders:
         corner = os.path.basename(folder).split("_")[0]
-        columns = measure.read_columns(os.path.join(folder, "range.txt"))
-        time, clk = columns["time"], measure.column(columns, "v(clk)")
-        codes = range(32)
-        frequencies = [1e-6 / measure.last_period(time, clk, 0.6, LEAD + code * HOLD, LEAD + (code + 1) * HOLD)
-                       for code in codes]
-        axes.plot(codes, frequencies, color=colours[corner], lw=0.8, label=corner)
+        frequencies = []
+        for seg in range(4):
+            columns = measure.read_columns(os.path.join(folder, f"range_seg{seg}.txt"))
+            time, clk = columns["time"], measure.column(columns, "v(clk)")
+            frequencies += [1e-6 / measure.last_period(time, clk, 0.6, LEAD + code * HOLD, LEAD + (code + 1) * HOLD)
+                            for code in range(8)]
+        axes.plot(range(32), frequencies, color=colours[corner], lw=0.8, label=corner)
     handles, labels = axes.get_legend_handles_labels()
     unique = dict(zip(labels, handles))
     axes.legend(unique.values(), unique.keys(), fontsize=8)

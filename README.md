@@ -120,7 +120,7 @@ Every row of the specification has one bench in `benches/`, named as its figure 
 
 The simulated schematics carry estimated wire loads on every net, from `spice/wires/`. The build inserts them into copies of the netlists under `build/sim/`, so the netlists of the cells stay free of them for LVS.
 
-ngspice stops now and then with 'timestep too small' at a latch event in these circuits. The benches use backward Euler at ngspice's default reltol, with up to 100 Newton iterations per time point, which stalled least, and run a deck again with the trapezoidal method when it still stalls. Each bench prints `trapezoidal_rerun` to say which run its figures come from. The design notes give the history.
+ngspice stops now and then with 'timestep too small' at a latch event in these circuits. The benches use backward Euler at ngspice's default reltol, with up to 100 Newton iterations per time point. `benches/spice_run.py` follows every transient with a check of its end time: a transient that stalls runs again with reltol = 1e-4, then with the trapezoidal method, and the bench fails when the third attempt stalls too. Each bench prints `stall_reruns`, the number of transients that ran again. The design notes give the history.
 
 The review findings DR-1 to DR-12 and the run that covers each are in `doc/design_review.rst`. Design failures met on the way are in `doc/design_notes.rst`.
 
