@@ -7,6 +7,7 @@
 
 import glob
 import os
+import subprocess
 import sys
 
 import matplotlib
@@ -19,6 +20,16 @@ sys.path.insert(0, os.path.join(ROOT, "measure"))
 import tansy_measure as measure  # noqa: E402
 
 SPEC = os.path.join(ROOT, "build", "signoff", "tansy", "spec")
+COMMIT = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                        text=True, check=True).stdout.strip()
+SOURCE = f"made by doc/plots.py from signoff run of commit {COMMIT}"
+
+
+def save(figure, name):
+    """Write one plot with the run that made it."""
+    figure.text(0.99, 0.01, SOURCE, ha="right", va="bottom", fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(os.path.join(ROOT, "doc", name), dpi=80)
 LEAD, HOLD = 3e-6, 2.4e-6     # as in benches/range.sp, eight codes a run
 
 
@@ -46,8 +57,7 @@ def range_plot():
     axes.set_ylabel("frequency (MHz)")
     axes.set_title("Schematic, 1.2 V, 27 C, six mismatch samples per corner", fontsize=9)
     axes.grid(True, lw=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(ROOT, "doc", "range.png"), dpi=80)
+    save(figure, "range.png")
 
 
 def startup_plot():
@@ -67,8 +77,7 @@ def startup_plot():
     axes[0].set_title("Schematic, typical corner", fontsize=9)
     for axis in axes:
         axis.grid(True, lw=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(ROOT, "doc", "startup.png"), dpi=80)
+    save(figure, "startup.png")
 
 
 range_plot()

@@ -6,7 +6,7 @@ TANSY is a trimmed 2.00 MHz relaxation-oscillator hard macro in IHP SG13G2 for t
 
 One trimmed current charges a timing capacitor from 0 V until it reaches VREF. A comparator then flips an SR latch, the latch steers the current to the second capacitor, and the first capacitor is reset while the second one ramps. The reset is hidden, so it takes no part in the period.
 
-The 1 uA reference sunk from IBIAS sets both the threshold and the charge. A PMOS mirror copies it 1:1 into a 400 kohm rppd resistor (VREF = 0.40 V nominally, 0.429 V at typical in the schematic's startup run listed in section 2), and the five-bit DAC gives Ich = Iref (40 + code)/56, so
+The 1 uA reference sunk from IBIAS sets both the threshold and the charge. A PMOS mirror copies it 1:1 into a 400 kohm rppd resistor (VREF = 0.40 V nominally; 0.429 V at typical in the schematic's `startup` run of the CI run in section 2), and the five-bit DAC gives Ich = Iref (40 + code)/56, so
 
     T/2 = Ceff VREF / Ich + td = 56 R Ceff / (40 + code) + td
 
@@ -46,47 +46,43 @@ The blocks and their files are listed below.
 
 ## 2 Results
 
-Every figure below comes from the schematic. They were read from the run folders of `signoff run signoff/tansy.toml` in a run of `.ci/run` on a clean clone of commit 7ef5b2c, 80 minutes after it started on 8 cores. That run used reltol = 1e-4. It had not finished the trim, most drift runs, start-up, supply, leakage and reference runs, so those rows show no figure here. The committed configuration runs at ngspice's default reltol of 1e-3 to fit CI's time, which moved the frequency by 0.1% in an earlier comparison. No figure comes from an extracted layout or from the model yet. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner. The figures of the complete run are in CI's log, and `signoff/pending` lists every row and part that is not built.
+Every figure below comes from the schematic (with estimated wire loads), none from an extracted layout or from the model. They are the table that `signoff run signoff/tansy.toml` wrote in a run of `.ci/run` on a clean clone of commit ccb6098, with an empty HOME on 8 cores, which ended with SIGNOFF OPEN after 55 minutes. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner; the trim search, start-up and drift rows at each corner, and drift at 1.1 and 1.32 V and -40 and 85 C. `signoff/pending` lists every row and part that is not built.
 
-The rows measured so far are listed below.
-
-| Row | Limit | Worst | Where | Runs read | Status |
+| Row | Limit | Worst | Where | Runs | Status |
 |---|---|---|---|---|---|
-| Frequency error after the trim search, typical | at most 3.5 % | | | 0 of 1 | run not finished |
-| Frequency error after the trim search, every corner | at most 3.5 % | | | 0 of 3 | run not finished |
-| Frequency at code 1, every corner and sample | at most 2.0 MHz | 1.9022 MHz | fast temp 27 vdd 1.2 sample 1 | 15 of 18 | met in the runs read |
-| Frequency at code 30, every corner and sample | at least 2.0 MHz | 2.1042 MHz | slow temp 27 vdd 1.2 sample 6 | 15 of 18 | met in the runs read |
-| Largest step between adjacent codes | at most 2.5 % | 2.454 % | slow temp 27 vdd 1.2 sample 1 | 15 of 18 | met in the runs read |
-| Drift with the code frozen, 1.1 to 1.32 V, -40 to 85 C | at most 8 % | 1.589 % | typical temp -40 vdd 1.32 | 2 of 12 | met in the runs read |
-| First rising CLK edge after EN | at most 1.0 us | | | 0 of 3 | run not finished |
-| Worst period from the third on | at most 2.0 % | | | 0 of 3 | run not finished |
-| Enabled supply current, typical | at most 8 uA | | | 0 of 1 | run not finished |
-| Disabled supply current, fast | at most 50 nA | | | 0 of 1 | run not finished |
-| Enabled current against the 4.5 uA budget (stretch) | at most 4.5 uA | | | 0 of 1 | run not finished |
-| Drift with the code frozen (stretch) | at most 4 % | 1.589 % | typical temp -40 vdd 1.32 | 2 of 12 | met in the runs read |
-| Shift for a 30% move of Iref (stretch) | at most 1 % | | | 0 of 3 | run not finished |
+| Frequency error after the trim search, typical | at most 3.5 % | 0.026 % | typical (code 14, 2.0005 MHz) | 1 | met |
+| Frequency error after the trim search, every corner | at most 3.5 % | 0.42 % | fast | 3 | met |
+| Frequency at code 1 | at most 2.0 MHz | 1.9134 MHz | fast, sample 4 | 18 | met |
+| Frequency at code 30 | at least 2.0 MHz | 2.1054 MHz | slow, sample 6 | 18 | met |
+| Largest step between adjacent codes | at most 2.5 % | 2.461 % | slow, sample 1 | 18 | met |
+| Drift with the code frozen, 1.1 to 1.32 V, -40 to 85 C | at most 8 % | 1.721 % | slow, 1.32 V, -40 C | 12 | met |
+| First rising CLK edge after EN | at most 1.0 us | 0.513 us | slow | 3 | met |
+| Worst period from the third on | at most 2.0 % | 0.622 % | fast | 3 | met |
+| Enabled supply current | at most 8 uA | 4.564 uA | typical, code 31 | 1 | met |
+| Disabled supply current | at most 50 nA | 27.2 nA | fast, 1.32 V, 85 C | 1 | met |
+| Drift with the code frozen (stretch) | at most 4 % | 1.721 % | slow, 1.32 V, -40 C | 12 | met |
+| Enabled current against the 4.5 uA budget (stretch) | at most 4.5 uA | 4.564 uA | typical, code 31 (4.211 uA at code 16) | 1 | missed |
+| Shift for a 30% move of Iref (stretch) | at most 1 % | 3.064 % | typical | 3 | missed, as the review expected |
 
-The short benches and one drift condition were also run one corner each with `signoff sim signoff/tansy.toml BENCH --corner CORNER` on commit 1debc6b, the committed configuration at reltol = 1e-3. Their figures, from the schematic, are listed below.
+The rows of the model, the controller's bench and reset test and its flow are not measured yet and stand in `signoff/pending`. The disabled current of 27.2 nA splits into DAC 16.1 nA, latch 10.5 nA and 0.3 nA for each comparator (`leakage` bench, same run).
 
-| Row | Limit | Figure | Corner |
-|---|---|---|---|
-| First rising CLK edge after EN (`startup.first_edge_us`) | at most 1.0 us | 0.441 us | typical |
-| Worst period from the third on (`startup.settle_pct`) | at most 2.0 % | 0.282 % | typical |
-| Enabled supply current (`supply.idd_on_ua`, codes 16 and 31) | at most 8 uA | 4.564 uA | typical |
-| Enabled current against the budget (stretch) | at most 4.5 uA | 4.564 uA, missed at code 31 (4.211 uA at code 16) | typical |
-| Disabled supply current (`leakage.idd_off_na`) | at most 50 nA | 27.2 nA (DAC 16.1, latch 10.5, comparators 0.3 each) | fast |
-| Shift for a 30% move of Iref (stretch, `iref.shift_pct`) | at most 1 % | 3.06 %, missed as the review expected | typical |
-| Drift with the code frozen (`drift.drift_pct`, one of the four conditions) | at most 8 % | 0.774 % | fast, 1.32 V, 85 C |
+![Frequency against trim code at each corner and sample, schematic](doc/range.png)
 
-The benches took the times below in that run, with eight runs sharing the 8 cores. The trim runs took over 76 minutes of CPU time each at reltol = 1e-4 and had not ended.
+![CLK and VREF after EN at typical, codes 0 and 31, schematic](doc/startup.png)
+
+The plots are made by `make plots` (doc/plots.py) from the run folders of the same CI run.
+
+The benches took the times below in that run, with eight runs sharing the 8 cores, read from the times of the files in each run folder. A transient that stalls runs again (section 4); 12 of the 41 runs had one or two such reruns, 13 reruns in the range runs and 2 each in drift and iref. Range runs with a rerun took 10.9 to 21.1 min, those without 7.8 to 10.2 min.
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| `trim` | 3 | over 76 min |
-| `range` | 18 | 13 to 25 min (15 runs read) |
-| `drift` | 12 | not measured yet |
-| `startup`, `supply`, `leakage`, `iref` | 8 | not measured yet |
-
+| `trim` | 3 | 37 to 41 min |
+| `range` | 18 | 8 to 21 min |
+| `drift` | 12 | 3.8 to 6.4 min |
+| `iref` | 3 | 2.7 to 4.4 min |
+| `startup` | 3 | 2.2 to 2.9 min |
+| `supply` | 1 | 1.7 min |
+| `leakage` | 1 | 0.4 min |
 
 ## 3 Ports
 
@@ -120,7 +116,7 @@ Every row of the specification has one bench in `benches/`, named as its figure 
 
 The simulated schematics carry estimated wire loads on every net, from `spice/wires/`. The build inserts them into copies of the netlists under `build/sim/`, so the netlists of the cells stay free of them for LVS.
 
-ngspice stops now and then with 'timestep too small' at a latch event in these circuits. The benches use backward Euler at ngspice's default reltol, with up to 100 Newton iterations per time point. `benches/spice_run.py` follows every transient with a check of its end time: a transient that stalls runs again with reltol = 1e-4, then with the trapezoidal method, and the bench fails when the third attempt stalls too. Each bench prints `stall_reruns`, the number of transients that ran again. The design notes give the history.
+ngspice stops now and then with 'timestep too small' at a latch event in these circuits. The benches use backward Euler at ngspice's default reltol, with up to 100 Newton iterations per time point. `benches/spice_run.py` follows every transient with a check of its end time: a transient that stalls runs again with reltol = 1e-4, then with the trapezoidal method, and the bench fails when the third attempt stalls too. The trim deck runs again as a whole in a fresh ngspice instead, because a second transient in the same ngspice does not restart the controller's d_cosim model. Each bench prints `stall_reruns`, the number of transients that ran again. The design notes give the history.
 
 The review findings DR-1 to DR-12 and the run that covers each are in `doc/design_review.rst`. Design failures met on the way are in `doc/design_notes.rst`.
 
