@@ -164,5 +164,5 @@ restart, so it is run again as a whole in a fresh ngspice instead.
 
 In the CI run of commit ccb6098 (``.ci/run`` on a clean clone, 8 cores),
 17 transients in 12 of the 41 bench runs stalled once and ran through on
-their second attempt, at reltol = 1e-4; none needed the third, and no trim run stalled. The whole run took
-55 minutes and ended with SIGNOFF OPEN.
+their second attempt, at reltol = 1e-4; none needed the third, and no trim
+run stalled. The whole run took 55 minutes and ended with SIGNOFF OPEN.
