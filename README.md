@@ -46,7 +46,7 @@ The blocks and their files are listed below.
 
 ## 2 Results
 
-Every figure below comes from the schematic (with estimated wire loads), none from an extracted layout or from the model. They are the table that `signoff run signoff/tansy.toml` wrote in a run of `.ci/run` on a clean clone of commit ccb6098, with an empty HOME on 8 cores, which ended with SIGNOFF OPEN after 55 minutes. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner; the trim search, start-up and drift rows at each corner, and drift at 1.1 and 1.32 V and -40 and 85 C. `signoff/pending` lists every row and part that is not built.
+Every figure below comes from the schematic (with estimated wire loads), none from an extracted layout or from the model. They are the table that `signoff run signoff/tansy.toml` wrote in a run of `.ci/run` on a clean clone of commit ccb6098, with an empty HOME on 8 cores, which ended with SIGNOFF OPEN after 55 minutes. A second such run, of commit 2c7d8a9 (the same circuits and benches, with these results written in), gave the same figures and the same reruns, and took 66 minutes. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner; the trim search, start-up and drift rows at each corner, and drift at 1.1 and 1.32 V and -40 and 85 C. `signoff/pending` lists every row and part that is not built.
 
 | Row | Limit | Worst | Where | Runs | Status |
 |---|---|---|---|---|---|
