@@ -136,10 +136,13 @@ after each reset.
 -------------------------------
 
 The CI run of the configuration at reltol = 1e-3 failed: 9 of the 18 range
-runs, one drift condition (typical, 1.32 V, -40 C) and the reference run at
-slow stopped with 'timestep too small'. The whole-deck rerun had repeated
-each stall to the same time point, because ``method=trap`` with the
-configuration's ``maxord=1`` is backward Euler again.
+runs, two of the 12 drift runs (the first that signoff named: typical,
+1.32 V, -40 C) and the reference run at slow stopped with 'timestep too
+small'. Run again here, the reference run at slow stalled in both attempts;
+the drift condition and the six range runs at typical, run again only with a
+2 pF capacitor on the sink's gate, stalled too. The whole-deck rerun had
+repeated each stall to the same time point, because ``method=trap`` with
+the configuration's ``maxord=1`` is backward Euler again.
 
 The stall is a Newton failure at the latch's regenerative edge: the raw
 waveforms of the stalled drift run (code 16) end with ``q_x`` and ``q_n``

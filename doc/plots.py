@@ -3,10 +3,14 @@
 # =============================================================================
 
 # Writes doc/range.png and doc/startup.png from the run folders that
-# `signoff run signoff/tansy.toml` leaves in build/signoff/tansy/spec.
+# `signoff run signoff/tansy.toml` leaves in build/signoff/tansy/spec. The
+# range curve is the range bench's own printed figures, f_code0_mhz to
+# f_code31_mhz, not a second measurement. Each plot names the commit checked
+# out in this tree, which must be the one that made the run folders.
 
 import glob
 import os
+import re
 import subprocess
 import sys
 
@@ -30,7 +34,15 @@ def save(figure, name):
     figure.text(0.99, 0.01, SOURCE, ha="right", va="bottom", fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(os.path.join(ROOT, "doc", name), dpi=80)
-LEAD, HOLD = 3e-6, 2.4e-6     # as in benches/range.sp, eight codes a run
+
+
+def printed_frequencies(folder):
+    """f_code0_mhz to f_code31_mhz as the range bench printed them in one run."""
+    text = open(os.path.join(folder, "command.log")).read()
+    found = {int(code): float(value) for code, value in re.findall(r"^f_code(\d+)_mhz = (\S+)$", text, re.M)}
+    if sorted(found) != list(range(32)):
+        raise SystemExit(f"{folder}: the range bench did not print all 32 frequencies")
+    return [found[code] for code in range(32)]
 
 
 def range_plot():
@@ -42,12 +54,7 @@ def range_plot():
         raise SystemExit(f"no range runs under {SPEC}")
     for folder in folders:
         corner = os.path.basename(folder).split("_")[0]
-        frequencies = []
-        for seg in range(4):
-            columns = measure.read_columns(os.path.join(folder, f"range_seg{seg}.txt"))
-            time, clk = columns["time"], measure.column(columns, "v(clk)")
-            frequencies += [1e-6 / measure.last_period(time, clk, 0.6, LEAD + code * HOLD, LEAD + (code + 1) * HOLD)
-                            for code in range(8)]
+        frequencies = printed_frequencies(folder)
         axes.plot(range(32), frequencies, color=colours[corner], lw=0.8, label=corner)
     handles, labels = axes.get_legend_handles_labels()
     unique = dict(zip(labels, handles))
