@@ -94,7 +94,7 @@ C {lab_pin.sym} 400 510 0 0 {name=l46 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 440 540 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 510 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {minimum, leakage} 490 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 680 0 0 {name=Mdiode l=10u w=0.3u ng=1 m=28 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 680 0 0 {name=Mdiode l=10u w=8.4u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 710 0 1 {name=l49 sig_type=std_logic lab=diode_d}
 C {lab_pin.sym} 400 680 0 0 {name=l50 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 440 650 0 1 {name=l51 sig_type=std_logic lab=vdd}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 820 0 0 0 {name=l66 sig_type=std_logic lab=en}
 C {lab_pin.sym} 860 -30 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 0 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {holds VBP at VDD when disabled} 910 30 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 170 0 0 {name=Mcas_bias l=10u w=0.3u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 170 0 0 {name=Mcas_bias l=10u w=0.9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 200 0 1 {name=l69 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 820 170 0 0 {name=l70 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 860 140 0 1 {name=l71 sig_type=std_logic lab=vdd}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 820 510 0 0 {name=l78 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 860 540 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 510 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {VBPC at VSS when disabled} 910 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 680 0 0 {name=Mref l=10u w=0.3u ng=1 m=28 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 680 0 0 {name=Mref l=10u w=8.4u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 710 0 1 {name=l81 sig_type=std_logic lab=ref_d}
 C {lab_pin.sym} 820 680 0 0 {name=l82 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 860 650 0 1 {name=l83 sig_type=std_logic lab=vdd}
@@ -154,240 +154,42 @@ C {lab_pin.sym} 820 850 0 0 {name=l86 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 860 820 0 1 {name=l87 sig_type=std_logic lab=ref_d}
 C {lab_pin.sym} 860 850 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {cascode, same Vds as the DAC} 910 880 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1020 0 0 {name=Mbase l=10u w=0.3u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1020 0 0 {name=Mbase l=10u w=6u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1050 0 1 {name=l89 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 820 1020 0 0 {name=l90 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 860 990 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1020 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {40 units, mismatch only scales the period} 910 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1190 0 0 {name=Mbit4_1 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1190 0 0 {name=Mbit4 l=20u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1220 0 1 {name=l93 sig_type=std_logic lab=bit4_d}
 C {lab_pin.sym} 820 1190 0 0 {name=l94 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 860 1160 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1190 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {16 units, separate so that each draws its own mismatch} 910 1220 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=Mbit4_2 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 30 0 1 {name=l97 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1240 0 0 0 {name=l98 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 -30 0 1 {name=l99 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 0 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {unit} 1330 30 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 170 0 0 {name=Mbit4_3 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 200 0 1 {name=l101 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1240 170 0 0 {name=l102 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 140 0 1 {name=l103 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 170 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {unit} 1330 200 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 340 0 0 {name=Mbit4_4 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 370 0 1 {name=l105 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1240 340 0 0 {name=l106 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 310 0 1 {name=l107 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 340 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {unit} 1330 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 510 0 0 {name=Mbit4_5 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 540 0 1 {name=l109 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1240 510 0 0 {name=l110 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 480 0 1 {name=l111 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 510 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {unit} 1330 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 680 0 0 {name=Mbit4_6 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 710 0 1 {name=l113 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1240 680 0 0 {name=l114 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 650 0 1 {name=l115 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 680 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {unit} 1330 710 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 850 0 0 {name=Mbit4_7 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 880 0 1 {name=l117 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1240 850 0 0 {name=l118 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 820 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 850 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {unit} 1330 880 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1020 0 0 {name=Mbit4_8 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1050 0 1 {name=l121 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1240 1020 0 0 {name=l122 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 990 0 1 {name=l123 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1020 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {unit} 1330 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1190 0 0 {name=Mbit4_9 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1220 0 1 {name=l125 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1240 1190 0 0 {name=l126 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 1160 0 1 {name=l127 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1190 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {unit} 1330 1220 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=Mbit4_10 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 30 0 1 {name=l129 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1660 0 0 0 {name=l130 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1700 -30 0 1 {name=l131 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 0 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {unit} 1750 30 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 170 0 0 {name=Mbit4_11 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 200 0 1 {name=l133 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1660 170 0 0 {name=l134 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1700 140 0 1 {name=l135 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 170 0 1 {name=l136 sig_type=std_logic lab=vdd}
-T {unit} 1750 200 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 340 0 0 {name=Mbit4_12 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 370 0 1 {name=l137 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1660 340 0 0 {name=l138 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1700 310 0 1 {name=l139 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 340 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {unit} 1750 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 510 0 0 {name=Mbit4_13 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 540 0 1 {name=l141 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1660 510 0 0 {name=l142 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1700 480 0 1 {name=l143 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 510 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {unit} 1750 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 680 0 0 {name=Mbit4_14 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 710 0 1 {name=l145 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1660 680 0 0 {name=l146 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1700 650 0 1 {name=l147 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 680 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {unit} 1750 710 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 850 0 0 {name=Mbit4_15 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 880 0 1 {name=l149 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1660 850 0 0 {name=l150 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1700 820 0 1 {name=l151 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 850 0 1 {name=l152 sig_type=std_logic lab=vdd}
-T {unit} 1750 880 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1020 0 0 {name=Mbit4_16 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1050 0 1 {name=l153 sig_type=std_logic lab=bit4_d}
-C {lab_pin.sym} 1660 1020 0 0 {name=l154 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1700 990 0 1 {name=l155 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 1020 0 1 {name=l156 sig_type=std_logic lab=vdd}
-T {unit} 1750 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1190 0 0 {name=Mbit3_1 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16 units of 0.3/20 as fingers, one evaluation} 910 1220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1190 0 0 {name=Mbit3 l=20u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1220 0 1 {name=l157 sig_type=std_logic lab=bit3_d}
 C {lab_pin.sym} 1660 1190 0 0 {name=l158 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1700 1160 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 1190 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {8 units, separate} 1750 1220 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mbit3_2 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 30 0 1 {name=l161 sig_type=std_logic lab=bit3_d}
-C {lab_pin.sym} 2080 0 0 0 {name=l162 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2120 -30 0 1 {name=l163 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 0 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {unit} 2170 30 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 170 0 0 {name=Mbit3_3 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 200 0 1 {name=l165 sig_type=std_logic lab=bit3_d}
-C {lab_pin.sym} 2080 170 0 0 {name=l166 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2120 140 0 1 {name=l167 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 170 0 1 {name=l168 sig_type=std_logic lab=vdd}
-T {unit} 2170 200 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 340 0 0 {name=Mbit3_4 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 370 0 1 {name=l169 sig_type=std_logic lab=bit3_d}
-C {lab_pin.sym} 2080 340 0 0 {name=l170 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2120 310 0 1 {name=l171 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 340 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {unit} 2170 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 510 0 0 {name=Mbit3_5 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 540 0 1 {name=l173 sig_type=std_logic lab=bit3_d}
-C {lab_pin.sym} 2080 510 0 0 {name=l174 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2120 480 0 1 {name=l175 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 510 0 1 {name=l176 sig_type=std_logic lab=vdd}
-T {unit} 2170 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 680 0 0 {name=Mbit3_6 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 710 0 1 {name=l177 sig_type=std_logic lab=bit3_d}
-C {lab_pin.sym} 2080 680 0 0 {name=l178 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2120 650 0 1 {name=l179 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 680 0 1 {name=l180 sig_type=std_logic lab=vdd}
-T {unit} 2170 710 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 850 0 0 {name=Mbit3_7 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 880 0 1 {name=l181 sig_type=std_logic lab=bit3_d}
-C {lab_pin.sym} 2080 850 0 0 {name=l182 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2120 820 0 1 {name=l183 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 850 0 1 {name=l184 sig_type=std_logic lab=vdd}
-T {unit} 2170 880 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1020 0 0 {name=Mbit3_8 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1050 0 1 {name=l185 sig_type=std_logic lab=bit3_d}
-C {lab_pin.sym} 2080 1020 0 0 {name=l186 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2120 990 0 1 {name=l187 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 1020 0 1 {name=l188 sig_type=std_logic lab=vdd}
-T {unit} 2170 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1190 0 0 {name=Mbit2_1 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8 units of 0.3/20 as fingers} 1750 1220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1190 0 0 {name=Mbit2 l=40u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1220 0 1 {name=l189 sig_type=std_logic lab=bit2_d}
 C {lab_pin.sym} 2080 1190 0 0 {name=l190 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 1160 0 1 {name=l191 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 1190 0 1 {name=l192 sig_type=std_logic lab=vdd}
 T {4 units of two 0.3/40, 0.5% sigma for the low steps} 2170 1220 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=Mbit2_2 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 30 0 1 {name=l193 sig_type=std_logic lab=bit2_d}
-C {lab_pin.sym} 2500 0 0 0 {name=l194 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2540 -30 0 1 {name=l195 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2540 0 0 1 {name=l196 sig_type=std_logic lab=vdd}
-T {unit} 2590 30 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 170 0 0 {name=Mbit2_3 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 200 0 1 {name=l197 sig_type=std_logic lab=bit2_d}
-C {lab_pin.sym} 2500 170 0 0 {name=l198 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2540 140 0 1 {name=l199 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2540 170 0 1 {name=l200 sig_type=std_logic lab=vdd}
-T {unit} 2590 200 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 340 0 0 {name=Mbit2_4 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 370 0 1 {name=l201 sig_type=std_logic lab=bit2_d}
-C {lab_pin.sym} 2500 340 0 0 {name=l202 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2540 310 0 1 {name=l203 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2540 340 0 1 {name=l204 sig_type=std_logic lab=vdd}
-T {unit} 2590 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 510 0 0 {name=Mbit2_5 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 540 0 1 {name=l205 sig_type=std_logic lab=bit2_d}
-C {lab_pin.sym} 2500 510 0 0 {name=l206 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2540 480 0 1 {name=l207 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2540 510 0 1 {name=l208 sig_type=std_logic lab=vdd}
-T {unit} 2590 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 680 0 0 {name=Mbit2_6 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 710 0 1 {name=l209 sig_type=std_logic lab=bit2_d}
-C {lab_pin.sym} 2500 680 0 0 {name=l210 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2540 650 0 1 {name=l211 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2540 680 0 1 {name=l212 sig_type=std_logic lab=vdd}
-T {unit} 2590 710 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 850 0 0 {name=Mbit2_7 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 880 0 1 {name=l213 sig_type=std_logic lab=bit2_d}
-C {lab_pin.sym} 2500 850 0 0 {name=l214 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2540 820 0 1 {name=l215 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2540 850 0 1 {name=l216 sig_type=std_logic lab=vdd}
-T {unit} 2590 880 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1020 0 0 {name=Mbit2_8 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 1050 0 1 {name=l217 sig_type=std_logic lab=bit2_d}
-C {lab_pin.sym} 2500 1020 0 0 {name=l218 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2540 990 0 1 {name=l219 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2540 1020 0 1 {name=l220 sig_type=std_logic lab=vdd}
-T {unit} 2590 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1190 0 0 {name=Mbit1_1 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1190 0 0 {name=Mbit1 l=40u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 1220 0 1 {name=l221 sig_type=std_logic lab=bit1_d}
 C {lab_pin.sym} 2500 1190 0 0 {name=l222 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2540 1160 0 1 {name=l223 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2540 1190 0 1 {name=l224 sig_type=std_logic lab=vdd}
 T {2 units of two 0.3/40} 2590 1220 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 0 0 0 {name=Mbit1_2 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2960 30 0 1 {name=l225 sig_type=std_logic lab=bit1_d}
-C {lab_pin.sym} 2920 0 0 0 {name=l226 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2960 -30 0 1 {name=l227 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2960 0 0 1 {name=l228 sig_type=std_logic lab=vdd}
-T {unit} 3010 30 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 170 0 0 {name=Mbit1_3 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2960 200 0 1 {name=l229 sig_type=std_logic lab=bit1_d}
-C {lab_pin.sym} 2920 170 0 0 {name=l230 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2960 140 0 1 {name=l231 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2960 170 0 1 {name=l232 sig_type=std_logic lab=vdd}
-T {unit} 3010 200 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 340 0 0 {name=Mbit1_4 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2960 370 0 1 {name=l233 sig_type=std_logic lab=bit1_d}
-C {lab_pin.sym} 2920 340 0 0 {name=l234 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2960 310 0 1 {name=l235 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2960 340 0 1 {name=l236 sig_type=std_logic lab=vdd}
-T {unit} 3010 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 510 0 0 {name=Mbit0_1 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 510 0 0 {name=Mbit0 l=40u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2960 540 0 1 {name=l237 sig_type=std_logic lab=bit0_d}
 C {lab_pin.sym} 2920 510 0 0 {name=l238 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2960 480 0 1 {name=l239 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2960 510 0 1 {name=l240 sig_type=std_logic lab=vdd}
 T {unit of two 0.3/40, 18 nA} 3010 540 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 680 0 0 {name=Mbit0_2 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2960 710 0 1 {name=l241 sig_type=std_logic lab=bit0_d}
-C {lab_pin.sym} 2920 680 0 0 {name=l242 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2960 650 0 1 {name=l243 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2960 680 0 1 {name=l244 sig_type=std_logic lab=vdd}
-T {unit} 3010 710 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2940 850 0 0 {name=Msel4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2960 880 0 1 {name=l245 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 2920 850 0 0 {name=l246 sig_type=std_logic lab=trim4_n}
