@@ -2,17 +2,25 @@
 * fixture.spice   Bench surroundings of the TANSY macro
 * ============================================================================
 
-* IBIAS sink from a kit NMOS mirror, EN and TRIM through 2 kohm, CLK into a
-* kit buffer and 20 fF. The reference current is a parameter.
+* IBIAS sink of kit NMOS, EN and TRIM through 2 kohm, CLK into a kit buffer
+* and 20 fF. The reference current and its rise time are parameters.
 
 .subckt tansy_fixture vdd vss en_drive trim4_drive trim3_drive trim2_drive
-+                     trim1_drive trim0_drive clk reference=1u
++                     trim1_drive trim0_drive clk reference=1u rise=1n
 
 * reference sink
-vref_supply  ref_top vss  {vdd}
-iref_source  ref_top ref_gate {reference}
-xsink_diode  ref_gate ref_gate vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
-xsink        ibias ref_gate vss vss    sg13_lv_nmos w=1u l=2u ng=1 m=1
+* A low-voltage cascode mirror. The kit's long NMOS have a low output
+* resistance, so the mirror devices keep a Vds near 0.2 V on both sides and
+* the cascodes take the pin's swing. 1% of the reference from 0.3 to 1.0 V
+* at tt, ss and ff, -40 to 85 C.
+iref_source  vss ref_d pwl(0 0 {rise} {reference})
+icas_source  vss cas   pwl(0 0 {rise} {reference})
+xref_c       ref_d cas ref_x vss    sg13_lv_nmos w=4u l=4u ng=1 m=1
+xref_m       ref_x ref_d vss vss    sg13_lv_nmos w=2u l=8u ng=1 m=1
+xcas_bias    cas cas vss vss        sg13_lv_nmos w=0.6u l=8u ng=1 m=1
+vsink        ibias sink_d 0
+xsink_c      sink_d cas sink_x vss  sg13_lv_nmos w=4u l=4u ng=1 m=1
+xsink_m      sink_x ref_d vss vss   sg13_lv_nmos w=2u l=8u ng=1 m=1
 
 * source resistance
 ren    en_drive    en    2k
