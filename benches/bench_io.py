@@ -3,6 +3,7 @@
 # =============================================================================
 
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -27,10 +28,58 @@ def supply():
     return float(value)
 
 
+def reference():
+    """Bench reference current of the current corner."""
+    value = os.environ.get("SIGNOFF_IREF")
+    if value is None:
+        raise SystemExit("SIGNOFF_IREF is not set")
+    return float(value)
+
+
+def report_ibias(currents):
+    """Print the sink current farthest from the corner's reference."""
+    if not currents:
+        raise SystemExit("no sink current was measured")
+    worst = max(currents, key=lambda current: abs(current / reference() - 1))
+    report("ibias_ua", worst * 1e6, 4)
+    report("ibias_error_pct", (worst / reference() - 1) * 100, 3)
+
+
+SPANS = {}
+
+
 def waveform(name, *signals):
     """Time and the named signals of one wrdata file in the run folder."""
     columns = measure.read_columns(os.path.join(run_dir(), name))
-    return [columns["time"]] + [measure.column(columns, signal) for signal in signals]
+    time = columns["time"]
+    SPANS[name] = time[-1] - time[0]
+    return [time] + [measure.column(columns, signal) for signal in signals]
+
+
+def cpu_seconds(log="run.log"):
+    """CPU seconds of every transient in the deck's log.
+
+    The deck runs 'rusage trantime' after each transient and a reset before
+    the next, so each line counts one transient only.
+    """
+    path = os.path.join(run_dir(), log)
+    if not os.path.isfile(path):
+        raise SystemExit(f"no ngspice log at {path}")
+    times = [float(value) for value in re.findall(r"^Transient analysis time = (\S+)", open(path).read(), re.M)]
+    if not times:
+        raise SystemExit(f"no transient analysis time in {path}")
+    return sum(times)
+
+
+def report_cost(log="run.log"):
+    """Print the simulated time of the waveforms read and the CPU time it took."""
+    if not SPANS:
+        raise SystemExit("no waveform was read, so the simulated time is unknown")
+    simulated = sum(SPANS.values()) * 1e6
+    cpu = cpu_seconds(log)
+    report("sim_us", simulated, 2)
+    report("cpu_s", cpu, 1)
+    report("cpu_s_per_us", cpu / simulated, 3)
 
 
 def report(name, value, digits=4):

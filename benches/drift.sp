@@ -2,39 +2,39 @@
 .include $ROOT/spice/tansy.spice
 .include $ROOT/benches/fixture.spice
 
-.param code = 0 supply = {vdd}
+* Codes 0, 16 and 31 follow each other in one run, each held about three
+* periods of the slowest condition (ss, 1.1 V, -40 C), after a lead-in that
+* holds the start-up. The last whole period of each hold is measured.
+.param supply = {vdd} lead = 1.5u hold0 = 2.7u hold16 = 1.8u hold31 = 1.5u
+.param up16 = {lead+hold0} up31 = {lead+hold0+hold16} stop = {lead+hold0+hold16+hold31}
 
 vdd   vdd 0 {supply}
 vss   vss 0 0
 ven   en_drive 0 pwl(0 0 0.2u 0 0.201u {supply})
-vt4   t4 0 {supply*floor(code/16)}
-vt3   t3 0 {supply*(floor(code/8)-2*floor(code/16))}
-vt2   t2 0 {supply*(floor(code/4)-2*floor(code/8))}
-vt1   t1 0 {supply*(floor(code/2)-2*floor(code/4))}
-vt0   t0 0 {supply*(code-2*floor(code/2))}
+vt4   t4 0 pwl(0 0 {up16} 0 {up16+1n} {supply})
+vt3   t3 0 pwl(0 0 {up31} 0 {up31+1n} {supply})
+vt2   t2 0 pwl(0 0 {up31} 0 {up31+1n} {supply})
+vt1   t1 0 pwl(0 0 {up31} 0 {up31+1n} {supply})
+vt0   t0 0 pwl(0 0 {up31} 0 {up31+1n} {supply})
 xfix  vdd vss en_drive t4 t3 t2 t1 t0 clk tansy_fixture reference={iref}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach code 0 16 31
-  alterparam code=$code
-  reset
-  tran 1n 7u
-  wrdata drift_here_code{$code}.txt v(clk) v(xfix.xdut.xcore.ramp1) v(xfix.xdut.xcore.xdac.steer1)
-+        v(xfix.xdut.xcore.xdac.sum)
-end
+reset
+tran 1n 7.5u
+rusage trantime
+wrdata drift_here.txt v(clk) v(xfix.xdut.xcore.ramp1) v(xfix.xdut.xcore.xdac.steer1) v(xfix.xdut.xcore.xdac.sum)
++      i(v.xfix.xsink.vsink)
 
 * Reference condition at the same corner. A reset reloads the deck's own
 * temperature, so the option follows it.
 alterparam supply=1.2
-foreach code 0 16 31
-  alterparam code=$code
-  reset
-  option temp=27
-  tran 1n 7u
-  wrdata drift_nominal_code{$code}.txt v(clk)
-end
+reset
+option temp=27
+tran 1n 7.5u
+rusage trantime
+wrdata drift_nominal.txt v(clk) i(v.xfix.xsink.vsink)
 .endc
 .end

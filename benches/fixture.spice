@@ -9,18 +9,7 @@
 +                     trim1_drive trim0_drive clk reference=1u rise=1n
 
 * reference sink
-* A low-voltage cascode mirror. The kit's long NMOS have a low output
-* resistance, so the mirror devices keep a Vds near 0.2 V on both sides and
-* the cascodes take the pin's swing. 1% of the reference from 0.3 to 1.0 V
-* at tt, ss and ff, -40 to 85 C.
-iref_source  vss ref_d pwl(0 0 {rise} {reference})
-icas_source  vss cas   pwl(0 0 {rise} {reference})
-xref_c       ref_d cas ref_x vss    sg13_lv_nmos w=4u l=4u ng=1 m=1
-xref_m       ref_x ref_d vss vss    sg13_lv_nmos w=2u l=8u ng=1 m=1
-xcas_bias    cas cas vss vss        sg13_lv_nmos w=0.6u l=8u ng=1 m=1
-vsink        ibias sink_d 0
-xsink_c      sink_d cas sink_x vss  sg13_lv_nmos w=4u l=4u ng=1 m=1
-xsink_m      sink_x ref_d vss vss   sg13_lv_nmos w=2u l=8u ng=1 m=1
+xsink  ibias vss tansy_sink reference={reference} rise={rise}
 
 * source resistance
 ren    en_drive    en    2k
@@ -38,4 +27,23 @@ vload_supply load_vdd vss {vdd}
 xload   clk_load clk load_vdd vss sg13g2_buf_1
 cload   clk vss 20f
 
+.ends
+
+* ----------------------------------------------------------------------------
+* IBIAS sink
+* ----------------------------------------------------------------------------
+* A low-voltage cascode mirror. The kit's long NMOS have a low output
+* resistance, so the mirror devices keep a Vds near 0.2 V on both sides and
+* the cascodes take the pin's swing. Within 1% of the reference from 0.3 to
+* 1.0 V at tt, ss and ff, -40 to 85 C. vsink measures the current delivered.
+
+.subckt tansy_sink ibias vss reference=1u rise=1n
+iref_source  vss ref_d pwl(0 0 {rise} {reference})
+icas_source  vss cas   pwl(0 0 {rise} {reference})
+xref_c       ref_d cas ref_x vss    sg13_lv_nmos w=4u l=4u ng=1 m=1
+xref_m       ref_x ref_d vss vss    sg13_lv_nmos w=2u l=8u ng=1 m=1
+xcas_bias    cas cas vss vss        sg13_lv_nmos w=0.6u l=8u ng=1 m=1
+vsink        ibias sink_d 0
+xsink_c      sink_d cas sink_x vss  sg13_lv_nmos w=4u l=4u ng=1 m=1
+xsink_m      sink_x ref_d vss vss   sg13_lv_nmos w=2u l=8u ng=1 m=1
 .ends

@@ -21,8 +21,9 @@ set wr_vecnames
 foreach scale 0.7 1 1.3
   alterparam scale=$scale
   reset
-  tran 1n 6u
-  wrdata iref_scale{$scale}.txt v(clk) v(xfix.xdut.vref)
+  tran 1n 5.5u
+  rusage trantime
+  wrdata iref_scale{$scale}.txt v(clk) v(xfix.xdut.vref) i(v.xfix.xsink.vsink)
 end
 .endc
 .end

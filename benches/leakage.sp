@@ -21,10 +21,7 @@ vdd_dac    s_dac   0 {vdd}
 vdd_cmp1   s_cmp1  0 {vdd}
 vdd_cmp2   s_cmp2  0 {vdd}
 vdd_latch  s_latch 0 {vdd}
-vref_b     b_top   0 {vdd}
-ib_ref     b_top   b_gate {iref}
-xb_diode   b_gate b_gate vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
-xb_sink    b_ibias b_gate vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
+xb_sink    b_ibias vss tansy_sink reference={iref}
 xb_dac     s_dac vss b_ibias vss t4 t3 t2 t1 t0 b_phi1 b_phi2 b_vref b_vbp b_ramp1 b_ramp2 tansy_dac
 xb_cmp1    s_cmp1 vss b_ramp1 b_vref b_vbp vss b_set tansy_comp
 xb_cmp2    s_cmp2 vss b_ramp2 b_vref b_vbp vss b_reset tansy_comp
@@ -40,6 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n 3u
-wrdata leakage.txt v(clk) i(vdd) i(vdd_dac) i(vdd_cmp1) i(vdd_cmp2) i(vdd_latch)
+rusage trantime
+wrdata leakage.txt v(clk) i(vdd) i(vdd_dac) i(vdd_cmp1) i(vdd_cmp2) i(vdd_latch) i(v.xfix.xsink.vsink)
 .endc
 .end

@@ -1,13 +1,13 @@
-* range.sp   Every trim code, in four runs of eight, each code held three slow periods
+* range.sp   Every trim code, in four runs of eight, each code held two slow periods
 .include $ROOT/spice/tansy.spice
 .include $ROOT/benches/fixture.spice
 
 * Run seg counts codes 8*seg to 8*seg+7: bits 4 and 3 stay at seg, bits 2
-* to 0 count up from 0 at lead, one code every hold. The hold is three
-* periods of code 0 at the slow corner, so each code leaves a clean last
-* period; the lead-in also holds the start-up. Four short runs, not one
-* long one, so that a rerun after a solver stall repeats eight codes only.
-.param lead = 3u hold = 2.4u seg = 0
+* to 0 count up from 0 at lead, one code every hold. The hold is 2.2
+* periods of the run's first code at the slow corner, so the last whole
+* period of each hold starts after the code has changed.
+.param seg = 0 lead = 1.5u
+.param hold = {seg == 0 ? 1.8u : seg == 1 ? 1.5u : seg == 2 ? 1.3u : 1.15u}
 
 vdd   vdd 0 {vdd}
 vss   vss 0 0
@@ -26,8 +26,20 @@ set wr_vecnames
 foreach seg 0 1 2 3
   alterparam seg=$seg
   reset
-  tran 1n 22.2u
-  wrdata range_seg{$seg}.txt v(clk)
+  if $seg = 0
+    tran 1n 16u
+  end
+  if $seg = 1
+    tran 1n 13.6u
+  end
+  if $seg = 2
+    tran 1n 12u
+  end
+  if $seg = 3
+    tran 1n 10.8u
+  end
+  rusage trantime
+  wrdata range_seg{$seg}.txt v(clk) i(v.xfix.xsink.vsink)
 end
 .endc
 .end

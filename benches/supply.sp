@@ -22,7 +22,8 @@ foreach code 16 31
   alterparam code=$code
   reset
   tran 1n 6u
-  wrdata supply_code{$code}.txt v(clk) i(vdd) v(xfix.xdut.xcore.ramp1)
+  rusage trantime
+  wrdata supply_code{$code}.txt v(clk) i(vdd) v(xfix.xdut.xcore.ramp1) i(v.xfix.xsink.vsink)
 end
 .endc
 .end

@@ -3,9 +3,10 @@
 # =============================================================================
 
 import os
+import subprocess
+import sys
 
-from bench_io import ROOT, measure, report, run_dir
-from spice_run import environment, simulate
+from bench_io import ROOT, measure, report, report_cost, run_dir, waveform
 
 TARGET    = 2.0e6
 ENABLE    = 0.2e-6
@@ -14,6 +15,8 @@ AFTER     = 3            # whole periods needed after done
 STOP      = 236e-6
 
 DECK = """* trim search, controller through d_cosim
+.include {header}
+.include {netlist}
 .include $ROOT/spice/tansy.spice
 .include $ROOT/benches/fixture.spice
 
@@ -43,15 +46,29 @@ adac   [trim4 trim3 trim2 trim1 trim0 done no_clock]
 .model to_analog  dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model trim_cosim d_cosim(simulation="{library}")
 
+* XSPICE devices cut trtol to 1, which only adds time points
+.option xtrtol=7
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n {stop}
+rusage trantime
 wrdata trim.txt v(clk) v(done_a) v(no_clock_a) v(trim4_drive) v(trim3_drive) v(trim2_drive) v(trim1_drive) v(trim0_drive)
 .endc
 .end
 """
+
+
+
+
+def environment(name):
+    """A variable that signoff must have set."""
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set")
+    return value
 
 
 folder = run_dir()
@@ -60,14 +77,22 @@ library = os.path.join(ROOT, "build", "cosim", "tansy_trim_cosim.so")
 if not os.path.isfile(library):
     raise SystemExit(f"no controller library at {library}; run make cosim")
 
-simulate("trim", DECK.format(vdd=vdd, half=vdd / 2, iref=environment("SIGNOFF_IREF"),
-                             enable=ENABLE, enable_end=ENABLE + 1e-9, release=RELEASE,
-                             release_end=RELEASE + 1e-9, library=library, stop=STOP))
+deck = DECK.format(vdd=vdd, half=vdd / 2, iref=environment("SIGNOFF_IREF"), header=environment("SIGNOFF_HEADER"),
+                   netlist=environment("SIGNOFF_NETLIST"), enable=ENABLE, enable_end=ENABLE + 1e-9,
+                   release=RELEASE, release_end=RELEASE + 1e-9, library=library, stop=STOP)
+with open(os.path.join(folder, "trim.sp"), "w") as handle:
+    handle.write(deck.replace("$ROOT", ROOT))
+with open(os.path.join(folder, "trim.log"), "w") as log:
+    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                            stdin=subprocess.DEVNULL)
+text = open(os.path.join(folder, "trim.log")).read()
+if result.returncode != 0 or "rror" in text or "imestep too small" in text:
+    sys.stdout.write(text[-3000:])
+    raise SystemExit(f"ngspice failed on trim.sp (exit code {result.returncode})")
 
 # search result
 signals = ["v(clk)", "v(done_a)", "v(no_clock_a)"] + [f"v(trim{bit}_drive)" for bit in range(4, -1, -1)]
-columns = measure.read_columns(os.path.join(folder, "trim.txt"))
-time, clk, done, stopped, *bits = [columns["time"]] + [measure.column(columns, name) for name in signals]
+time, clk, done, stopped, *bits = waveform("trim.txt", *signals)
 done_edges = measure.crossings(time, done, vdd / 2, "rise")
 if not done_edges:
     raise SystemExit("done never rose")
@@ -86,3 +111,4 @@ report("done_us", done_edges[0] * 1e6, 3)
 report("periods_after_done", len(edges) - 1, 0)
 report("f_mhz", frequency / 1e6, 4)
 report("error_pct", abs(frequency / TARGET - 1) * 100, 3)
+report_cost("trim.log")

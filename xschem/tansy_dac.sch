@@ -304,3 +304,33 @@ C {lab_pin.sym} 3760 1190 0 0 {name=l318 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 3800 1220 0 1 {name=l319 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3800 1190 0 1 {name=l320 sig_type=std_logic lab=vss}
 T {about 5 uA, slow enough to stop on the level} 3850 1220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 0 0 0 {name=Mdump4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 30 0 1 {name=l400 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4180 0 0 0 {name=l401 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 4220 -30 0 1 {name=l402 sig_type=std_logic lab=bit4_d}
+C {lab_pin.sym} 4220 0 0 1 {name=l403 sig_type=std_logic lab=vdd}
+T {dumps the bit to VSS when off, so its units stay saturated} 4270 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 170 0 0 {name=Mdump3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 200 0 1 {name=l404 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4180 170 0 0 {name=l405 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 4220 140 0 1 {name=l406 sig_type=std_logic lab=bit3_d}
+C {lab_pin.sym} 4220 170 0 1 {name=l407 sig_type=std_logic lab=vdd}
+T {dump, static} 4270 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 340 0 0 {name=Mdump2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 370 0 1 {name=l408 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4180 340 0 0 {name=l409 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 4220 310 0 1 {name=l410 sig_type=std_logic lab=bit2_d}
+C {lab_pin.sym} 4220 340 0 1 {name=l411 sig_type=std_logic lab=vdd}
+T {dump, static} 4270 370 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 510 0 0 {name=Mdump1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 540 0 1 {name=l412 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4180 510 0 0 {name=l413 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 4220 480 0 1 {name=l414 sig_type=std_logic lab=bit1_d}
+C {lab_pin.sym} 4220 510 0 1 {name=l415 sig_type=std_logic lab=vdd}
+T {dump, static} 4270 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 680 0 0 {name=Mdump0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 710 0 1 {name=l416 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4180 680 0 0 {name=l417 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 4220 650 0 1 {name=l418 sig_type=std_logic lab=bit0_d}
+C {lab_pin.sym} 4220 680 0 1 {name=l419 sig_type=std_logic lab=vdd}
+T {dump, static} 4270 710 0 0 0.18 0.18 {}
