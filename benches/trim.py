@@ -12,7 +12,7 @@ TARGET    = 2.0e6
 ENABLE    = 0.2e-6
 RELEASE   = 1.0e-6
 AFTER     = 3            # whole periods needed after done
-STOP      = 236e-6
+STOP      = 230e-6
 
 DECK = """* trim search, controller through d_cosim
 .include {header}

@@ -169,3 +169,83 @@ In the CI run of commit ccb6098 (``.ci/run`` on a clean clone, 8 cores),
 17 transients in 12 of the 41 bench runs stalled once and ran through on
 their second attempt, at reltol = 1e-4; none needed the third, and no trim
 run stalled. The whole run took 55 minutes and ended with SIGNOFF OPEN.
+
+2 Repairs after the Review of the First Circuit
+================================================
+
+The review of the first circuit found a start-up with a second stable
+state, a bench reference 10% off, a resistor 2% low and a sign-off too
+costly for a two-core machine. The notes below give what was found on the
+way to each repair, with the run that showed it. Figures are from the
+schematic.
+
+2.1 Bench sink with a low output resistance
+-------------------------------------------
+
+The first fixture sank IBIAS through an uncascoded kit NMOS mirror of
+1/2 um, which gave 1.032 uA at 0.4 V, 1.073 uA at 0.5 V and 1.147 uA at
+0.7 V on its drain at typical. A cascode alone did not fix it. With the
+mirror devices at 2/8 um and cascodes of 4/1 um, a DC sweep of the pin from
+0.3 to 1.3 V still moved the current by 0.8% at typical, because the mirror
+devices sat at 0.19 V of Vds, near the edge of saturation, where the kit's
+long NMOS have a low output resistance. Wider mirror devices were worse
+(3 to 7% off), because the reference side's cascode then left triode too
+late. The sink is now a low-voltage cascode mirror with 2/8 um mirror
+devices, 4/4 um cascodes and a 0.6/8 um cascode bias diode fed from its own
+copy of the reference. Swept by hand at tt, ss and ff, each at -40, 27 and
+85 C, it stays within 0.55% of the reference from 0.3 to 1.0 V (0.90% at ff
+and 85 C, 1.04% at 1.3 V, which the pin never reaches because VBP sits a
+PMOS threshold below VDD). Every bench prints the current that it delivered
+(``ibias_ua``).
+
+2.2 Threshold resistor
+----------------------
+
+Eight rppd segments of 0.5 by 96 um gave 391 kohm at typical. A DC run of
+one segment at 1 uA gave 507.8 ohm per um of length, so the segments are
+now 98.2 um long. The eight in series read 400.06 kohm at typical and 1 uA
+in a DC run with the body at VSS.
+
+2.3 Unit groups and the shared width draw
+-----------------------------------------
+
+The kit's mismatch model scales the threshold and mobility errors with
+the square root of m times W times L, but draws the width and length errors
+once for an instance. An input diode of 28 copies written with m=28 carried
+the width error of one 0.3 um unit. Each group of units is now one device
+of the whole width with one finger per unit (ng), for example the bit 4
+group as 4.8/20 um with ng=16. In a DC run at -40, 27 and 85 C it carried
+the current of sixteen 0.3/20 um units within 1e-5, while one plain
+4.8/20 um device carried 27% less, because the narrow-width effect is taken
+per finger. The DAC went from 80 to 47 transistors, and the ``supply``
+bench at typical from 59 s to 39 s with the same figures.
+
+2.4 Bits switched off at their drains
+-------------------------------------
+
+A bit that was switched off left its units with no current path, so their
+drains rose to VDD and the long units went into triode. Switching a bit on
+or off then moved a large part of its channel charge through the gate onto
+VBP, which holds about 550 um^2 of gate and recovers over microseconds. In
+a scratch run of codes 0 to 7 at typical, 1.2 V, 27 C, each held 4 us, the
+first whole period after the change to code 4 was 1.1% short of the settled
+one, and the periods after codes 2, 5 and 6 still moved by 0.1 to 0.2%
+two periods later. Each bit now has a second switch that takes its current
+to VSS while the bit is off, so its units stay saturated and their drains
+move by only a few hundred millivolts. In the same run the first whole
+period after every change was within 0.1% of the settled one and every
+later period within 0.01%. The dumped current adds at most 0.55 uA at code
+0 and nothing at code 31, and nothing at all with EN low, because VBP then
+turns the units off.
+
+2.5 A reset undoes option lines
+-------------------------------
+
+An ``option`` line in a deck's control section before a ``reset`` has no
+effect on the transient that follows, because the reset reloads the deck's
+``.option`` line. Three variants of a stalled range run (trapezoidal,
+second-order Gear, reltol 1e-4) written that way stalled at the same time
+point as the original. With the option after the reset, each ran through.
+Every bench now sets its options only through the configuration, and a
+deck that must change one does it after the reset, as the drift bench does
+for the temperature.
