@@ -18,6 +18,7 @@ PYTHON     ?= python3
 all: netlists cosim
 
 include mk/cosim.mk
+include mk/accuracy.mk
 
 # -----------------------------------------------------------------------------
 # Leaf cells from xschem

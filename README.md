@@ -132,5 +132,9 @@ The tests (measurement code and the controller's own testbench and d_cosim runs)
 
     make test
 
+The integration setting of the benches is checked against a reference with the command below. It simulates the schematic of the whole macro in the bench fixture at typical, 1.2 V and 27 C, at codes 0, 16 and 31 for 10 us, once with Gear 2 at reltol = 1e-4 and a largest step of 0.25 ns and once with each setting in `ACCURACY_SETTINGS` (default `gear2_1e4_t1_4n`, the sweep is `ACCURACY_SWEEP` in `mk/accuracy.mk`). It prints the mean frequency after 3 us of both runs, their difference in percent and the transient CPU seconds per simulated microsecond, and fails when a run stalls, a figure is missing or a setting is more than 0.2% off at any code.
+
+    make accuracy
+
 One bench at one corner runs with `signoff sim signoff/tansy.toml BENCH --corner typical`. `make plots` redraws the curves in `doc/` from the last signoff run and needs matplotlib.
 
