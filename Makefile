@@ -19,6 +19,7 @@ all: netlists cosim
 
 include mk/cosim.mk
 include mk/crossings.mk
+include mk/accuracy.mk
 
 # -----------------------------------------------------------------------------
 # Leaf cells from xschem
