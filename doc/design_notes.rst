@@ -249,3 +249,48 @@ point as the original. With the option after the reset, each ran through.
 Every bench now sets its options only through the configuration, and a
 deck that must change one does it after the reset, as the drift bench does
 for the temperature.
+
+2.6 Accuracy of the bench setting
+---------------------------------
+
+``make accuracy`` simulates the whole macro at typical, 1.2 V and 27 C, at
+codes 0, 16 and 31 for 10 us, with a reference setting (second-order Gear,
+reltol 1e-4, largest step 0.25 ns) and with the setting under test, and
+compares the mean frequency after 3 us. The benches of the first circuit
+(backward Euler, reltol 1e-3, 1 ns) ran 0.130%, 0.199% and 0.258% fast,
+outside the 0.2% that the comparison allows. The sweep in that target
+showed that the tolerance matters more than the step: second-order Gear
+at reltol 1e-3 was 0.38% off even at 1 ns. ngspice's default charge
+tolerance (1e-14 C) is larger than reltol times the charge on any node of
+the core, so the truncation-error control never shortened a step and the
+largest step alone set the error. With trtol = 1 the control acts again.
+The benches now run second-order Gear at reltol 1e-4 with trtol = 1 and a
+largest step of 4 ns (``tran 4n STOP 0 4n``), which agreed with the
+reference within 0.021%, 0.039% and 0.055% at 1.86 CPU seconds per
+simulated microsecond, against 3.28 for the first setting. A 2 ns step was
+within 0.014% at 2.13 s, and an 8 ns step within 0.156% at 2.07 s, because
+the control then shortens more steps. The trim deck already ran at trtol = 1,
+which ngspice sets for XSPICE devices, so ``xtrtol`` is not used there.
+
+2.7 Solver stalls at the latch
+------------------------------
+
+The 'timestep too small' stops of the first circuit come from a Newton
+solution that turns into NaN. In a run that reproduces one (typical,
+1.32 V, -40 C, code 31, the first setting, a stop at 6.573 us), the first
+failed attempt was a whole 1 ns step that contained the latch flip. Every
+MOS still had finite biases after that attempt, and every one read NaN after
+the retries, which cut the step by eight each time down to 1.25e-21 s. The
+kit's PSP 103 model has no voltage limiting, so ngspice can't hold back a
+runaway Newton step on these devices, and the node that ngspice names is
+only the first unknown in its list. The gate noise node of the model, the
+edges of the bench's sources and bare inner nets were each ruled out in
+scratch runs. The first setting had no working step control (section 2.6),
+so steps of a whole nanosecond ran through latch flips. With the present
+setting the control shortens the steps at each flip. Twelve scratch runs of
+7 us (codes 0, 16 and 31 at typical, 1.32 V, -40 C; ss at 1.2 V, 27 C; ff at
+1.1 V, 85 C; ss at 1.1 V, -40 C) and the three runs of ``make accuracy``
+gave no stall, where the first setting stalled in one of the twelve. Other
+settings with step control still stalled now and then (second-order Gear at
+reltol 1e-4 and 1 ns once at typical, code 31, 8.900 us), so the device or
+matrix entry that first gives the NaN is not known.

@@ -1,0 +1,55 @@
+# =============================================================================
+# cost.py   Counted CPU table of a signoff run, one row a bench
+# =============================================================================
+
+import glob
+import os
+import re
+import sys
+
+
+def printed(folder):
+    """sim_us and cpu_s that a bench run printed, from its post or command log."""
+    for log in ("post.log", "command.log"):
+        path = os.path.join(folder, log)
+        if os.path.isfile(path):
+            text = open(path).read()
+            values = dict(re.findall(r"^(sim_us|cpu_s) = (\S+)$", text, re.M))
+            if len(values) == 2:
+                return float(values["sim_us"]), float(values["cpu_s"])
+    return None
+
+
+def main():
+    root = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tansy"
+    benches = sorted(os.path.basename(path) for path in glob.glob(os.path.join(root, "spec", "*"))
+                     if os.path.isdir(path))
+    if not benches:
+        raise SystemExit(f"no bench folders under {root}/spec")
+
+    rows, total_us, total_cpu, silent = [], 0.0, 0.0, []
+    for bench in benches:
+        runs = sorted(path for path in glob.glob(os.path.join(root, "spec", bench, "*")) if os.path.isdir(path))
+        counted = [printed(run) for run in runs]
+        silent += [os.path.relpath(run, root) for run, value in zip(runs, counted) if value is None]
+        counted = [value for value in counted if value]
+        if not counted:
+            continue
+        simulated = sum(value[0] for value in counted)
+        cpu = sum(value[1] for value in counted)
+        rows.append((bench, len(runs), simulated / len(counted), cpu / simulated, cpu / 60))
+        total_us += simulated
+        total_cpu += cpu
+
+    print("| Bench | Runs | Simulated us a run | CPU s a simulated us | CPU minutes |")
+    print("|---|---|---|---|---|")
+    for bench, runs, simulated, rate, minutes in rows:
+        print(f"| `{bench}` | {runs} | {simulated:.1f} | {rate:.2f} | {minutes:.1f} |")
+    print(f"| all | {sum(row[1] for row in rows)} | {total_us:.0f} in all | {total_cpu / total_us:.2f} | "
+          f"{total_cpu / 60:.1f} |")
+    if silent:
+        print(f"\nRuns that printed no cost (failed or not counted): {', '.join(silent)}")
+
+
+if __name__ == "__main__":
+    main()
