@@ -21,7 +21,7 @@ set wr_vecnames
 foreach code 0 31
   alterparam code=$code
   reset
-  tran 1n 10u
+  tran 4n 10u 0 4n
   wrdata startup_code{$code}.txt v(clk) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc)
 end
 .endc

@@ -46,14 +46,11 @@ adac   [trim4 trim3 trim2 trim1 trim0 done no_clock]
 .model to_analog  dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model trim_cosim d_cosim(simulation="{library}")
 
-* XSPICE devices cut trtol to 1, which only adds time points
-.option xtrtol=7
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n {stop}
+tran 4n {stop} 0 4n
 rusage trantime
 wrdata trim.txt v(clk) v(done_a) v(no_clock_a) v(trim4_drive) v(trim3_drive) v(trim2_drive) v(trim1_drive) v(trim0_drive)
 .endc
