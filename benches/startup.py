@@ -1,41 +1,219 @@
 # =============================================================================
-# startup.py   First edge and settling figures from the startup runs
+# startup.py   First edge, settling and bias state of each start-up
 # =============================================================================
 
-from bench_io import measure, report, supply, waveform
+import os
+import re
 
-ENABLE    = 1.0e-6      # EN edge in the deck
-STEADY    = 4           # last periods that define steady state
-BRANCH_AT = 300e-9      # DR-2 probe time after EN
+from bench_io import measure, report, run_dir, supply, waveform
 
-first_edges, settles = [], []
-for code in (0, 31):
-    time, clk, vref, vbp, vbpc = waveform(f"startup_code{code}.txt", "v(clk)", "v(xfix.xdut.vref)",
-                                          "v(xfix.xdut.xcore.vbp)", "v(xfix.xdut.xcore.xdac.vbpc)")
-    edges = measure.rising_edges(time, clk, supply() / 2, start=ENABLE)
+SIGNALS = {
+    "vdd":   "v(vdd)",
+    "clk":   "v(clk)",
+    "en":    "v(xfix.en)",
+    "vref":  "v(xfix.xdut.vref)",
+    "vbp":   "v(xfix.xdut.xcore.vbp)",
+    "vbpc":  "v(xfix.xdut.xcore.xdac.vbpc)",
+    "boost": "v(xfix.xdut.xcore.xdac.boost)",
+    "ibias": "i(v.xfix.vsink)",
+    "probe": "v(rprobe)",
+}
+STATE = ("vref", "vbp", "vbpc")
+
+SUPPLY_LOW    = 1.1       # bottom of the supply range (V)
+SUPPLY_SLACK  = 1e-4      # lets a ramp that ends exactly at 1.1 V count (V)
+STEADY        = 4         # last periods of an EN step that define steady state
+BRANCH_AT     = 300e-9    # DR-2 probe time after EN
+PROBE_CURRENT = 1e-6      # ideal source into the second resistor
+TRANSIENTS    = 4         # 'rusage time' lines expected in the log
+DROPS         = ("drop50", "drop200", "drop1000")
+
+
+class CaseError(Exception):
+    """A start-up case that gave no figure."""
+
+
+# -----------------------------------------------------------------------------
+# Waveforms and segments
+# -----------------------------------------------------------------------------
+
+def load(name):
+    """Time and every saved signal of one transient."""
+    values = waveform(name, *SIGNALS.values())
+    trace = dict(zip(SIGNALS, values[1:]))
+    trace["time"] = values[0]
+    return trace
+
+
+def supply_in_range(trace):
+    """First moment at which the supply is at 1.1 V or more."""
+    level = SUPPLY_LOW - SUPPLY_SLACK
+    if trace["vdd"][0] >= level:
+        return trace["time"][0]
+    crossings = measure.crossings(trace["time"], trace["vdd"], level, "rise", hysteresis=0.0)
+    if not crossings:
+        raise CaseError(f"the supply never reaches {SUPPLY_LOW} V")
+    return crossings[0]
+
+
+def enable_edges(trace, edge):
+    """EN crossings of half the supply."""
+    return measure.crossings(trace["time"], trace["en"], supply() / 2, edge)
+
+
+def segment(trace, name, enable, stop):
+    """Edges, periods and final bias state of one start-up."""
+    time = trace["time"]
+    start = max(enable, supply_in_range(trace))
+    edges = measure.rising_edges(time, trace["clk"], supply() / 2, start=start, stop=stop)
+    if len(edges) < 4:
+        raise CaseError(f"{name}: {len(edges)} rising CLK edges after EN, too few to judge settling")
     spans = measure.periods(edges)
+
+    # bias state over the last whole period
+    state = {signal: measure.mean_between(time, trace[signal], edges[-2], edges[-1])
+             for signal in STATE + ("boost",)}
+    return {"name": name, "start": start, "edges": edges, "spans": spans, "state": state}
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def settle(case, steady):
+    """Worst period from the third on against steady, in percent."""
+    _, worst = measure.worst_deviation(case["spans"][2:], steady)
+    return abs(worst) * 100
+
+
+def state_deviation(case, reference):
+    """Worst deviation of VREF, VBP and VBPC from the EN step, in percent."""
+    return max(abs(case["state"][signal] / reference["state"][signal] - 1) * 100 for signal in STATE)
+
+
+def report_case(case, steady, reference=None):
+    """Per-case figures; return first edge, settling and state deviation."""
+    name = case["name"]
+    first_edge = (case["edges"][0] - case["start"]) * 1e6
+    settling = settle(case, steady)
+    report(f"first_edge_us_{name}", first_edge, 3)
+    report(f"settle_pct_{name}", settling, 3)
+    for signal in STATE:
+        report(f"{signal}_v_{name}", case["state"][signal], 4)
+    report(f"boost_v_{name}", case["state"]["boost"], 3)
+    if reference is None:
+        return first_edge, settling, None
+    deviation = state_deviation(case, reference)
+    report(f"state_pct_{name}", deviation, 3)
+    return first_edge, settling, deviation
+
+
+def step_case(trace, name, enable, stop):
+    """An EN step with the supply in range: its own steady state and DR-2 probes."""
+    case = segment(trace, name, enable, stop)
+    spans = case["spans"]
     if len(spans) < STEADY + 3:
-        raise SystemExit(f"code {code}: {len(spans)} periods after EN, too few to judge settling")
+        raise CaseError(f"{name}: {len(spans)} periods after EN, too few to judge settling")
+    case["steady"] = sum(spans[-STEADY:]) / STEADY
+    case["window"] = (case["edges"][-STEADY - 1], case["edges"][-1])
 
-    # steady state from the last periods, settling from the third on
-    steady = sum(spans[-STEADY:]) / STEADY
-    _, worst = measure.worst_deviation(spans[2:-STEADY], steady)
-    first_edges.append((edges[0] - ENABLE) * 1e6)
-    settles.append(abs(worst) * 100)
+    time, vref = trace["time"], trace["vref"]
+    vref_steady = measure.mean_between(time, vref, *case["window"])
+    vref_edge = measure.value_at(time, vref, case["edges"][0])
+    report(f"first_period_pct_{name}", (spans[0] / case["steady"] - 1) * 100, 2)
+    report(f"branch_pct_300ns_{name}", measure.value_at(time, vref, enable + BRANCH_AT) / vref_steady * 100, 1)
+    report(f"vref_first_edge_v_{name}", vref_edge, 4)
+    report(f"vref_first_edge_pct_{name}", vref_edge / vref_steady * 100, 1)
+    return case
 
-    # diagnostics
-    vref_steady = measure.mean_between(time, vref, edges[-STEADY - 1], edges[-1])
-    vref_edge = measure.value_at(time, vref, edges[0])
-    branch = measure.value_at(time, vref, ENABLE + BRANCH_AT) / vref_steady
-    report(f"first_edge_us_code{code}", first_edges[-1], 3)
-    report(f"settle_pct_code{code}", settles[-1], 3)
-    report(f"first_period_pct_code{code}", (spans[0] / steady - 1) * 100, 2)
-    report(f"branch_pct_300ns_code{code}", branch * 100, 1)
-    report(f"vref_first_edge_v_code{code}", vref_edge, 4)
-    report(f"vref_first_edge_pct_code{code}", vref_edge / vref_steady * 100, 1)
-    report(f"vref_steady_v_code{code}", vref_steady, 4)
-    report(f"vbp_v_code{code}", measure.value_at(time, vbp, edges[-1]), 4)
-    report(f"vbpc_v_code{code}", measure.value_at(time, vbpc, edges[-1]), 4)
 
-report("first_edge_us", max(first_edges), 3)
-report("settle_pct", max(settles), 3)
+def cpu_seconds():
+    """CPU time of every transient, from the 'rusage time' lines of the log."""
+    path = os.path.join(run_dir(), "run.log")
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise SystemExit(f"cannot read {path}: {error}")
+    times = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", text)]
+    if len(times) != TRANSIENTS:
+        raise SystemExit(f"{len(times)} analysis times in {path}, {TRANSIENTS} expected")
+    return sum(times)
+
+
+def main():
+    first_edges, settles, states, failures = [], [], [], []
+
+    def judge(run):
+        """Run one case; keep its figures, or its failure and go on."""
+        try:
+            first_edge, settling, deviation = run()
+        except (CaseError, measure.MeasureError) as error:
+            failures.append(str(error))
+            return
+        first_edges.append(first_edge)
+        settles.append(settling)
+        if deviation is not None:
+            states.append(deviation)
+
+    def enable_count(trace, name, rises, falls):
+        found = (len(enable_edges(trace, "rise")), len(enable_edges(trace, "fall")))
+        if found != (rises, falls):
+            raise SystemExit(f"{name}: {found[0]} EN rises and {found[1]} falls, {rises} and {falls} expected")
+
+    # EN step, code 31
+    trace = load("startup_code31.txt")
+    enable_count(trace, "code 31", 1, 0)
+    enable = enable_edges(trace, "rise")[0]
+
+    def step31():
+        case = step_case(trace, "code31", enable, None)
+        return report_case(case, case["steady"])
+    judge(step31)
+
+    # EN step, code 0, and the drops that follow it
+    trace = load("startup_code0.txt")
+    enable_count(trace, "code 0", len(DROPS) + 1, len(DROPS))
+    rises, falls = enable_edges(trace, "rise"), enable_edges(trace, "fall")
+    try:
+        step0 = step_case(trace, "code0", rises[0], falls[0])
+    except (CaseError, measure.MeasureError) as error:
+        raise SystemExit(f"code0: {error}; no reference for the other cases")
+    judge(lambda: report_case(step0, step0["steady"]))
+    for index, name in enumerate(DROPS):
+        stop = falls[index + 1] if index + 1 < len(falls) else None
+        report(f"en_low_ns_{name}", (rises[index + 1] - falls[index]) * 1e9, 1)
+        judge(lambda: report_case(segment(trace, name, rises[index + 1], stop), step0["steady"], step0))
+
+    # bias current and resistor, EN step at code 0
+    time = trace["time"]
+    ibias = measure.mean_between(time, trace["ibias"], *step0["window"])
+    resistance = measure.mean_between(time, trace["probe"], *step0["window"]) / PROBE_CURRENT
+    vref = measure.mean_between(time, trace["vref"], *step0["window"])
+    report("ibias_ua", ibias * 1e6, 4)
+    report("rref_kohm", resistance / 1e3, 2)
+    report("vref_ratio", vref / (ibias * resistance), 4)
+
+    # supply ramps with EN tied to the supply
+    for name in ("ramp1", "ramp20"):
+        trace = load(f"{name}.txt")
+        enable_count(trace, name, 1, 0)
+
+        def ramp():
+            case = segment(trace, name, enable_edges(trace, "rise")[0], None)
+            report(f"enable_us_{name}", case["start"] * 1e6, 3)
+            return report_case(case, step0["steady"], step0)
+        judge(ramp)
+
+    report("cpu_s", cpu_seconds(), 1)
+    if failures:
+        raise SystemExit("\n".join(failures))
+    report("first_edge_us", max(first_edges), 3)
+    report("settle_pct", max(settles), 3)
+    report("state_pct", max(states), 3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        raise SystemExit(f"startup: {error}")

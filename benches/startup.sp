@@ -1,28 +1,94 @@
-* startup.sp   First edge and settling after EN
+* startup.sp   Start-up after EN steps, supply ramps and EN drops
+
 .include $ROOT/spice/tansy.spice
 .include $ROOT/benches/fixture.spice
 
-.param code = 0
+* ----------------------------------------------------------------------------
+* Case parameters
+* ----------------------------------------------------------------------------
+* A step case holds the supply at {vdd} and pulls EN low until en_at. A ramp
+* case sets supply_start to 0, and with en_low at 0 EN stays tied to the
+* supply through the fixture's 2 kohm while both ramp over supply_rise.
 
-vdd   vdd 0 {vdd}
-vss   vss 0 0
-ven   en_drive 0 pwl(0 0 1u 0 1.001u {vdd})
-vt4   t4 0 {vdd*floor(code/16)}
-vt3   t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt2   t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt0   t0 0 {vdd*(code-2*floor(code/2))}
-xfix  vdd vss en_drive t4 t3 t2 t1 t0 clk tansy_fixture reference={iref}
+.param code         = 0
+.param supply_start = {vdd}
+.param supply_rise  = 1n
+.param en_low       = {vdd}
+.param en_at        = 0.2u
+.param drop1        = 8.2u
+.param width1       = 50n
+.param drop2        = 12.25u
+.param width2       = 200n
+.param drop3        = 16.45u
+.param width3       = 1u
+
+* ----------------------------------------------------------------------------
+* Sources
+* ----------------------------------------------------------------------------
+
+vdd  vdd 0 pwl(0 {supply_start} {supply_rise} {vdd})
+vss  vss 0 0
+
+* EN is written against the supply, so that 0 V here ties it to VDD.
+ven  en_drive vdd pwl(0 {-en_low} {en_at} {-en_low} {en_at+1n} 0
++                     {drop1} 0 {drop1+1n} {-en_low} {drop1+width1} {-en_low} {drop1+width1+1n} 0
++                     {drop2} 0 {drop2+1n} {-en_low} {drop2+width2} {-en_low} {drop2+width2+1n} 0
++                     {drop3} 0 {drop3+1n} {-en_low} {drop3+width3} {-en_low} {drop3+width3+1n} 0)
+
+* TRIM pins follow the supply as well.
+et4  t4 0 vdd 0 {floor(code/16)}
+et3  t3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
+et2  t2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
+et1  t1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+et0  t0 0 vdd 0 {code-2*floor(code/2)}
+
+xfix vdd vss en_drive t4 t3 t2 t1 t0 clk tansy_fixture reference={iref} rise={supply_rise}
+
+* resistor probe, same corner, ideal 1 uA
+iprobe vss rprobe 1u
+xprobe rprobe vss tansy_rref
+
+.save v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp)
++     v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.vsink) v(rprobe)
+
+* ----------------------------------------------------------------------------
+* Runs
+* ----------------------------------------------------------------------------
+* Every transient follows a reset, so each 'rusage time' line in the log
+* holds the CPU time of one transient.
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach code 0 31
-  alterparam code=$code
-  reset
-  tran 1n 10u
-  wrdata startup_code{$code}.txt v(clk) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc)
-end
+
+* EN step, code 31
+alterparam code=31
+reset
+tran 1n 6u
+rusage time
+wrdata startup_code31.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.vsink) v(rprobe)
+
+* EN step, code 0, then three EN drops
+alterparam code=0
+reset
+tran 1n 21.45u
+rusage time
+wrdata startup_code0.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.vsink) v(rprobe)
+
+* supply ramps, code 0
+alterparam supply_start=0
+alterparam en_low=0
+alterparam supply_rise=1u
+reset
+tran 1n 5.5u
+rusage time
+wrdata ramp1.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.vsink) v(rprobe)
+
+alterparam supply_rise=20u
+reset
+tran 1n 24.5u
+rusage time
+wrdata ramp20.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.vsink) v(rprobe)
 .endc
 .end

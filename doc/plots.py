@@ -78,8 +78,8 @@ def startup_plot():
         axes[1].plot(time, measure.column(columns, "v(xfix.xdut.vref)"), color=colour, lw=0.7)
     axes[0].set_ylabel("CLK (V)")
     axes[1].set_ylabel("VREF (V)")
-    axes[1].set_xlabel("time (us), EN rises at 1 us")
-    axes[1].set_xlim(0.8, 4)
+    axes[1].set_xlabel("time (us), EN rises at 0.2 us")
+    axes[1].set_xlim(0, 3.2)
     axes[0].legend(fontsize=8, loc="upper right")
     axes[0].set_title("Schematic, typical corner", fontsize=9)
     for axis in axes:
