@@ -304,3 +304,9 @@ C {lab_pin.sym} 3760 1190 0 0 {name=l318 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 3800 1220 0 1 {name=l319 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3800 1190 0 1 {name=l320 sig_type=std_logic lab=vss}
 T {about 5 uA, slow enough to stop on the level} 3850 1220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 1360 0 0 {name=Mbpc_clamp l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3800 1330 0 1 {name=l321 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 3760 1360 0 0 {name=l322 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 3800 1390 0 1 {name=l323 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3800 1360 0 1 {name=l324 sig_type=std_logic lab=vss}
+T {VBPC to VSS while boosting, cascodes stay on} 3850 1390 0 0 0.18 0.18 {}
