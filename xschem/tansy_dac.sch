@@ -310,3 +310,7 @@ C {lab_pin.sym} 3760 1360 0 0 {name=l322 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 3800 1390 0 1 {name=l323 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3800 1360 0 1 {name=l324 sig_type=std_logic lab=vss}
 T {VBPC to VSS while boosting, cascodes stay on} 3850 1390 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3780 1530 0 0 {name=Carm model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 3780 1500 0 1 {name=l325 sig_type=std_logic lab=det}
+C {lab_pin.sym} 3780 1560 0 1 {name=l326 sig_type=std_logic lab=vdd}
+T {10 fF, det follows a supply ramp with EN already high} 3850 1560 0 0 0.18 0.18 {}
