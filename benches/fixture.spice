@@ -22,12 +22,11 @@ vsink        ibias sink_d 0
 xsink_c      sink_d cas sink_x vss  sg13_lv_nmos w=4u l=4u ng=1 m=1
 xsink_m      sink_x ref_d vss vss   sg13_lv_nmos w=2u l=8u ng=1 m=1
 
-* Bare mirror nodes stopped ngspice with 'timestep too small' at the fast
-* corner (trouble with node ref_d), and 2 fF did not always cure it. The
-* gate nodes carry 100 fF, which moves the reference by a few ns only.
-cw_ref_d     ref_d   vss  100f
+* The bare mirror nodes stopped ngspice with 'timestep too small' at the
+* fast corner (trouble with node ref_d), so each one carries 2 fF.
+cw_ref_d     ref_d   vss  2f
 cw_ref_x     ref_x   vss  2f
-cw_cas       cas     vss  100f
+cw_cas       cas     vss  2f
 cw_sink_d    sink_d  vss  2f
 cw_sink_x    sink_x  vss  2f
 

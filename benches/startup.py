@@ -156,6 +156,7 @@ def main():
             states.append(deviation)
 
     def enable_count(trace, name, rises, falls):
+        """Stop unless EN moved as the deck schedules it."""
         found = (len(enable_edges(trace, "rise")), len(enable_edges(trace, "fall")))
         if found != (rises, falls):
             raise SystemExit(f"{name}: {found[0]} EN rises and {found[1]} falls, {rises} and {falls} expected")
