@@ -26,7 +26,7 @@ xb_dac     s_dac vss b_ibias vss t4 t3 t2 t1 t0 b_phi1 b_phi2 b_vref b_vbp b_ram
 xb_cmp1    s_cmp1 vss b_ramp1 b_vref b_vbp vss b_set tansy_comp
 xb_cmp2    s_cmp2 vss b_ramp2 b_vref b_vbp vss b_reset tansy_comp
 xb_ramp    vss b_ramp1 b_ramp2 b_rst1 b_rst2 tansy_ramp
-xb_latch   s_latch vss vss b_set b_reset b_clk b_phi1 b_phi2 b_rst1 b_rst2 tansy_latch
+xb_latch   s_latch vss vss b_vbp b_set b_reset b_clk b_phi1 b_phi2 b_rst1 b_rst2 tansy_latch
 xb_rref    b_vref vss tansy_rref
 vload_b    b_load_vdd 0 {vdd}
 xb_load    b_load b_clk b_load_vdd vss sg13g2_buf_1

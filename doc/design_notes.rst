@@ -169,3 +169,43 @@ In the CI run of commit ccb6098 (``.ci/run`` on a clean clone, 8 cores),
 17 transients in 12 of the 41 bench runs stalled once and ran through on
 their second attempt, at reltol = 1e-4; none needed the third, and no trim
 run stalled. The whole run took 55 minutes and ended with SIGNOFF OPEN.
+
+2 Compression of the First Step
+===============================
+
+The comparator and latch delay td compresses the frequency steps only by the
+part of it that does not follow the ramp slope. The figures below come from
+the schematic, in ``range`` runs with ``signoff sim`` and no mismatch at
+1.2 V and 27 C, or in scratch decks of codes 0, 1, 30 and 31 run by hand
+with the same options and each period taken after the code had settled.
+
+2.1 Comparator delay follows the slope
+--------------------------------------
+
+With the comparator alone in the delay path, the step from code 0 to 1 was
+2.349 % at slow (``range``, compression 6.02 %) and 2.33 % at typical in a
+scratch deck, against 2.3 % wanted at every corner. The delay share s was
+7.3 % at slow, and only about 0.8 of it compressed, because the first stage
+is still switching while its output slews. A 5 fF load on the first stage
+output added 15 ns at slow and moved the compression by 2.7 %, so it raised s
+more than the compression. The latch now takes each comparator output through
+a node that a current from VBP charges into a 2 um MIM, which adds about
+15 ns that does not depend on the ramp slope. At slow the step fell to
+2.228 % (compression 10.86 %) with s at 11.5 %.
+
+2.2 Range centre after the added delay
+--------------------------------------
+
+The added delay took f(30) at slow to 1.93 MHz with the 19 um MIM. The MIM
+is now 18 um square, which gives f(30) = 2.144 MHz at slow (7.2 % above
+2.00 MHz) and f(1) = 1.872 MHz at fast (6.9 % below it).
+
+2.3 Leakage of the long inverter
+--------------------------------
+
+The first inverter after each delay node used a 0.15/1 um NMOS to limit the
+current through it on the slow edge. The long device has a low threshold and
+raised the latch's disabled current from 10.5 nA to 22.6 nA at ff, 1.32 V and
+85 C (``leakage``, 39.4 nA in all). The NMOS is now a stack of two minimum
+devices, while the PMOS keeps L = 1 um to limit that current. The latch
+leaks 11.0 nA and the macro 27.8 nA.

@@ -16,6 +16,6 @@ xcmp2 vdd vss ramp2 vref vbp en reset_n tansy_comp
 xramp vss ramp1 ramp2 rst1 rst2 tansy_ramp
 
 * latch and clock buffer
-xlat  vdd vss en set_n reset_n clk phi1_n phi2_n rst1 rst2 tansy_latch
+xlat  vdd vss en vbp set_n reset_n clk phi1_n phi2_n rst1 rst2 tansy_latch
 
 .ends

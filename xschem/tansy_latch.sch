@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {============================================================
-tansy_latch.sch   SR latch, phase generation and CLK buffer
+tansy_latch.sch   SR latch, input delay, phase generation and CLK buffer
 ============================================================} -300 -320 0 0 0.3 0.3 {}
 C {iopin.sym} -260 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -260 -170 0 0 {name=p2 lab=vss}
 C {ipin.sym} -260 -140 0 0 {name=p3 lab=en}
+C {ipin.sym} -260 -125 0 0 {name=p11 lab=vbp}
 C {ipin.sym} -260 -110 0 0 {name=p4 lab=set_n}
 C {ipin.sym} -260 -80 0 0 {name=p5 lab=reset_n}
 C {opin.sym} -260 -50 0 0 {name=p6 lab=clk}
@@ -19,7 +20,7 @@ C {opin.sym} -260 40 0 0 {name=p9 lab=rst1}
 C {opin.sym} -260 70 0 0 {name=p10 lab=rst2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mq_pa l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=q}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=set_n}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=set_dn}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {minimum, leakage} 70 30 0 0 0.18 0.18 {}
@@ -31,7 +32,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {minimum, leakage} 70 200 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Mq_na l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 310 0 1 {name=l9 sig_type=std_logic lab=q}
-C {lab_pin.sym} -20 340 0 0 {name=l10 sig_type=std_logic lab=set_n}
+C {lab_pin.sym} -20 340 0 0 {name=l10 sig_type=std_logic lab=set_dn}
 C {lab_pin.sym} 20 370 0 1 {name=l11 sig_type=std_logic lab=q_x}
 C {lab_pin.sym} 20 340 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {stack} 70 370 0 0 0.18 0.18 {}
@@ -43,7 +44,7 @@ C {lab_pin.sym} 20 510 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {stack} 70 540 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=Mqn_pa l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 710 0 1 {name=l17 sig_type=std_logic lab=q_n}
-C {lab_pin.sym} -20 680 0 0 {name=l18 sig_type=std_logic lab=reset_n}
+C {lab_pin.sym} -20 680 0 0 {name=l18 sig_type=std_logic lab=reset_dn}
 C {lab_pin.sym} 20 650 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 680 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {minimum, leakage} 70 710 0 0 0.18 0.18 {}
@@ -61,7 +62,7 @@ C {lab_pin.sym} 20 1020 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {forces q low at EN low} 70 1050 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1190 0 0 {name=Mqn_na l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1160 0 1 {name=l29 sig_type=std_logic lab=q_n}
-C {lab_pin.sym} -20 1190 0 0 {name=l30 sig_type=std_logic lab=reset_n}
+C {lab_pin.sym} -20 1190 0 0 {name=l30 sig_type=std_logic lab=reset_dn}
 C {lab_pin.sym} 20 1220 0 1 {name=l31 sig_type=std_logic lab=qn_x}
 C {lab_pin.sym} 20 1190 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {stack of three} 70 1220 0 0 0.18 0.18 {}
@@ -257,3 +258,79 @@ C {lab_pin.sym} 1660 1190 0 0 {name=l158 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 1700 1220 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 1190 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {drives 20 fF plus a buffer in 1 ns} 1750 1220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mset_src l=4u w=1.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 0 0 0 {name=l162 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2120 30 0 1 {name=l163 sig_type=std_logic lab=set_s}
+C {lab_pin.sym} 2120 0 0 1 {name=l164 sig_type=std_logic lab=vdd}
+T {about 0.3 uA from VBP, slews the delay node} 2170 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 170 0 0 {name=Mset_pu l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 140 0 1 {name=l165 sig_type=std_logic lab=set_s}
+C {lab_pin.sym} 2080 170 0 0 {name=l166 sig_type=std_logic lab=set_n}
+C {lab_pin.sym} 2120 200 0 1 {name=l167 sig_type=std_logic lab=set_slow}
+C {lab_pin.sym} 2120 170 0 1 {name=l168 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 340 0 0 {name=Mset_pd l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 310 0 1 {name=l169 sig_type=std_logic lab=set_slow}
+C {lab_pin.sym} 2080 340 0 0 {name=l170 sig_type=std_logic lab=set_n}
+C {lab_pin.sym} 2120 370 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 340 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2100 510 0 0 {name=Cset model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 480 0 1 {name=l173 sig_type=std_logic lab=set_slow}
+C {lab_pin.sym} 2100 540 0 1 {name=l174 sig_type=std_logic lab=vss}
+T {about 6 fF, 15 ns that does not follow the ramp slope} 2170 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 680 0 0 {name=Mset_inv_p l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 650 0 1 {name=l175 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 680 0 0 {name=l176 sig_type=std_logic lab=set_slow}
+C {lab_pin.sym} 2120 710 0 1 {name=l177 sig_type=std_logic lab=set_dn}
+C {lab_pin.sym} 2120 680 0 1 {name=l178 sig_type=std_logic lab=vdd}
+T {long, limits the crowbar on the slow edge} 2170 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 850 0 0 {name=Mset_inv_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 820 0 1 {name=l179 sig_type=std_logic lab=set_dn}
+C {lab_pin.sym} 2080 850 0 0 {name=l180 sig_type=std_logic lab=set_slow}
+C {lab_pin.sym} 2120 880 0 1 {name=l181 sig_type=std_logic lab=set_inv_x}
+C {lab_pin.sym} 2120 850 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {stack} 2170 880 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=Mreset_src l=4u w=1.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 -30 0 1 {name=l183 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2500 0 0 0 {name=l184 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2540 30 0 1 {name=l185 sig_type=std_logic lab=reset_s}
+C {lab_pin.sym} 2540 0 0 1 {name=l186 sig_type=std_logic lab=vdd}
+T {about 0.3 uA from VBP, slews the delay node} 2590 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 170 0 0 {name=Mreset_pu l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 140 0 1 {name=l187 sig_type=std_logic lab=reset_s}
+C {lab_pin.sym} 2500 170 0 0 {name=l188 sig_type=std_logic lab=reset_n}
+C {lab_pin.sym} 2540 200 0 1 {name=l189 sig_type=std_logic lab=reset_slow}
+C {lab_pin.sym} 2540 170 0 1 {name=l190 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 340 0 0 {name=Mreset_pd l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 310 0 1 {name=l191 sig_type=std_logic lab=reset_slow}
+C {lab_pin.sym} 2500 340 0 0 {name=l192 sig_type=std_logic lab=reset_n}
+C {lab_pin.sym} 2540 370 0 1 {name=l193 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2540 340 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2520 510 0 0 {name=Creset model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 2520 480 0 1 {name=l195 sig_type=std_logic lab=reset_slow}
+C {lab_pin.sym} 2520 540 0 1 {name=l196 sig_type=std_logic lab=vss}
+T {about 6 fF, 15 ns that does not follow the ramp slope} 2590 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 680 0 0 {name=Mreset_inv_p l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 650 0 1 {name=l197 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2500 680 0 0 {name=l198 sig_type=std_logic lab=reset_slow}
+C {lab_pin.sym} 2540 710 0 1 {name=l199 sig_type=std_logic lab=reset_dn}
+C {lab_pin.sym} 2540 680 0 1 {name=l200 sig_type=std_logic lab=vdd}
+T {long, limits the crowbar on the slow edge} 2590 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 850 0 0 {name=Mreset_inv_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 820 0 1 {name=l201 sig_type=std_logic lab=reset_dn}
+C {lab_pin.sym} 2500 850 0 0 {name=l202 sig_type=std_logic lab=reset_slow}
+C {lab_pin.sym} 2540 880 0 1 {name=l203 sig_type=std_logic lab=reset_inv_x}
+C {lab_pin.sym} 2540 850 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {stack} 2590 880 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1020 0 0 {name=Mset_inv_m l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 990 0 1 {name=l205 sig_type=std_logic lab=set_inv_x}
+C {lab_pin.sym} 2080 1020 0 0 {name=l206 sig_type=std_logic lab=set_slow}
+C {lab_pin.sym} 2120 1050 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 1020 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {stack, leakage at EN low} 2170 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1020 0 0 {name=Mreset_inv_m l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 990 0 1 {name=l213 sig_type=std_logic lab=reset_inv_x}
+C {lab_pin.sym} 2500 1020 0 0 {name=l214 sig_type=std_logic lab=reset_slow}
+C {lab_pin.sym} 2540 1050 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2540 1020 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {stack, leakage at EN low} 2590 1050 0 0 0.18 0.18 {}

@@ -4,18 +4,26 @@
 
 * Every inner net gets at least 0.5 fF. Bare stack nodes made ngspice stop
 * with 'timestep too small' at switching events.
-cw_q         q        vss  1f
-cw_q_n       q_n      vss  1f
-cw_clk_n     clk_n    vss  1f
-cw_qb        qb       vss  0.5f
-cw_qd        qd       vss  0.5f
-cw_qdb       qdb      vss  0.5f
-cw_p1        p1       vss  0.5f
-cw_p2        p2       vss  0.5f
-cw_q_x       q_x      vss  0.5f
-cw_qn_x      qn_x     vss  0.5f
-cw_qn_y      qn_y     vss  0.5f
-cw_p1_x      p1_x     vss  0.5f
-cw_p2_x      p2_x     vss  0.5f
-cw_r1_x      r1_x     vss  0.5f
-cw_r2_x      r2_x     vss  0.5f
+cw_q           q           vss  1f
+cw_q_n         q_n         vss  1f
+cw_clk_n       clk_n       vss  1f
+cw_qb          qb          vss  0.5f
+cw_qd          qd          vss  0.5f
+cw_qdb         qdb         vss  0.5f
+cw_p1          p1          vss  0.5f
+cw_p2          p2          vss  0.5f
+cw_q_x         q_x         vss  0.5f
+cw_qn_x        qn_x        vss  0.5f
+cw_qn_y        qn_y        vss  0.5f
+cw_p1_x        p1_x        vss  0.5f
+cw_p2_x        p2_x        vss  0.5f
+cw_r1_x        r1_x        vss  0.5f
+cw_r2_x        r2_x        vss  0.5f
+cw_set_s       set_s       vss  0.5f
+cw_reset_s     reset_s     vss  0.5f
+cw_set_slow    set_slow    vss  1f
+cw_reset_slow  reset_slow  vss  1f
+cw_set_dn      set_dn      vss  1f
+cw_reset_dn    reset_dn    vss  1f
+cw_set_inv_x   set_inv_x   vss  0.5f
+cw_reset_inv_x reset_inv_x vss  0.5f
