@@ -11,14 +11,6 @@
 * reference sink
 xsink  ibias vss tansy_sink reference={reference} rise={rise}
 
-* The bare mirror nodes stopped ngspice with 'timestep too small' at the
-* fast corner (trouble with node ref_d), so each one carries 2 fF.
-cw_ref_d     ref_d   vss  2f
-cw_ref_x     ref_x   vss  2f
-cw_cas       cas     vss  2f
-cw_sink_d    sink_d  vss  2f
-cw_sink_x    sink_x  vss  2f
-
 * source resistance
 ren    en_drive    en    2k
 rtrim4 trim4_drive trim4 2k

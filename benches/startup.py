@@ -2,10 +2,8 @@
 # startup.py   First edge, settling and bias state of each start-up
 # =============================================================================
 
-import os
-import re
 
-from bench_io import measure, report, run_dir, supply, waveform
+from bench_io import measure, report, report_cost, supply, waveform
 
 SIGNALS = {
     "vdd":   "v(vdd)",
@@ -15,7 +13,7 @@ SIGNALS = {
     "vbp":   "v(xfix.xdut.xcore.vbp)",
     "vbpc":  "v(xfix.xdut.xcore.xdac.vbpc)",
     "boost": "v(xfix.xdut.xcore.xdac.boost)",
-    "ibias": "i(v.xfix.vsink)",
+    "ibias": "i(v.xfix.xsink.vsink)",
     "probe": "v(rprobe)",
 }
 STATE = ("vref", "vbp", "vbpc")
@@ -25,7 +23,6 @@ SUPPLY_SLACK  = 1e-4      # lets a ramp that ends exactly at 1.1 V count (V)
 STEADY        = 4         # last periods of an EN step that define steady state
 BRANCH_AT     = 300e-9    # DR-2 probe time after EN
 PROBE_CURRENT = 1e-6      # ideal source into the second resistor
-TRANSIENTS    = 4         # 'rusage time' lines expected in the log
 DROPS         = ("drop50", "drop200", "drop1000")
 
 
@@ -127,19 +124,6 @@ def step_case(trace, name, enable, stop):
     return case
 
 
-def cpu_seconds():
-    """CPU time of every transient, from the 'rusage time' lines of the log."""
-    path = os.path.join(run_dir(), "run.log")
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise SystemExit(f"cannot read {path}: {error}")
-    times = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", text)]
-    if len(times) != TRANSIENTS:
-        raise SystemExit(f"{len(times)} analysis times in {path}, {TRANSIENTS} expected")
-    return sum(times)
-
-
 def main():
     first_edges, settles, states, failures = [], [], [], []
 
@@ -205,7 +189,7 @@ def main():
             return report_case(case, step0["steady"], step0)
         judge(ramp)
 
-    report("cpu_s", cpu_seconds(), 1)
+    report_cost()
     if failures:
         raise SystemExit("\n".join(failures))
     report("first_edge_us", max(first_edges), 3)

@@ -49,13 +49,13 @@ iprobe vss rprobe 1u
 xprobe rprobe vss tansy_rref
 
 .save v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp)
-+     v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.vsink) v(rprobe)
++     v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.xsink.vsink) v(rprobe)
 
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
-* Every transient follows a reset, so each 'rusage time' line in the log
-* holds the CPU time of one transient.
+* Every transient follows a reset, so each 'rusage trantime' line in the
+* log holds the CPU time of one transient.
 
 .control
 set num_threads=1
@@ -65,30 +65,30 @@ set wr_vecnames
 * EN step, code 31
 alterparam code=31
 reset
-tran 1n 6u
-rusage time
-wrdata startup_code31.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.vsink) v(rprobe)
+tran 4n 6u 0 4n
+rusage trantime
+wrdata startup_code31.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.xsink.vsink) v(rprobe)
 
 * EN step, code 0, then three EN drops
 alterparam code=0
 reset
-tran 1n 21.45u
-rusage time
-wrdata startup_code0.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.vsink) v(rprobe)
+tran 4n 21.45u 0 4n
+rusage trantime
+wrdata startup_code0.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.xsink.vsink) v(rprobe)
 
 * supply ramps, code 0
 alterparam supply_start=0
 alterparam en_low=0
 alterparam supply_rise=1u
 reset
-tran 1n 5.5u
-rusage time
-wrdata ramp1.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.vsink) v(rprobe)
+tran 4n 5.5u 0 4n
+rusage trantime
+wrdata ramp1.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.xsink.vsink) v(rprobe)
 
 alterparam supply_rise=20u
 reset
-tran 1n 24.5u
-rusage time
-wrdata ramp20.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.vsink) v(rprobe)
+tran 4n 24.5u 0 4n
+rusage trantime
+wrdata ramp20.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.xsink.vsink) v(rprobe)
 .endc
 .end
