@@ -332,3 +332,45 @@ raised the latch's disabled current from 10.5 nA to 22.6 nA at ff, 1.32 V and
 85 C (``leakage``, 39.4 nA in all). The NMOS is now a stack of two minimum
 devices, while the PMOS keeps L = 1 um to limit that current. The latch
 leaks 11.0 nA and the macro 27.8 nA.
+
+2.11 Second stable state at power-up
+------------------------------------
+
+The new ``startup`` bench was first run on the unchanged DAC, with the
+first circuit's bench setting. At typical, with the supply ramped to 1.2 V in
+20 us and EN tied to it, the boost stayed on: VBP 0.0153 V, VBPC 0.8231 V,
+VREF 0.1253 V, and a period of 505 ns against 684 ns after an EN step, so
+``settle_pct`` read 26.5% and ``state_pct`` 162%. At slow with the same ramp
+CLK stopped, with VREF and VBP near 0.3 mV. With VBP low, the cascode-bias
+copy lifts VBPC to about 0.82 V and starves the cascodes of the input diode
+and of the VREF branch, so neither VBP nor VREF can recover. An NMOS of
+0.15/0.13 um now holds VBPC at VSS while the boost is on. Whenever the boost
+runs, both cascodes are then on, VBP carries IBIAS plus the boost current,
+VREF rises above its level and the detector ends the boost. With EN low its
+gate is at VSS and VBPC already is, so it adds no leakage (27.205 nA in the
+``leakage`` bench at fast before and after).
+
+2.12 A clamp referred to VBP is too weak
+----------------------------------------
+
+The repair first proposed was a PMOS from VBPC to VSS with its gate on VBP.
+In a DC run with VBP held at 0 V it held VBPC at 0.636 V at tt, and at
+0.700 V at ss, -40 C and 1.1 V, where the diode's cascode then passed only
+55 nA. With its well on its source and 1 um wide it still left 0.572 V. The
+clamp needs its own |Vgs| and the cascode's below VDD, which does not fit at
+1.1 V and ss cold, and its threshold rises with the body effect. The review
+of the scheme (design review, section 3) reached the same result with a
+reduced DAC, and the NMOS of note 2.11 replaced it.
+
+2.13 Late boost after a fast supply ramp
+----------------------------------------
+
+With supply ramps of 100 and 300 ns at slow and EN tied to the supply, the
+first edge came 1.307 and 1.216 us after the supply reached 1.1 V (scratch
+runs). The detector node det is precharged only while EN is low, so with EN
+following the supply it sat near 0.4 V between two devices that were both
+off, and the boost waited about 0.5 us for IBIAS to move VBP. A 2.6 um square
+MIM (about 10 fF) from det to VDD now lifts det with the supply, so the boost
+starts at once. The first edge then came 0.875 us after a 100 ns ramp,
+0.820 us after 300 ns and 0.629 us after 1 us. The MIM raised VREF at the
+first edge at slow from 100.4% to 104.8% of its final value.

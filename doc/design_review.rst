@@ -78,9 +78,9 @@ otherwise.
      - A 0.55 pF MIM gives a 226 ns ramp at slow, so f(30) is 1.97 MHz. The
        charge left on a fresh capacitor was not counted.
      - serious
-     - MIM of 19 um square, set from the range runs of the first circuit at
-       slow and fast. Steering above the cascode leaves no swinging node on
-       a fresh capacitor.
+     - MIM set from the range runs at slow and fast (18 um square since the
+       delay of RV-6 was added). Steering above the cascode leaves no
+       swinging node on a fresh capacitor.
      - ``range`` at slow and fast prints ``margin_low_pct`` and
        ``margin_high_pct``. ``supply`` prints ``ramp_start_mv_code*``.
    * - DR-7
@@ -106,14 +106,16 @@ otherwise.
    * - DR-10
      - 1.56 us per code leaves no clean period for code 0 at slow.
      - minor
-     - Each code is held 2.4 us (three periods of code 0 at slow), in four
-       runs of eight codes, each after a 3 us lead-in, and the last whole
-       period of each code is measured.
+     - The bits steer their current to VSS when off (design note 2.4), so a
+       code change settles within one period. Each code is held 2.2 periods
+       of the slowest code of its group of eight at slow (1.8, 1.5, 1.3 and
+       1.15 us), after a 1.5 us lead-in, and the last whole period of each
+       hold is measured.
      - ``range``. Its script fails when a code has no whole period.
    * - DR-11
      - The trim run ended near done.
      - minor
-     - The run lasts 236 us.
+     - The run lasts 230 us, about 5 us after done.
      - ``trim`` prints ``done_us`` and ``periods_after_done`` and fails
        with fewer than three whole periods after done.
    * - DR-12
@@ -121,3 +123,133 @@ otherwise.
      - minor
      - The rppd is 0.5 um wide in eight 50 kohm segments.
      - ``startup`` prints ``vref_first_edge_v_code*``.
+
+2 Review of the First Circuit
+=============================
+
+The netlists, decks and waveforms of the first circuit were read again as at
+a design review, and each finding was seen in a run. The table gives the
+findings RV-1 to RV-7 with their fixes and the run or test that now covers
+each. Design notes 2.1 to 2.10 give the runs behind the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - Supply ramped to 1.2 V with EN tied to it at typical. The boost never
+       released: VBP at 0.02 V, VBPC at 0.82 V, VREF at 0.13 V and CLK fast,
+       because VBPC rising with the boost starved the cascodes of the input
+       diode and the VREF branch. At slow with a 20 us ramp CLK stopped.
+     - serious
+     - An NMOS holds VBPC at VSS while the boost is on, so both cascodes
+       stay on and the boost can only end. A 10 fF MIM from det to VDD arms
+       the detector when EN is already high during a supply ramp. The
+       scheme was reviewed before it was built (section 3).
+     - ``startup`` at every corner: EN step at codes 0 and 31, supply ramps
+       of 1 and 20 us with EN tied high, EN dropped for 50 ns, 200 ns and
+       1 us. It prints ``first_edge_us`` and ``settle_pct`` as the worst
+       case, and ``state_pct``, which the project's own row
+       ``startup_state`` holds to 1%. ``make crossings``.
+   * - RV-2
+     - The bench's uncascoded NMOS sink gave 1.073 uA at 0.5 V and 1.147 uA
+       at 0.7 V on its drain at typical, so every bench ran near 1.1 uA.
+     - serious
+     - Low-voltage cascode mirror of kit devices, within 1% of the
+       reference from 0.3 to 1.0 V at tt, ss and ff from -40 to 85 C
+       (design note 2.1).
+     - Every bench prints ``ibias_ua`` and ``ibias_error_pct``, the
+       current that its sink delivered.
+   * - RV-3
+     - The threshold resistor read 391 kohm at typical and 1 uA.
+     - serious
+     - Segments of 0.5 by 98.2 um, 400.06 kohm at typical.
+     - ``startup`` prints ``rref_kohm`` from a second resistor fed with
+       1 uA, and ``vref_ratio``, VREF over the delivered current times R.
+   * - RV-4
+     - The whole sign-off took 461 CPU-minutes, nearly four hours on two
+       cores.
+     - serious
+     - Bench setting chosen against a 0.25 ns reference (design note 2.6),
+       unit groups written as finger devices, current-steering bits so
+       that each code needs only two periods, drift codes in one run, the
+       trim deck run once.
+     - ``make accuracy``. Every bench prints ``sim_us``, ``cpu_s`` and
+       ``cpu_s_per_us``, and ``doc/cost.py`` sums them into the counted
+       table of the README from the CI run.
+   * - RV-5
+     - A runner of the project rewrote every deck to rerun stalled
+       transients, and 17 transients in 12 of 41 runs stalled.
+     - minor
+     - Plain decks with post scripts, the runner removed. The stall is a
+       Newton solution that turns into NaN at a fast edge, because the
+       kit's PSP model has no voltage limiting (design note 2.7).
+     - The CI run: signoff voids any run whose log shows a stall, so a
+       stall fails CI.
+   * - RV-6
+     - The worst step was 2.461% at slow, sample 1, against 2.5%.
+     - serious
+     - A delay set by a current from VBP into a 6 fF MIM in each latch
+       input, which does not follow the ramp slope. The step from code 0
+       to 1 with no mismatch fell to 2.228% at slow, 2.224% at typical and
+       2.190% at fast (design note 2.8).
+     - ``range`` at every corner with six samples, printing every step,
+       ``max_step_pct`` and ``compression_pct``.
+   * - RV-7
+     - The input diode, the VREF copy, the base and the cascode bias were
+       written with m and shared one width draw.
+     - minor
+     - Every group of units is one device of the whole width with one
+       finger per unit (design note 2.3).
+     - ``range`` with six samples at every corner.
+
+3 Review of the Start-up Scheme
+===============================
+
+Before the start-up repair was built, a reviewer who had no part in it was
+given only the specification, the architecture and the proposed scheme, a
+PMOS clamp that would hold VBPC below VBP plus a threshold. It worked the
+supply ramps, EN drops and corner cases through a reduced DAC in small
+simulations and reported the two findings below. The fix that was built is
+the one that the review proposed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - Supply ramped to 1.1 V in 20 us with EN tied to it at ss, -40 C. The
+       boost started near 0.62 V and held VBP at 0.002 V. The clamp's
+       threshold, raised by body effect, left VBPC 0.65 to 0.7 V above VBP,
+       so the cascodes still had only about 0.40 V. The same state held at
+       ss and 85 C, fs and sf at -40 C and 1.1 V, and ss at 1.2 and 1.32 V.
+     - serious
+     - VBPC pulled to VSS by a minimum NMOS while boost is high, in place
+       of the clamp.
+     - ``startup`` ramp cases at every corner, ``make crossings``.
+   * - SR-2
+     - The argument for one stable state assumed that the sense copy
+       carries a fixed fraction of the mirror current. With VBP near 0 it
+       has a Vsg of 1.06 to 1.28 V, so det stayed high with VREF 14% above
+       its final value (sf, -40 C, 1.1 V).
+     - serious
+     - The same NMOS. With both cascodes fully on during the boost, VREF
+       heads toward VDD and the level device wins.
+     - ``startup`` ramp cases, ``state_pct``.
+
+The review found the scheme sound in the EN step at every corner it tried
+(boost released 64 to 146 ns after EN), in EN drops of 50 ns, 200 ns and 1 us
+at tt, ss, ff and sf, in 1 us ramps at ten corner combinations and in the
+disabled current (2 pA added). It did not simulate the comparators and latch,
+periods, mismatch or the region below 0.9 V beyond the ramps themselves.
+
