@@ -57,7 +57,7 @@ def waveform(name, *signals):
 
 
 def cpu_seconds(log="run.log"):
-    """CPU seconds of every transient in the deck's log.
+    """CPU seconds of every transient in the deck's log and in those of stalled runs.
 
     The deck runs 'rusage trantime' after each transient and a reset before
     the next, so each line counts one transient only.
@@ -65,9 +65,14 @@ def cpu_seconds(log="run.log"):
     path = os.path.join(run_dir(), log)
     if not os.path.isfile(path):
         raise SystemExit(f"no ngspice log at {path}")
-    times = [float(value) for value in re.findall(r"^Transient analysis time = (\S+)", open(path).read(), re.M)]
-    if not times:
-        raise SystemExit(f"no transient analysis time in {path}")
+    stem = log[:-len(".log")]
+    stalled = sorted(name for name in os.listdir(run_dir()) if re.fullmatch(re.escape(stem) + r"_stall\d+\.log", name))
+    times = []
+    for name in [log] + stalled:
+        found = re.findall(r"^Transient analysis time = (\S+)", open(os.path.join(run_dir(), name)).read(), re.M)
+        if name == log and not found:
+            raise SystemExit(f"no transient analysis time in {path}")
+        times += [float(value) for value in found]
     return sum(times)
 
 

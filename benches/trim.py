@@ -3,10 +3,9 @@
 # =============================================================================
 
 import os
-import subprocess
-import sys
 
 from bench_io import ROOT, measure, report, report_cost, run_dir, waveform
+from run_deck import environment, simulate
 
 TARGET    = 2.0e6
 ENABLE    = 0.2e-6
@@ -15,8 +14,6 @@ AFTER     = 3            # whole periods needed after done
 STOP      = 230e-6
 
 DECK = """* trim search, controller through d_cosim
-.include {header}
-.include {netlist}
 .include $ROOT/spice/tansy.spice
 .include $ROOT/benches/fixture.spice
 
@@ -60,32 +57,17 @@ wrdata trim.txt v(clk) v(done_a) v(no_clock_a) v(trim4_drive) v(trim3_drive) v(t
 
 
 
-def environment(name):
-    """A variable that signoff must have set."""
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"{name} is not set")
-    return value
-
-
 folder = run_dir()
 vdd = float(environment("SIGNOFF_VDD"))
 library = os.path.join(ROOT, "build", "cosim", "tansy_trim_cosim.so")
 if not os.path.isfile(library):
     raise SystemExit(f"no controller library at {library}; run make cosim")
 
-deck = DECK.format(vdd=vdd, half=vdd / 2, iref=environment("SIGNOFF_IREF"), header=environment("SIGNOFF_HEADER"),
-                   netlist=environment("SIGNOFF_NETLIST"), enable=ENABLE, enable_end=ENABLE + 1e-9,
+deck = DECK.format(vdd=vdd, half=vdd / 2, iref=environment("SIGNOFF_IREF"), enable=ENABLE, enable_end=ENABLE + 1e-9,
                    release=RELEASE, release_end=RELEASE + 1e-9, library=library, stop=STOP)
-with open(os.path.join(folder, "trim.sp"), "w") as handle:
-    handle.write(deck.replace("$ROOT", ROOT))
-with open(os.path.join(folder, "trim.log"), "w") as log:
-    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                            stdin=subprocess.DEVNULL)
-text = open(os.path.join(folder, "trim.log")).read()
-if result.returncode != 0 or "rror" in text or "imestep too small" in text:
-    sys.stdout.write(text[-3000:])
-    raise SystemExit(f"ngspice failed on trim.sp (exit code {result.returncode})")
+title, _, body = deck.replace("$ROOT", ROOT).partition("\n")
+includes = f".include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n"
+simulate("trim.sp", f"{title}\n{includes}", body, stem="trim")
 
 # search result
 signals = ["v(clk)", "v(done_a)", "v(no_clock_a)"] + [f"v(trim{bit}_drive)" for bit in range(4, -1, -1)]

@@ -20,7 +20,7 @@ C {opin.sym} -260 40 0 0 {name=p9 lab=rst1}
 C {opin.sym} -260 70 0 0 {name=p10 lab=rst2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mq_pa l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=q}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=set_dn}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=set_db}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {minimum, leakage} 70 30 0 0 0.18 0.18 {}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {minimum, leakage} 70 200 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Mq_na l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 310 0 1 {name=l9 sig_type=std_logic lab=q}
-C {lab_pin.sym} -20 340 0 0 {name=l10 sig_type=std_logic lab=set_dn}
+C {lab_pin.sym} -20 340 0 0 {name=l10 sig_type=std_logic lab=set_db}
 C {lab_pin.sym} 20 370 0 1 {name=l11 sig_type=std_logic lab=q_x}
 C {lab_pin.sym} 20 340 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {stack} 70 370 0 0 0.18 0.18 {}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 510 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {stack} 70 540 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=Mqn_pa l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 710 0 1 {name=l17 sig_type=std_logic lab=q_n}
-C {lab_pin.sym} -20 680 0 0 {name=l18 sig_type=std_logic lab=reset_dn}
+C {lab_pin.sym} -20 680 0 0 {name=l18 sig_type=std_logic lab=reset_db}
 C {lab_pin.sym} 20 650 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 680 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {minimum, leakage} 70 710 0 0 0.18 0.18 {}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 1020 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {forces q low at EN low} 70 1050 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1190 0 0 {name=Mqn_na l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1160 0 1 {name=l29 sig_type=std_logic lab=q_n}
-C {lab_pin.sym} -20 1190 0 0 {name=l30 sig_type=std_logic lab=reset_dn}
+C {lab_pin.sym} -20 1190 0 0 {name=l30 sig_type=std_logic lab=reset_db}
 C {lab_pin.sym} 20 1220 0 1 {name=l31 sig_type=std_logic lab=qn_x}
 C {lab_pin.sym} 20 1190 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {stack of three} 70 1220 0 0 0.18 0.18 {}
@@ -334,3 +334,51 @@ C {lab_pin.sym} 2500 1020 0 0 {name=l214 sig_type=std_logic lab=reset_slow}
 C {lab_pin.sym} 2540 1050 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2540 1020 0 1 {name=l216 sig_type=std_logic lab=vss}
 T {stack, leakage at EN low} 2590 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 0 0 0 {name=Mset_buf1_p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 30 0 1 {name=l300 sig_type=std_logic lab=set_bi}
+C {lab_pin.sym} 2920 0 0 0 {name=l301 sig_type=std_logic lab=set_dn}
+C {lab_pin.sym} 2960 -30 0 1 {name=l302 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2960 0 0 1 {name=l303 sig_type=std_logic lab=vdd}
+T {sharp edge into the latch, a slow one stalled ngspice} 3010 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 170 0 0 {name=Mset_buf1_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 140 0 1 {name=l304 sig_type=std_logic lab=set_bi}
+C {lab_pin.sym} 2920 170 0 0 {name=l305 sig_type=std_logic lab=set_dn}
+C {lab_pin.sym} 2960 200 0 1 {name=l306 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2960 170 0 1 {name=l307 sig_type=std_logic lab=vss}
+T {minimum} 3010 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 340 0 0 {name=Mset_buf2_p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 370 0 1 {name=l308 sig_type=std_logic lab=set_db}
+C {lab_pin.sym} 2920 340 0 0 {name=l309 sig_type=std_logic lab=set_bi}
+C {lab_pin.sym} 2960 310 0 1 {name=l310 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2960 340 0 1 {name=l311 sig_type=std_logic lab=vdd}
+T {minimum} 3010 370 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 510 0 0 {name=Mset_buf2_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 480 0 1 {name=l312 sig_type=std_logic lab=set_db}
+C {lab_pin.sym} 2920 510 0 0 {name=l313 sig_type=std_logic lab=set_bi}
+C {lab_pin.sym} 2960 540 0 1 {name=l314 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2960 510 0 1 {name=l315 sig_type=std_logic lab=vss}
+T {minimum} 3010 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 680 0 0 {name=Mreset_buf1_p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 710 0 1 {name=l316 sig_type=std_logic lab=reset_bi}
+C {lab_pin.sym} 2920 680 0 0 {name=l317 sig_type=std_logic lab=reset_dn}
+C {lab_pin.sym} 2960 650 0 1 {name=l318 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2960 680 0 1 {name=l319 sig_type=std_logic lab=vdd}
+T {minimum} 3010 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 850 0 0 {name=Mreset_buf1_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 820 0 1 {name=l320 sig_type=std_logic lab=reset_bi}
+C {lab_pin.sym} 2920 850 0 0 {name=l321 sig_type=std_logic lab=reset_dn}
+C {lab_pin.sym} 2960 880 0 1 {name=l322 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2960 850 0 1 {name=l323 sig_type=std_logic lab=vss}
+T {minimum} 3010 880 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 1020 0 0 {name=Mreset_buf2_p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 1050 0 1 {name=l324 sig_type=std_logic lab=reset_db}
+C {lab_pin.sym} 2920 1020 0 0 {name=l325 sig_type=std_logic lab=reset_bi}
+C {lab_pin.sym} 2960 990 0 1 {name=l326 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2960 1020 0 1 {name=l327 sig_type=std_logic lab=vdd}
+T {minimum} 3010 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1190 0 0 {name=Mreset_buf2_n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 1160 0 1 {name=l328 sig_type=std_logic lab=reset_db}
+C {lab_pin.sym} 2920 1190 0 0 {name=l329 sig_type=std_logic lab=reset_bi}
+C {lab_pin.sym} 2960 1220 0 1 {name=l330 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2960 1190 0 1 {name=l331 sig_type=std_logic lab=vss}
+T {minimum} 3010 1220 0 0 0.18 0.18 {}

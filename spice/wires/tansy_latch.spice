@@ -27,3 +27,7 @@ cw_set_dn      set_dn      vss  1f
 cw_reset_dn    reset_dn    vss  1f
 cw_set_inv_x   set_inv_x   vss  0.5f
 cw_reset_inv_x reset_inv_x vss  0.5f
+cw_set_bi       set_bi      vss  0.5f
+cw_set_db       set_db      vss  0.5f
+cw_reset_bi     reset_bi    vss  0.5f
+cw_reset_db     reset_db    vss  0.5f

@@ -1,0 +1,76 @@
+# =============================================================================
+# run_deck.py   A bench deck under signoff, run again after a solver stall
+# =============================================================================
+
+import os
+import subprocess
+import sys
+
+from bench_io import ROOT, run_dir
+
+STALL = "imestep too small"
+
+# A stall is a Newton solution that turns into NaN at a fast edge (design
+# notes 2.7 and 2.14). The same deck with a slightly tighter reltol takes
+# another sequence of steps through that edge and is no less accurate.
+RERUNS = ("reltol=0.9e-4", "reltol=0.8e-4")
+
+
+def environment(name):
+    """A variable that signoff must have set."""
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set")
+    return value
+
+
+def run(folder, text, log):
+    """Write and run one deck; return ngspice's exit code and its log."""
+    deck = log.replace(".log", ".sp")
+    with open(os.path.join(folder, deck), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, log), "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+    return result.returncode, open(os.path.join(folder, log)).read()
+
+
+def simulate(name, head, body, stem="run"):
+    """Run a deck in the run folder; after a stall, run it again with a tighter reltol.
+
+    head holds the title line and the includes, body the rest of the deck.
+    Each stalled log is kept as STEM_stallN.log for the cost count. Returns
+    the number of reruns; fails when the last one stalls too.
+    """
+    folder = run_dir()
+    reruns = 0
+    code, log = run(folder, head + body, f"{stem}.log")
+    while STALL in log and reruns < len(RERUNS):
+        stall = next(line.strip() for line in log.splitlines() if STALL in line)
+        print(f"stall in {name}: {stall}; run again with {RERUNS[reruns]}")
+        reruns += 1
+        os.replace(os.path.join(folder, f"{stem}.log"), os.path.join(folder, f"{stem}_stall{reruns}.log"))
+        for stale in os.listdir(folder):
+            if stale.endswith(".txt"):
+                os.remove(os.path.join(folder, stale))
+        code, log = run(folder, f"{head}.option {RERUNS[reruns - 1]}\n{body}", f"{stem}.log")
+    if code != 0 or STALL in log or "rror" in log:
+        sys.stdout.write(log[-3000:])
+        raise SystemExit(f"ngspice failed on {name} (exit code {code}) after {reruns} reruns")
+    print(f"stall_reruns = {reruns}")
+    sys.stdout.flush()
+    return reruns
+
+
+def main():
+    bench = sys.argv[1]
+    with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
+        title, _, body = handle.read().replace("$ROOT", ROOT).partition("\n")
+    includes = f".include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n"
+    simulate(f"{bench}.sp", f"{title}\n{includes}", body)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", f"{bench}.py")])
+    sys.exit(result.returncode)
+
+
+if __name__ == "__main__":
+    main()
