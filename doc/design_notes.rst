@@ -374,3 +374,34 @@ MIM (about 10 fF) from det to VDD now lifts det with the supply, so the boost
 starts at once. The first edge then came 0.875 us after a 100 ns ramp,
 0.820 us after 300 ns and 0.629 us after 1 us. The MIM raised VREF at the
 first edge at slow from 100.4% to 104.8% of its final value.
+
+2.14 Stalls at the latch inputs
+-------------------------------
+
+With the setting of note 2.6, the first whole run of the sign-off still
+stalled in five of its 41 runs, every one at the fast corner (drift at 1.1 V,
+range samples 3, 5 and 6). The second, with KLU as the linear solver and the
+delay of note 2.8, stalled in two (range at typical, sample 1, 6.871 us, and
+trim at slow, 162.7 us). Each stall that was read back came at a latch input
+that was crossing its threshold slowly: the comparator output at 0.11 to
+0.13 V/ns into the NAND latch, later the delay stage's output at 0.31 V/ns,
+with q just leaving 0 V and steps of 0.4 to 4 ns. While a cross-coupled latch
+sits near its switching point, its loop gain passes through one, and a step
+that is long against its node capacitance leaves ngspice a nearly singular
+Newton matrix. Largest steps of 2 and 3 ns stalled as often at the fast
+corner, 2 fF on the sink's nodes only moved the stall, and KLU alone mended
+three of five runs in one test. Two minimum inverters now buffer each latch
+input, so the latch sees an edge of a few V/ns. A scratch copy of the stalled
+range run with the buffers, and one with 20 fF on q and q_n instead, both ran
+through. The first ``make crossings`` with the buffers ran its 32 start-up
+and leakage runs without a stall. The buffers add 2.5 nA to the disabled
+current at the fast corner (30.26 nA in all).
+
+Because no stall-free setting is proved, each deck runs through
+``benches/run_deck.py``, which runs the plain deck and, only after a stall,
+runs it again with reltol 0.9e-4 and then 0.8e-4, which are stricter than the
+setting that ``make accuracy`` checks. It keeps each stalled log for the cost
+count and prints ``stall_reruns``, and the bench fails if the last attempt
+stalls too. A test of that path on the stalled range run above, with the
+unbuffered latch, stalled again at 10.44 us with 0.9e-4 and ran through with
+0.8e-4.
