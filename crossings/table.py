@@ -31,11 +31,12 @@ def corners():
 
 
 def figures(folder):
-    """The 'name = value' lines that a bench's post script printed."""
-    path = os.path.join(folder, "post.log")
-    if not os.path.isfile(path):
-        return None
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", open(path).read(), re.M)}
+    """The 'name = value' lines that a bench printed, as a command or as a deck's post script."""
+    for log in ("command.log", "post.log"):
+        path = os.path.join(folder, log)
+        if os.path.isfile(path):
+            return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", open(path).read(), re.M)}
+    return None
 
 
 def run_folder(root, bench, corner):
