@@ -5,7 +5,6 @@
 import glob
 import os
 import re
-import subprocess
 import sys
 
 # figure, limit, how it is held, unit
@@ -52,14 +51,12 @@ def verdict(value, limit, sense):
     return "met" if held else "MISSED"
 
 
-def commit():
-    """The commit that the runs were made on."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    if not head:
-        raise SystemExit("not a git checkout, so the run can't be named")
-    return head + (" with uncommitted changes" if dirty else "")
+def commit(root):
+    """The commit that make crossings recorded when its runs began."""
+    path = os.path.join(root, "commit")
+    if not os.path.isfile(path):
+        raise SystemExit(f"no {path}, so the runs can't be named")
+    return open(path).read().strip().replace("-dirty", " with uncommitted changes")
 
 
 def main():
@@ -98,7 +95,7 @@ def main():
         "",
         "The shortest benches of the schematic were run once at the crossings of the",
         "specification's process, supply, temperature and passive ranges, outside CI,",
-        f"by ``make crossings`` on commit {commit()}. The start-up and leakage benches",
+        f"by ``make crossings`` on commit {commit(root)}. The start-up and leakage benches",
         "ran at every crossing, and the range bench (1.2 V, 27 C, no mismatch) at the",
         "four crossings of transistors against passives. Limits are the",
         "specification's, except state_pct, the project's own check that every",

@@ -13,6 +13,8 @@ CORES            ?= $(shell nproc)
 # (1.2 V, 27 C, no mismatch). Each signoff sim keeps going past a failed
 # run, so the table is written from whatever ran and names what did not.
 crossings: all
+	@mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
 	-signoff sim $(CROSSINGS) startup leakage --corner $(CROSSING_CORNERS) -j $(CORES) \
 	    --out build/crossings/bias > build/crossings_bias.log 2>&1
 	-signoff sim $(CROSSINGS) range --corner $(PASSIVE_CORNERS) --samples 0 --at vdd=1.2 --at temp=27 \
