@@ -23,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 reset
-tran 4n 7.5u 0 4n
+tran 2n 7.5u 0 2n
 rusage trantime
 wrdata drift_here.txt v(clk) v(xfix.xdut.xcore.ramp1) v(xfix.xdut.xcore.xdac.steer1) v(xfix.xdut.xcore.xdac.sum)
 +      i(v.xfix.xsink.vsink)
@@ -33,7 +33,7 @@ wrdata drift_here.txt v(clk) v(xfix.xdut.xcore.ramp1) v(xfix.xdut.xcore.xdac.ste
 alterparam supply=1.2
 reset
 option temp=27
-tran 4n 7.5u 0 4n
+tran 2n 7.5u 0 2n
 rusage trantime
 wrdata drift_nominal.txt v(clk) i(v.xfix.xsink.vsink)
 .endc

@@ -21,7 +21,7 @@ set wr_vecnames
 foreach scale 0.7 1 1.3
   alterparam scale=$scale
   reset
-  tran 4n 5.5u 0 4n
+  tran 2n 5.5u 0 2n
   rusage trantime
   wrdata iref_scale{$scale}.txt v(clk) v(xfix.xdut.vref) i(v.xfix.xsink.vsink)
 end

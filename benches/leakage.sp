@@ -36,7 +36,7 @@ cb_load    b_clk vss 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 4n 3u 0 4n
+tran 2n 3u 0 2n
 rusage trantime
 wrdata leakage.txt v(clk) i(vdd) i(vdd_dac) i(vdd_cmp1) i(vdd_cmp2) i(vdd_latch) i(v.xfix.xsink.vsink)
 .endc

@@ -27,16 +27,16 @@ foreach seg 0 1 2 3
   alterparam seg=$seg
   reset
   if $seg = 0
-    tran 4n 16u 0 4n
+    tran 2n 16u 0 2n
   end
   if $seg = 1
-    tran 4n 13.6u 0 4n
+    tran 2n 13.6u 0 2n
   end
   if $seg = 2
-    tran 4n 12u 0 4n
+    tran 2n 12u 0 2n
   end
   if $seg = 3
-    tran 4n 10.8u 0 4n
+    tran 2n 10.8u 0 2n
   end
   rusage trantime
   wrdata range_seg{$seg}.txt v(clk) i(v.xfix.xsink.vsink)

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import os
+import re
 import subprocess
 import sys
 
@@ -10,10 +11,22 @@ from bench_io import ROOT, run_dir
 
 STALL = "imestep too small"
 
-# A stall is a Newton solution that turns into NaN at a fast edge (design
-# notes 2.7 and 2.14). The same deck with a slightly tighter reltol takes
-# another sequence of steps through that edge and is no less accurate.
-RERUNS = ("reltol=0.9e-4", "reltol=0.8e-4")
+# A stall is a Newton solution that turns into NaN at an edge that a long
+# step runs through (design notes 2.7 and 2.14). Each rerun takes another
+# sequence of steps, with a tighter reltol or a shorter largest step, and
+# is no less accurate than the setting that make accuracy checks.
+RERUNS = (("reltol=0.9e-4", "2n"), ("", "1n"), ("reltol=0.8e-4", "1n"))
+
+
+def stepped(body, step):
+    """The deck's body with the largest step of every transient set to step."""
+    return re.sub(r"^(\s*)tran (\S+) (\S+) 0 \2$", rf"\1tran {step} \3 0 {step}", body, flags=re.M)
+
+
+def stall_time(log):
+    """The time point at which ngspice gave up, from its log."""
+    found = re.search(STALL + r".*?time = (\S+?),", log)
+    return found.group(1) if found else "an unknown time"
 
 
 def environment(name):
@@ -36,7 +49,7 @@ def run(folder, text, log):
 
 
 def simulate(name, head, body, stem="run"):
-    """Run a deck in the run folder; after a stall, run it again with a tighter reltol.
+    """Run a deck in the run folder; after a stall, run it again with the settings of RERUNS.
 
     head holds the title line and the includes, body the rest of the deck.
     Each stalled log is kept as STEM_stallN.log for the cost count. Returns
@@ -46,15 +59,20 @@ def simulate(name, head, body, stem="run"):
     reruns = 0
     code, log = run(folder, head + body, f"{stem}.log")
     while STALL in log and reruns < len(RERUNS):
-        stall = next(line.strip() for line in log.splitlines() if STALL in line)
-        print(f"stall in {name}: {stall}; run again with {RERUNS[reruns]}")
+        option, step = RERUNS[reruns]
         reruns += 1
-        os.replace(os.path.join(folder, f"{stem}.log"), os.path.join(folder, f"{stem}_stall{reruns}.log"))
+        kept = f"{stem}_stall{reruns}.log"
+        print(f"{name} stalled at {stall_time(log)} s (log kept as {kept}); run again with "
+              f"{option + ', ' if option else ''}largest step {step}")
+        os.replace(os.path.join(folder, f"{stem}.log"), os.path.join(folder, kept))
         for stale in os.listdir(folder):
             if stale.endswith(".txt"):
                 os.remove(os.path.join(folder, stale))
-        code, log = run(folder, f"{head}.option {RERUNS[reruns - 1]}\n{body}", f"{stem}.log")
-    if code != 0 or STALL in log or "rror" in log:
+        extra = f".option {option}\n" if option else ""
+        code, log = run(folder, head + extra + stepped(body, step), f"{stem}.log")
+    if STALL in log:
+        raise SystemExit(f"{name} stalled at {stall_time(log)} s in its last attempt, after {reruns} reruns")
+    if code != 0 or "rror" in log:
         sys.stdout.write(log[-3000:])
         raise SystemExit(f"ngspice failed on {name} (exit code {code}) after {reruns} reruns")
     print(f"stall_reruns = {reruns}")

@@ -65,14 +65,14 @@ set wr_vecnames
 * EN step, code 31
 alterparam code=31
 reset
-tran 4n 6u 0 4n
+tran 2n 6u 0 2n
 rusage trantime
 wrdata startup_code31.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.xsink.vsink) v(rprobe)
 
 * EN step, code 0, then three EN drops
 alterparam code=0
 reset
-tran 4n 21.45u 0 4n
+tran 2n 21.45u 0 2n
 rusage trantime
 wrdata startup_code0.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.xsink.vsink) v(rprobe)
 
@@ -81,13 +81,13 @@ alterparam supply_start=0
 alterparam en_low=0
 alterparam supply_rise=1u
 reset
-tran 4n 5.5u 0 4n
+tran 2n 5.5u 0 2n
 rusage trantime
 wrdata ramp1.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.xsink.vsink) v(rprobe)
 
 alterparam supply_rise=20u
 reset
-tran 4n 24.5u 0 4n
+tran 2n 24.5u 0 2n
 rusage trantime
 wrdata ramp20.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.xsink.vsink) v(rprobe)
 .endc

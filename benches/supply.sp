@@ -21,7 +21,7 @@ set wr_vecnames
 foreach code 16 31
   alterparam code=$code
   reset
-  tran 4n 6u 0 4n
+  tran 2n 6u 0 2n
   rusage trantime
   wrdata supply_code{$code}.txt v(clk) i(vdd) v(xfix.xdut.xcore.ramp1) i(v.xfix.xsink.vsink)
 end

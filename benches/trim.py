@@ -47,7 +47,7 @@ adac   [trim4 trim3 trim2 trim1 trim0 done no_clock]
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 4n {stop} 0 4n
+tran 2n {stop} 0 2n
 rusage trantime
 wrdata trim.txt v(clk) v(done_a) v(no_clock_a) v(trim4_drive) v(trim3_drive) v(trim2_drive) v(trim1_drive) v(trim0_drive)
 .endc

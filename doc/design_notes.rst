@@ -264,10 +264,12 @@ at reltol 1e-3 was 0.38% off even at 1 ns. ngspice's default charge
 tolerance (1e-14 C) is larger than reltol times the charge on any node of
 the core, so the truncation-error control never shortened a step and the
 largest step alone set the error. With trtol = 1 the control acts again.
-The benches now run second-order Gear at reltol 1e-4 with trtol = 1 and a
+The benches then ran second-order Gear at reltol 1e-4 with trtol = 1 and a
 largest step of 4 ns (``tran 4n STOP 0 4n``), which agreed with the
 reference within 0.021%, 0.039% and 0.055% at 1.86 CPU seconds per
-simulated microsecond, against 3.28 for the first setting. A 2 ns step was
+simulated microsecond, against 3.28 for the first setting. After the stalls
+of note 2.14 they run with a 2 ns largest step and KLU as the linear solver
+(``tran 2n STOP 0 2n``). A 2 ns step was
 within 0.014% at 2.13 s, and an 8 ns step within 0.156% at 2.07 s, because
 the control then shortens more steps. The trim deck already ran at trtol = 1,
 which ngspice sets for XSPICE devices, so ``xtrtol`` is not used there.
@@ -397,11 +399,32 @@ through. The first ``make crossings`` with the buffers ran its 32 start-up
 and leakage runs without a stall. The buffers add 2.5 nA to the disabled
 current at the fast corner (30.26 nA in all).
 
+The buffers did not end the stalls. The first ``.ci/run`` on a clean clone
+with them (commit bf8ba7e) stalled in four of its 41 runs: two ``iref`` runs,
+one ``range`` run (typical, sample 5, 5.414 us) and the ``trim`` run at slow,
+three times (17.308 and 78.448 us and once more). Read back, the trim stall
+at 17.308 us came where the latch's delay node, a straight ramp at 0.18 V/ns,
+crossed the threshold of its inverter. The ramp has no curvature, so the
+truncation-error control let the step grow from 0.7 to 3 ns just as the
+inverter, its buffers and the latch switched within one step. An iteration
+limit of 5, 40 or 100 per time point stalled at the same point, while
+rshunt = 1e11, rshunt = 1e9 or a tighter vntol and abstol each ran past it,
+which shows only that any change moves the stall.
+
 Because no stall-free setting is proved, each deck runs through
-``benches/run_deck.py``, which runs the plain deck and, only after a stall,
-runs it again with reltol 0.9e-4 and then 0.8e-4, which are stricter than the
-setting that ``make accuracy`` checks. It keeps each stalled log for the cost
-count and prints ``stall_reruns``, and the bench fails if the last attempt
-stalls too. A test of that path on the stalled range run above, with the
-unbuffered latch, stalled again at 10.44 us with 0.9e-4 and ran through with
-0.8e-4.
+``benches/run_deck.py``. It runs the plain deck and, only after a stall, runs
+it again with reltol 0.9e-4, then with a largest step of 1 ns, then with both
+1 ns and reltol 0.8e-4, each at least as accurate as the setting that
+``make accuracy`` checks. It keeps each stalled log for the cost count,
+reports the stall in its own words with the time and the log's name, prints
+``stall_reruns``, and fails the bench if the last attempt stalls too. The
+trim bench uses the same reruns. In the CI run above, the runner still
+passed ngspice's own message through, which signoff read as a failed run,
+so the range run that its first rerun had mended was voided.
+
+The trim deck of the slow corner, which had stalled at 17.308 and 78.448 us
+with a 4 ns largest step, ran 100 us without a stall with 2 ns (346 CPU
+seconds, beside a full signoff run) and with 1 ns (394 s). Since a shorter
+step cuts the length of each step through a threshold, every bench now runs
+with a largest step of 2 ns, which ``make accuracy`` had shown within 0.014%
+of the reference at 15% more CPU on a quiet machine.

@@ -211,12 +211,12 @@ each. Design notes 2.1 to 2.10 give the runs behind the fixes.
 3 Review of the Start-up Scheme
 ===============================
 
-Before the start-up repair was built, a reviewer who had no part in it was
-given only the specification, the architecture and the proposed scheme, a
-PMOS clamp that would hold VBPC below VBP plus a threshold. It worked the
-supply ramps, EN drops and corner cases through a reduced DAC in small
-simulations and reported the two findings below. The fix that was built is
-the one that the review proposed.
+Before the start-up repair was built, the proposed scheme, a PMOS clamp
+that would hold VBPC below VBP plus a threshold, was reviewed apart from the
+design work, with only the specification, the architecture and the scheme
+to go on. The review worked the supply ramps, EN drops and corner cases
+through a reduced DAC in small simulations and reported the two findings
+below. The fix that was built is the one that the review proposed.
 
 .. list-table::
    :header-rows: 1

@@ -87,6 +87,10 @@ options_gear2_1e4_t1_4n_klu := method=gear maxord=2 reltol=1e-4 trtol=1 klu
 step_gear2_1e4_t1_4n_klu    := 4n
 max_gear2_1e4_t1_4n_klu     := 4n
 
+options_gear2_1e4_t1_2n_klu := method=gear maxord=2 reltol=1e-4 trtol=1 klu
+step_gear2_1e4_t1_2n_klu    := 2n
+max_gear2_1e4_t1_2n_klu     := 2n
+
 options_gear2_3e4_t1_4n   := method=gear maxord=2 reltol=3e-4 trtol=1
 step_gear2_3e4_t1_4n      := 4n
 max_gear2_3e4_t1_4n       := 4n
@@ -99,10 +103,11 @@ ACCURACY_SWEEP    := euler_1e3_1n gear2_1e3_1n gear2_1e3_2n gear2_1e3_4n \
                      gear2_1e4_1n gear2_1e4_1p5n gear2_1e4_2n gear2_1e4_4n \
                      gear2_3e4_1n gear2_1e3_q17_4n gear2_1e3_q17_10n gear2_1e4_q16_4n \
                      gear2_1e4_s0p1_2n gear2_1e4_t1_2n gear2_1e4_t1_4n gear2_1e4_t1_8n \
-                     gear2_3e4_t1_2n gear2_3e4_t1_4n gear2_1e4_t1_4n_klu
+                     gear2_3e4_t1_2n gear2_3e4_t1_4n gear2_1e4_t1_4n_klu \
+                     gear2_1e4_t1_2n_klu
 
 # the setting of signoff/tansy.toml and the decks
-ACCURACY_SETTINGS ?= gear2_1e4_t1_4n_klu
+ACCURACY_SETTINGS ?= gear2_1e4_t1_2n_klu
 
 .PHONY: accuracy accuracy-runs FORCE
 

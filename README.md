@@ -6,11 +6,11 @@ TANSY is a trimmed 2.00 MHz relaxation-oscillator hard macro in IHP SG13G2 for t
 
 One trimmed current charges a timing capacitor from 0 V until it reaches VREF. A comparator then flips an SR latch, the latch steers the current to the second capacitor, and the first capacitor is reset while the second one ramps. The reset is hidden, so it takes no part in the period.
 
-The 1 uA reference sunk from IBIAS sets both the threshold and the charge. A PMOS mirror copies it 1:1 into a 400 kohm rppd resistor (VREF = 0.40 V nominally; 0.429 V at typical in the schematic's `startup` run of the CI run in section 2), and the five-bit DAC gives Ich = Iref (40 + code)/56, so
+The 1 uA reference sunk from IBIAS sets both the threshold and the charge. A PMOS mirror copies it 1:1 into a 400 kohm rppd resistor (VREF = 0.40 V), and the five-bit DAC gives Ich = Iref (40 + code)/56, so
 
     T/2 = Ceff VREF / Ich + td = 56 R Ceff / (40 + code) + td
 
-Iref and VDD cancel from the first term. The comparator and latch delay td carries most of the remaining supply and temperature dependence.
+Iref and VDD cancel from the first term. The comparator and latch delay td carries most of the remaining supply and temperature dependence, and it compresses the trim steps by its share of the half period that does not follow the ramp slope.
 
 ```
             VDD
@@ -20,7 +20,8 @@ Iref and VDD cancel from the first term. The comparator and latch delay td carri
           (boost)            +--[DAC 40+code]--SUM--+--[steer 1]--[cascode]--RAMP1--[comp 1]--+
                              |                      +--[steer 2]--[cascode]--RAMP2--[comp 2]--+
                              |                                      |  |                  |
-                             +--> comparator tails       [MIM][reset]  [MIM][reset]    [SR latch]-- CLK
+                             +--> comparator tails,      [MIM][reset]  [MIM][reset]    [delay, SR latch]-- CLK
+                                  latch delays
 ```
 
 The design points that set TANSY apart are listed below.
@@ -28,18 +29,19 @@ The design points that set TANSY apart are listed below.
 - Threshold and charge come from one reference, so the ramp time follows R times C.
 - Two capacitors run ping-pong with the reset hidden in the other ramp.
 - Steering sits above one cascode per capacitor, so each ramp sees a cascode drain directly and keeps its headroom at 1.1 V.
-- The comparators are two-stage amplifiers with PMOS input pairs whose n-wells are tied to their common source.
-- A start-up boost pulls VBP down until VREF, the 1:1 copy of the mirror current, turns on a level device against a small copy of that current. It ends on a level, not after a time.
+- Each DAC bit steers its current either into the sum node or to VSS, so its units never leave saturation and a code change settles within a period.
+- The comparators are two-stage amplifiers with PMOS input pairs whose n-wells are tied to their common source. Each latch input passes a delay set by a current from VBP into a small MIM, which does not follow the ramp slope and keeps every trim step below 2.3% without mismatch.
+- A start-up boost pulls VBP down until VREF, the 1:1 copy of the mirror current, turns on a level device against a small copy of that current. It ends on a level, not after a time. While it runs, an NMOS holds the cascode gate VBPC at VSS, so the input diode and the VREF branch always conduct and the bias has one stable state, whether EN steps, drops or rises with the supply.
 
 The blocks and their files are listed below.
 
 | Block | File | Contents |
 |---|---|---|
-| `tansy_dac` | `xschem/tansy_dac.sch` | input diode with low-voltage cascode, VREF copy, cascode bias, 40-unit base and 1-2-4-8-16 bits, steering, start-up boost, enable gating |
+| `tansy_dac` | `xschem/tansy_dac.sch` | input diode with low-voltage cascode, VREF copy, cascode bias, 40-unit base and 1-2-4-8-16 bits as finger devices, current-steering bit switches, steering, start-up boost with VBPC hold, enable gating |
 | `tansy_comp` | `xschem/tansy_comp.sch` | PMOS-input first stage, NMOS common-source second stage |
-| `tansy_ramp` | `xschem/tansy_ramp.sch` | two cap_cmim of 19 um square, NMOS reset switches |
-| `tansy_latch` | `xschem/tansy_latch.sch` | SR latch, make-before-break steering phases, reset drive, CLK buffer |
-| `tansy_rref` | `xschem/tansy_rref.sch` | 400 kohm rppd, eight segments 0.5 um wide |
+| `tansy_ramp` | `xschem/tansy_ramp.sch` | two cap_cmim of 18 um square, NMOS reset switches |
+| `tansy_latch` | `xschem/tansy_latch.sch` | current-set delay and buffer on each input, SR latch, make-before-break steering phases, reset drive, CLK buffer |
+| `tansy_rref` | `xschem/tansy_rref.sch` | 400 kohm rppd, eight segments of 0.5 by 98.2 um |
 | `tansy_core` | `spice/tansy_core.spice` | DAC, two comparators, ramp, latch |
 | `tansy` | `spice/tansy.spice` | core and resistor |
 | `tansy_trim` | `rtl/tansy_trim.sv` | trim controller, successive approximation over both-edge counts |
@@ -112,13 +114,13 @@ The trim controller ports are listed below.
 
 ## 4 Verification
 
-Every row of the specification has one bench in `benches/`, named as its figure (`trim.error_pct`, `range.max_step_pct` and so on). A bench is a plain ngspice deck with a Python script that reads the waveforms through the measurement package in `measure/`, which has its own tests. `benches/spice_run.py` runs each deck for signoff. The IBIAS reference comes from a kit NMOS sink fed by the corner's `iref`, EN and TRIM come through 2 kohm with 1 ns edges, and CLK drives a kit buffer and 20 fF. The trim bench runs the controller in the loop through ngspice's d_cosim with a Verilator model built by `make cosim`.
+Every row of the specification has one bench in `benches/`, named as its figure (`trim.error_pct`, `range.max_step_pct` and so on). A bench is a plain ngspice deck with a Python script that reads the waveforms through the measurement package in `measure/`, which has its own tests. The IBIAS reference comes from a low-voltage cascode sink of kit NMOS devices fed by the corner's `iref`, EN and TRIM come through 2 kohm with 1 ns edges, and CLK drives a kit buffer and 20 fF. The trim bench runs the controller in the loop through ngspice's d_cosim with a Verilator model built by `make cosim`. Besides its figures, every bench prints the sink current that it delivered (`ibias_ua`), its simulated time (`sim_us`) and the CPU time of its transients (`cpu_s`). The project's own row `startup_state` holds every start-up case to the bias state of the EN step within 1%.
 
 The simulated schematics carry estimated wire loads on every net, from `spice/wires/`. The build inserts them into copies of the netlists under `build/sim/`, so the netlists of the cells stay free of them for LVS.
 
-ngspice stops now and then with 'timestep too small' at a latch event in these circuits. The benches use backward Euler at ngspice's default reltol, with up to 100 Newton iterations per time point. `benches/spice_run.py` follows every transient with a check of its end time: a transient that stalls runs again with reltol = 1e-4, then with the trapezoidal method, and the bench fails when the third attempt stalls too. The trim deck runs again as a whole in a fresh ngspice instead, because a second transient in the same ngspice does not restart the controller's d_cosim model. Each bench prints `stall_reruns`, the number of transients that ran again. The design notes give the history.
+The benches run second-order Gear at reltol = 1e-4 with trtol = 1, a 2 ns largest step and KLU, a setting that `make accuracy` holds within 0.2% of a 0.25 ns reference (section 2). ngspice can still stop with 'timestep too small' when a fast edge drives a Newton solution into NaN, because the kit's PSP model has no voltage limiting. Two inverters before each latch input removed the stalls at the latch, but a long step through any slow edge into a gain stage can still give one. As no setting is proved free of them, each deck runs through `benches/run_deck.py`, which runs the deck as it is and, only after a stall, runs it again with reltol = 0.9e-4, then with a largest step of 1 ns, then with both 1 ns and reltol = 0.8e-4. Each bench prints `stall_reruns`, and it fails when the last attempt stalls too. Design notes 2.6, 2.7 and 2.14 give the history.
 
-The review findings DR-1 to DR-12 and the run that covers each are in `doc/design_review.rst`. Design failures met on the way are in `doc/design_notes.rst`.
+The review findings DR-1 to DR-12, RV-1 to RV-7 and those of the start-up scheme's own review, each with the run that covers it, are in `doc/design_review.rst`. Design failures met on the way are in `doc/design_notes.rst`. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in `doc/crossings.rst`.
 
 ## 5 Use
 
@@ -132,9 +134,13 @@ The tests (measurement code and the controller's own testbench and d_cosim runs)
 
     make test
 
-The integration setting of the benches is checked against a reference with the command below. It simulates the schematic of the whole macro in the bench fixture at typical, 1.2 V and 27 C, at codes 0, 16 and 31 for 10 us, once with Gear 2 at reltol = 1e-4 and a largest step of 0.25 ns and once with each setting in `ACCURACY_SETTINGS` (default `gear2_1e4_t1_4n`, the sweep is `ACCURACY_SWEEP` in `mk/accuracy.mk`). It prints the mean frequency after 3 us of both runs, their difference in percent and the transient CPU seconds per simulated microsecond, and fails when a run stalls, a figure is missing or a setting is more than 0.2% off at any code.
+The integration setting of the benches is checked against a reference with the command below. It simulates the schematic of the whole macro in the bench fixture at typical, 1.2 V and 27 C, at codes 0, 16 and 31 for 10 us, once with Gear 2 at reltol = 1e-4 and a largest step of 0.25 ns and once with each setting in `ACCURACY_SETTINGS` (default `gear2_1e4_t1_2n_klu`, the benches' setting; the sweep is `ACCURACY_SWEEP` in `mk/accuracy.mk`). It prints the mean frequency after 3 us of both runs, their difference in percent and the transient CPU seconds per simulated microsecond, and fails when a run stalls, a figure is missing or a setting is more than 0.2% off at any code.
 
     make accuracy
 
-One bench at one corner runs with `signoff sim signoff/tansy.toml BENCH --corner typical`. `make plots` redraws the curves in `doc/` from the last signoff run and needs matplotlib.
+The shortest benches run at the sixteen crossings of the process, supply, temperature and passive ranges with the command below, which writes `doc/crossings.rst`. It takes about 11 minutes on 8 cores.
+
+    make crossings
+
+One bench at one corner runs with `signoff sim signoff/tansy.toml BENCH --corner typical` (add `--at vdd=1.2 --at temp=27` for the range bench, whose rows run there; `signoff sim` otherwise takes the corner's own supply and temperature). `make plots` redraws the curves in `doc/` from the last signoff run and needs matplotlib. `doc/cost.py` prints the counted CPU table of the last signoff run.
 
