@@ -48,18 +48,18 @@ def run(folder, text, log):
     return result.returncode, open(os.path.join(folder, log)).read()
 
 
-def simulate(name, head, body, stem="run"):
-    """Run a deck in the run folder; after a stall, run it again with the settings of RERUNS.
+def simulate(name, head, body, stem="run", reruns=RERUNS):
+    """Run a deck in the run folder; after a stall, run it again with each setting of reruns in turn.
 
     head holds the title line and the includes, body the rest of the deck.
     Each stalled log is kept as STEM_stallN.log for the cost count. Returns
     the number of reruns; fails when the last one stalls too.
     """
     folder = run_dir()
-    reruns = 0
+    ladder, reruns = reruns, 0
     code, log = run(folder, head + body, f"{stem}.log")
-    while STALL in log and reruns < len(RERUNS):
-        option, step = RERUNS[reruns]
+    while STALL in log and reruns < len(ladder):
+        option, step = ladder[reruns]
         reruns += 1
         kept = f"{stem}_stall{reruns}.log"
         print(f"{name} stalled at {stall_time(log)} s (log kept as {kept}); run again with "

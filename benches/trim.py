@@ -13,6 +13,10 @@ RELEASE   = 1.0e-6
 AFTER     = 3            # whole periods needed after done
 STOP      = 230e-6
 
+# The search runs 230 us through some 900 latch events, so it runs with a
+# 1 ns largest step, which stalled less than 2 or 4 ns, and tighter reruns.
+RERUNS    = (("reltol=0.9e-4", "1n"), ("reltol=0.8e-4", "1n"), ("", "0.5n"))
+
 DECK = """* trim search, controller through d_cosim
 .include $ROOT/spice/tansy.spice
 .include $ROOT/benches/fixture.spice
@@ -47,7 +51,7 @@ adac   [trim4 trim3 trim2 trim1 trim0 done no_clock]
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n {stop} 0 2n
+tran 1n {stop} 0 1n
 rusage trantime
 wrdata trim.txt v(clk) v(done_a) v(no_clock_a) v(trim4_drive) v(trim3_drive) v(trim2_drive) v(trim1_drive) v(trim0_drive)
 .endc
@@ -67,7 +71,7 @@ deck = DECK.format(vdd=vdd, half=vdd / 2, iref=environment("SIGNOFF_IREF"), enab
                    release=RELEASE, release_end=RELEASE + 1e-9, library=library, stop=STOP)
 title, _, body = deck.replace("$ROOT", ROOT).partition("\n")
 includes = f".include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n"
-simulate("trim.sp", f"{title}\n{includes}", body, stem="trim")
+simulate("trim.sp", f"{title}\n{includes}", body, stem="trim", reruns=RERUNS)
 
 # search result
 signals = ["v(clk)", "v(done_a)", "v(no_clock_a)"] + [f"v(trim{bit}_drive)" for bit in range(4, -1, -1)]

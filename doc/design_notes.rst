@@ -318,6 +318,21 @@ a node that a current from VBP charges into a 2 um MIM, which adds about
 15 ns that does not depend on the ramp slope. At slow the step fell to
 2.228 % (compression 10.86 %) with s at 11.5 %.
 
+With the latch buffers of note 2.14 and the 2 ns setting, ``range`` runs of
+commit 0d7d2af with no mismatch (``signoff sim`` with ``--samples 0`` at
+1.2 V and 27 C) gave the steps from code 0 to 1 in the table below, which
+also gives the spread of the six mismatch samples at each corner in the
+``.ci/run`` of the same commit on a clean clone.
+
+==========  ===============  ===========  ================  ==================
+Corner      Step 0 to 1,     Compression  Step 0 to 1, six  Largest step, six
+            no mismatch                   samples           samples
+==========  ===============  ===========  ================  ==================
+typical     2.212 %          11.50 %      2.183 to 2.223 %  2.194 to 2.223 %
+slow        2.224 %          11.03 %      2.193 to 2.235 %  2.207 to 2.249 %
+fast        2.156 %          13.78 %      2.136 to 2.169 %  2.136 to 2.169 %
+==========  ===============  ===========  ================  ==================
+
 2.9 Range centre after the added delay
 --------------------------------------
 
