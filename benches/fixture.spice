@@ -36,14 +36,16 @@ cload   clk vss 20f
 * resistance, so the mirror devices keep a Vds near 0.2 V on both sides and
 * the cascodes take the pin's swing. Within 1% of the reference from 0.3 to
 * 1.0 V at tt, ss and ff, -40 to 85 C. vsink measures the current delivered.
+* mm_ok=0 keeps the sink out of the macro's mismatch draw, because a bench
+* reference does not share the macro's device mismatch.
 
 .subckt tansy_sink ibias vss reference=1u rise=1n
 iref_source  vss ref_d pwl(0 0 {rise} {reference})
 icas_source  vss cas   pwl(0 0 {rise} {reference})
-xref_c       ref_d cas ref_x vss    sg13_lv_nmos w=4u l=4u ng=1 m=1
-xref_m       ref_x ref_d vss vss    sg13_lv_nmos w=2u l=8u ng=1 m=1
-xcas_bias    cas cas vss vss        sg13_lv_nmos w=0.6u l=8u ng=1 m=1
+xref_c       ref_d cas ref_x vss    sg13_lv_nmos w=4u l=4u ng=1 m=1 mm_ok=0
+xref_m       ref_x ref_d vss vss    sg13_lv_nmos w=2u l=8u ng=1 m=1 mm_ok=0
+xcas_bias    cas cas vss vss        sg13_lv_nmos w=0.6u l=8u ng=1 m=1 mm_ok=0
 vsink        ibias sink_d 0
-xsink_c      sink_d cas sink_x vss  sg13_lv_nmos w=4u l=4u ng=1 m=1
-xsink_m      sink_x ref_d vss vss   sg13_lv_nmos w=2u l=8u ng=1 m=1
+xsink_c      sink_d cas sink_x vss  sg13_lv_nmos w=4u l=4u ng=1 m=1 mm_ok=0
+xsink_m      sink_x ref_d vss vss   sg13_lv_nmos w=2u l=8u ng=1 m=1 mm_ok=0
 .ends

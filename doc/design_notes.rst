@@ -443,3 +443,15 @@ seconds, beside a full signoff run) and with 1 ns (394 s). Since a shorter
 step cuts the length of each step through a threshold, every bench now runs
 with a largest step of 2 ns, which ``make accuracy`` had shown within 0.014%
 of the reference at 15% more CPU on a quiet machine.
+
+The ``.ci/run`` of commit 0d7d2af (2 ns for every bench) ended with SIGNOFF
+OPEN and exit 0, but after 53 minutes on 8 cores. Two range runs at fast
+(samples 3 and 4) stalled at 4.494 and 5.306 us and ran through on their
+first rerun. The trim run at fast stalled at 209.4 us, then at 193.6 us with
+reltol 0.9e-4, and ran through with a 1 ns step on its third attempt, which
+cost 85 CPU-minutes for that one run. The same deck stalls at the same time
+point on every run of the same commit, so a stall is not chance from one run
+to the next, but any change to the circuit or the setting moves it. The trim
+search now runs with a 1 ns largest step from its first attempt, which
+``make accuracy`` holds within 0.011% at 11% more CPU than 2 ns, and reruns
+with reltol 0.9e-4, then 0.8e-4, then a 0.5 ns step.
