@@ -455,3 +455,49 @@ to the next, but any change to the circuit or the setting moves it. The trim
 search now runs with a 1 ns largest step from its first attempt, which
 ``make accuracy`` holds within 0.011% at 11% more CPU than 2 ns, and reruns
 with reltol 0.9e-4, then 0.8e-4, then a 0.5 ns step.
+
+2.15 Cost of the sign-off
+-------------------------
+
+The first circuit's sign-off took 461 CPU-minutes. The table below gives
+the cost of each bench in the ``.ci/run`` of commit e618b0c on a clean clone
+(8 cores, 21.5 minutes in all), made by ``doc/cost.py`` from the simulated
+time and the CPU seconds of the transients that each run printed, stalled
+attempts included.
+
+=========  ====  ==================  ====================  ===========
+Bench      Runs  Simulated us a run  CPU s a simulated us  CPU minutes
+=========  ====  ==================  ====================  ===========
+drift      12    15.0                3.66                  11.0
+iref       3     16.5                3.82                  3.1
+leakage    1     3.0                 1.57                  0.1
+range      18    52.4                5.11                  80.4
+startup    3     57.5                2.93                  8.4
+supply     1     12.0                4.39                  0.9
+trim       3     230.0               5.02                  57.8
+all        41    2050 in all         4.73                  161.6
+=========  ====  ==================  ====================  ===========
+
+The sum is over the 150 CPU-minutes that the schematic may take. Eight runs
+shared the machine's eight hardware threads, and the same range run alone
+on the idle machine took 4.09 CPU seconds a simulated microsecond against
+5.11, so about a fifth of the sum is that sharing. The cuts that were made,
+each measured on one bench first, are listed below.
+
+- Unit groups as finger devices: the DAC from 80 to 47 transistors, the
+  ``supply`` bench from 59 to 39 s (note 2.3).
+- Current-steering bits, so each code is held 2.2 of its periods rather
+  than 2.4 us, and lead-ins of 1.5 us: a range run from 88.8 to 52.4 us.
+- Drift codes 0, 16 and 31 in one run per condition: 42 to 15 us.
+- One trim run, 230 us, with no rerun unless it stalls.
+- Second-order Gear at reltol 1e-4 and trtol 1 in place of backward Euler at
+  1 ns, chosen by accuracy first (note 2.6).
+
+Two changes raised the cost again. The delay and buffers of notes 2.8 and
+2.14 added 20 transistors and two MIMs to the latch, and their slow ramps
+shorten the steps. The trim search runs at a 1 ns largest step because it
+stalled at 2 and 4 ns (note 2.14), which ``make accuracy`` put at 11% more
+CPU. Cuts not made yet: range holds of 2.05 in place of 2.2 periods (7%),
+the range in one transient with one lead-in (9%), and a trim search at 2 ns
+once its stalls are understood (10%). The budget stands in
+``signoff/pending`` with its figure.

@@ -181,16 +181,21 @@ each. Design notes 2.1 to 2.10 give the runs behind the fixes.
        trim deck run once.
      - ``make accuracy``. Every bench prints ``sim_us``, ``cpu_s`` and
        ``cpu_s_per_us``, and ``doc/cost.py`` sums them into the counted
-       table of the README from the CI run.
+       table of the README from the CI run. The sum is still over 150
+       CPU-minutes and stands in ``signoff/pending`` (design note 2.15).
    * - RV-5
      - A runner of the project rewrote every deck to rerun stalled
        transients, and 17 transients in 12 of 41 runs stalled.
      - minor
-     - Plain decks with post scripts, the runner removed. The stall is a
-       Newton solution that turns into NaN at a fast edge, because the
-       kit's PSP model has no voltage limiting (design note 2.7).
-     - The CI run: signoff voids any run whose log shows a stall, so a
-       stall fails CI.
+     - Plain decks, run by a short runner that reruns a deck only after a
+       stall. The stall is a Newton solution that turns into NaN when a long
+       step runs through a slow edge into a gain stage, because the kit's
+       PSP model has no voltage limiting (design notes 2.7 and 2.14). Two
+       inverters buffer each latch input.
+     - Stalls are still seen. Each deck runs through ``benches/run_deck.py``,
+       which reruns a stalled deck with a tighter reltol or a shorter step
+       and prints ``stall_reruns``, and the bench fails when its last
+       attempt stalls (design note 2.14).
    * - RV-6
      - The worst step was 2.461% at slow, sample 1, against 2.5%.
      - serious

@@ -48,43 +48,57 @@ The blocks and their files are listed below.
 
 ## 2 Results
 
-Every figure below comes from the schematic (with estimated wire loads), none from an extracted layout or from the model. They are the table that `signoff run signoff/tansy.toml` wrote in a run of `.ci/run` on a clean clone of commit ccb6098, with an empty HOME on 8 cores, which ended with SIGNOFF OPEN after 55 minutes. A second such run, of commit 2c7d8a9 (the same circuits and benches, with these results written in), gave the same figures and the same reruns, and took 66 minutes. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner; the trim search, start-up and drift rows at each corner, and drift at 1.1 and 1.32 V and -40 and 85 C. `signoff/pending` lists every row and part that is not built.
+Every figure below comes from the schematic (with estimated wire loads), none from an extracted layout or from the model. They are the table that `signoff run signoff/tansy.toml` wrote in a run of `.ci/run` on a clean clone of commit 4900873 with an empty HOME on 8 cores, which ended with SIGNOFF OPEN after 21.5 minutes. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner; the trim search, start-up and drift rows at each corner, and drift at 1.1 and 1.32 V and -40 and 85 C. `signoff/pending` lists every row and part that is not built.
 
-| Row | Limit | Worst | Where | Runs | Status |
-|---|---|---|---|---|---|
-| Frequency error after the trim search, typical | at most 3.5 % | 0.026 % | typical (code 14, 2.0005 MHz) | 1 | met |
-| Frequency error after the trim search, every corner | at most 3.5 % | 0.42 % | fast | 3 | met |
-| Frequency at code 1 | at most 2.0 MHz | 1.9134 MHz | fast, sample 4 | 18 | met |
-| Frequency at code 30 | at least 2.0 MHz | 2.1054 MHz | slow, sample 6 | 18 | met |
-| Largest step between adjacent codes | at most 2.5 % | 2.461 % | slow, sample 1 | 18 | met |
-| Drift with the code frozen, 1.1 to 1.32 V, -40 to 85 C | at most 8 % | 1.721 % | slow, 1.32 V, -40 C | 12 | met |
-| First rising CLK edge after EN | at most 1.0 us | 0.513 us | slow | 3 | met |
-| Worst period from the third on | at most 2.0 % | 0.622 % | fast | 3 | met |
-| Enabled supply current | at most 8 uA | 4.564 uA | typical, code 31 | 1 | met |
-| Disabled supply current | at most 50 nA | 27.2 nA | fast, 1.32 V, 85 C | 1 | met |
-| Drift with the code frozen (stretch) | at most 4 % | 1.721 % | slow, 1.32 V, -40 C | 12 | met |
-| Enabled current against the 4.5 uA budget (stretch) | at most 4.5 uA | 4.564 uA | typical, code 31 (4.211 uA at code 16) | 1 | missed |
-| Shift for a 30% move of Iref (stretch) | at most 1 % | 3.064 % | typical | 3 | missed, as the review expected |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Frequency error after the trim search, typical | at most 3.5 % | 0.303 % | typical | met |
+| Frequency error after the trim search, every corner | at most 3.5 % | 0.8 % | slow | met |
+| Frequency at code 1 (one step to spare below 2.00 MHz) | at most 2 MHz | 1.8917 MHz | fast sample 4 | met |
+| Frequency at code 30 (one step to spare above 2.00 MHz) | at least 2 MHz | 2.1209 MHz | slow sample 1 | met |
+| Largest frequency step between adjacent codes | at most 2.5 % | 2.256 % | slow sample 1 | met |
+| Frequency drift with the code frozen, 1.1 to 1.32 V, -40 to 85 C | at most 8 % | 2.429 % | typical 1.1 V, -40 C | met |
+| Frequency drift with the code frozen (stretch) | at most 4 % | 2.429 % | typical 1.1 V, -40 C | met (stretch) |
+| First rising CLK edge after EN | at most 1 us | 0.622 us | slow | met |
+| Worst period from the third on, against steady state | at most 2 % | 1.442 % | fast | met |
+| Enabled supply current | at most 8 uA | 4.326 uA | typical | met |
+| Enabled supply current against the 4.5 uA budget (stretch) | at most 4.5 uA | 4.326 uA | typical | met (stretch) |
+| Disabled supply current | at most 50 nA | 30.26 nA | fast | met |
+| Frequency shift for a 30% move of the bench reference (stretch) | at most 1 % | 7.571 % | fast | missed (stretch) |
+| VREF, VBP and VBPC after supply ramps and EN drops, against the EN step | at most 1 % | 0.01 % | slow | met |
 
-The rows of the model, the controller's bench and reset test and its flow are not measured yet and stand in `signoff/pending`. The disabled current of 27.2 nA splits into DAC 16.1 nA, latch 10.5 nA and 0.3 nA for each comparator (`leakage` bench, same run).
+The rows of the model, the controller's bench and reset test and its flow are not measured yet and stand in `signoff/pending`. In the same run the trim search found code 14 at typical (1.9939 MHz), 25 at slow and 5 at fast. The disabled current of 30.26 nA splits into DAC 16.1 nA, latch 13.5 nA and 0.3 nA for each comparator (`leakage` bench). The bench sink delivered its reference within 0.76% of the corner's reference in every run (0.99% at 0.7 and 1.3 times the reference in the `iref` bench), and the resistor read 400.06 kohm at typical (`startup` bench, 435.81 kohm at slow and 364.13 kohm at fast) with VREF within 0.6% of the delivered current times R. The step from code 0 to 1 with no mismatch, 2.212% at typical, 2.224% at slow and 2.156% at fast, and its spread over the samples are in design note 2.8.
 
 ![Frequency against trim code at each corner and sample, schematic](doc/range.png)
 
 ![CLK and VREF after EN at typical, codes 0 and 31, schematic](doc/startup.png)
 
-The plots are made by `make plots` (doc/plots.py) from the run folders of the same CI run.
+The plots are made by `make plots` (doc/plots.py) from the run folders of the CI run that each names.
 
-The benches took the times below in that run, with eight runs sharing the 8 cores, read from the times of the files in each run folder. A transient that stalls runs again (section 4); 12 of the 41 runs had one or two such reruns, 13 reruns in the range runs and 2 each in drift and iref. Range runs with a rerun took 10.9 to 21.1 min, those without 7.8 to 10.2 min.
+The shortest benches also ran once at the sixteen crossings of the specification's process, supply, temperature and passive ranges (`make crossings` on commit b3a4bf4, schematic). All 76 figures were met, with the first edge at most 0.667 us, the worst later period 1.59% and the bias state within 0.01%; the table is `doc/crossings.rst`.
 
-| Bench | Runs | Time of one run |
-|---|---|---|
-| `trim` | 3 | 37 to 41 min |
-| `range` | 18 | 8 to 21 min |
-| `drift` | 12 | 3.8 to 6.4 min |
-| `iref` | 3 | 2.7 to 4.4 min |
-| `startup` | 3 | 2.2 to 2.9 min |
-| `supply` | 1 | 1.7 min |
-| `leakage` | 1 | 0.4 min |
+The sign-off's cost is counted below, one row a bench, by `doc/cost.py` from the same CI run: the simulated microseconds, the CPU seconds of the transients for each of them (stalled attempts included) and their product. Eight runs shared the machine's eight hardware threads. The whole `signoff run` took 21.4 minutes and 163.8 CPU-minutes of user time.
+
+| Bench | Runs | Simulated us a run | CPU s a simulated us | CPU minutes |
+|---|---|---|---|---|
+| `drift` | 12 | 15.0 | 4.01 | 12.0 |
+| `iref` | 3 | 16.5 | 4.08 | 3.4 |
+| `leakage` | 1 | 3.0 | 1.70 | 0.1 |
+| `range` | 18 | 52.4 | 5.11 | 80.3 |
+| `startup` | 3 | 57.5 | 3.10 | 8.9 |
+| `supply` | 1 | 12.0 | 4.58 | 0.9 |
+| `trim` | 3 | 230.0 | 5.05 | 58.1 |
+| all | 41 | 2050 in all | 4.79 | 163.7 |
+
+The sum is over the 150 CPU-minutes that the schematic may take, so the budget stands in `signoff/pending`, and design note 2.15 gives the cuts made and those not made yet. Two range runs (fast, samples 2 and 6) stalled once and ran through on their first rerun; no other run stalled.
+
+The integration settings were chosen by accuracy first. `make accuracy` on the tree of commit e618b0c compared each with a reference (second-order Gear, reltol 1e-4, largest step 0.25 ns) at typical over 10 us, as the table below shows.
+
+| Setting | Code 0 | Code 16 | Code 31 | CPU s a simulated us |
+|---|---|---|---|---|
+| Decks: second-order Gear, reltol 1e-4, trtol 1, KLU, 2 ns | -0.011 % | -0.008 % | -0.008 % | 4.18 |
+| Trim search: the same with 1 ns | -0.011 % | -0.008 % | -0.009 % | 4.66 |
+| First circuit: backward Euler, reltol 1e-3, 1 ns (earlier circuit, design note 2.6) | +0.130 % | +0.199 % | +0.258 % | 3.28 |
 
 ## 3 Ports
 
