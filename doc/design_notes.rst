@@ -11,7 +11,7 @@ TANSY Design Notes
 
 Each failure below was seen in a transistor-level run of the schematic of the
 first circuit, either one bench at one corner with ``signoff sim`` or a bench
-deck run by hand with ngspice. The figures describe the circuit as it stood at
+scratch deck run in ngspice. The figures describe the circuit as it stood at
 that step, not the final one, whose figures are in the README. The notes keep
 the cause and the fix so that the same slip is not made again.
 
@@ -192,7 +192,7 @@ long NMOS have a low output resistance. Wider mirror devices were worse
 (3 to 7% off), because the reference side's cascode then left triode too
 late. The sink is now a low-voltage cascode mirror with 2/8 um mirror
 devices, 4/4 um cascodes and a 0.6/8 um cascode bias diode fed from its own
-copy of the reference. Swept by hand at tt, ss and ff, each at -40, 27 and
+copy of the reference. In scratch DC sweeps at tt, ss and ff, each at -40, 27 and
 85 C, it stays within 0.55% of the reference from 0.3 to 1.0 V (0.90% at ff
 and 85 C, 1.04% at 1.3 V, which the pin never reaches because VBP sits a
 PMOS threshold below VDD). Every bench prints the current that it delivered
@@ -304,7 +304,7 @@ The comparator and latch delay td compresses the frequency steps only by the
 part of it that does not follow the ramp slope. The figures in this and the
 next two notes come from the schematic, in ``range`` runs with ``signoff sim``
 and no mismatch at 1.2 V and 27 C, or in scratch decks of codes 0, 1, 30 and
-31 run by hand with the same options and each period taken after the code
+31 run in ngspice with the same options and each period taken after the code
 had settled.
 
 With the comparator alone in the delay path, the step from code 0 to 1 was

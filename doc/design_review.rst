@@ -201,8 +201,9 @@ each. Design notes 2.1 to 2.10 give the runs behind the fixes.
      - serious
      - A delay set by a current from VBP into a 6 fF MIM in each latch
        input, which does not follow the ramp slope. The step from code 0
-       to 1 with no mismatch fell to 2.228% at slow, 2.224% at typical and
-       2.190% at fast (design note 2.8).
+       to 1 with no mismatch is 2.224% at slow, 2.212% at typical and
+       2.156% at fast, schematic, ``range`` runs of commit 0d7d2af (design
+       note 2.8).
      - ``range`` at every corner with six samples, printing every step,
        ``max_step_pct`` and ``compression_pct``.
    * - RV-7
