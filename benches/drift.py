@@ -29,7 +29,7 @@ def headroom(time, clk, ramp, steer, total, start, stop, level):
 
 
 time, clk, ramp, steer, total, sink = waveform("drift_here.txt", "v(clk)", "v(xfix.xdut.xcore.ramp1)",
-                                                "v(xfix.xdut.xcore.xdac.steer1)", "v(xfix.xdut.xcore.xdac.sum)",
+                                                "v(xfix.xdut.xcore.xdac_steer1)", "v(xfix.xdut.xcore.xdac_sum)",
                                                 "i(v.xfix.xsink.vsink)")
 nominal_time, nominal_clk, nominal_sink = waveform("drift_nominal.txt", "v(clk)", "i(v.xfix.xsink.vsink)")
 

@@ -25,7 +25,7 @@ set wr_vecnames
 reset
 tran 2n 7.5u 0 2n
 rusage trantime
-wrdata drift_here.txt v(clk) v(xfix.xdut.xcore.ramp1) v(xfix.xdut.xcore.xdac.steer1) v(xfix.xdut.xcore.xdac.sum)
+wrdata drift_here.txt v(clk) v(xfix.xdut.xcore.ramp1) v(xfix.xdut.xcore.xdac_steer1) v(xfix.xdut.xcore.xdac_sum)
 +      i(v.xfix.xsink.vsink)
 
 * Reference condition at the same corner. A reset reloads the deck's own

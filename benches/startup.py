@@ -11,8 +11,8 @@ SIGNALS = {
     "en":    "v(xfix.en)",
     "vref":  "v(xfix.xdut.vref)",
     "vbp":   "v(xfix.xdut.xcore.vbp)",
-    "vbpc":  "v(xfix.xdut.xcore.xdac.vbpc)",
-    "boost": "v(xfix.xdut.xcore.xdac.boost)",
+    "vbpc":  "v(xfix.xdut.xcore.xdac_vbpc)",
+    "boost": "v(xfix.xdut.xcore.xdac_boost)",
     "ibias": "i(v.xfix.xsink.vsink)",
     "probe": "v(rprobe)",
 }

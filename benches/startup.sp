@@ -49,7 +49,7 @@ iprobe vss rprobe 1u
 xprobe rprobe vss tansy_rref
 
 .save v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp)
-+     v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.xsink.vsink) v(rprobe)
++     v(xfix.xdut.xcore.xdac_vbpc) v(xfix.xdut.xcore.xdac_boost) i(v.xfix.xsink.vsink) v(rprobe)
 
 * ----------------------------------------------------------------------------
 * Runs
@@ -67,14 +67,14 @@ alterparam code=31
 reset
 tran 2n 6u 0 2n
 rusage trantime
-wrdata startup_code31.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.xsink.vsink) v(rprobe)
+wrdata startup_code31.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac_vbpc) v(xfix.xdut.xcore.xdac_boost) i(v.xfix.xsink.vsink) v(rprobe)
 
 * EN step, code 0, then three EN drops
 alterparam code=0
 reset
 tran 2n 21.45u 0 2n
 rusage trantime
-wrdata startup_code0.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.xsink.vsink) v(rprobe)
+wrdata startup_code0.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac_vbpc) v(xfix.xdut.xcore.xdac_boost) i(v.xfix.xsink.vsink) v(rprobe)
 
 * supply ramps, code 0
 alterparam supply_start=0
@@ -83,12 +83,12 @@ alterparam supply_rise=1u
 reset
 tran 2n 5.5u 0 2n
 rusage trantime
-wrdata ramp1.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.xsink.vsink) v(rprobe)
+wrdata ramp1.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac_vbpc) v(xfix.xdut.xcore.xdac_boost) i(v.xfix.xsink.vsink) v(rprobe)
 
 alterparam supply_rise=20u
 reset
 tran 2n 24.5u 0 2n
 rusage trantime
-wrdata ramp20.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac.vbpc) v(xfix.xdut.xcore.xdac.boost) i(v.xfix.xsink.vsink) v(rprobe)
+wrdata ramp20.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac_vbpc) v(xfix.xdut.xcore.xdac_boost) i(v.xfix.xsink.vsink) v(rprobe)
 .endc
 .end
