@@ -60,13 +60,22 @@ build/sim/%.spice: build/xschem/%.spice spice/wires/%.spice
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := $(wildcard layout/*.tcl)
 
-layout: build/layout/tansy_core.gds build/lvs/tansy_core.spice
+layout: build/layout/tansy_core.gds build/lvs/tansy_core.spice build/layout/tansy_core.spice
 
 build/layout/tansy_core.gds: $(LAYOUT)
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tansy_core.tcl > build/layout/magic.log 2>&1 \
 	    || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q '^tansy_core: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+
+# Magic's extraction through signoff, with the unit fingers merged for
+# simulation. The extraction runs on a copy of the core's configuration
+# without the netlist that it is about to make.
+build/layout/tansy_core.spice: build/layout/tansy_core.gds build/lvs/tansy_core.spice layout/merge.py
+	grep -v '^extracted' signoff/tansy_core.toml > build/layout/extract.toml
+	signoff extract build/layout/extract.toml tansy_core > build/layout/extract.log 2>&1 \
+	    || { cat build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/merge.py build/extracted/tansy_core.spice $@
 
 # The leaf netlists without wire loads, under the core's own level.
 build/lvs/tansy_core.spice: spice/tansy_core.spice $(addprefix build/xschem/,$(addsuffix .spice,tansy_dac tansy_comp tansy_ramp tansy_latch))

@@ -268,9 +268,8 @@ proc draw_tap {kind x1 x2 ylow ytap} {
 # Channels, tracks and spines
 # ----------------------------------------------------------------------------
 
-# Each channel holds one Metal3 track per net. A Metal2 vertical joins
-# every pin to its track, and a net on more than one channel, or a port,
-# gets a Metal2 spine in the west corridor.
+# Each channel holds one Metal3 track per net, and a Metal2 vertical joins
+# every pin to its track.
 proc channel_nets {segments side} {
     global device
     set nets {}
@@ -314,11 +313,14 @@ proc track_order {nets side analog} {
     return $result
 }
 
-# A Metal4 spine of an analog net lies over its own devices, at the top
-# plate stack of a capacitor where it has one, else at the mean of its
-# pins, moved east in pitch steps clear of other spines and of stacks.
-proc local_spine {net points low high} {
+# A net on more than one channel, or a port, gets a Metal4 spine over its
+# own devices: at the top plate stack of a capacitor where it has one, else
+# at the mean of its pins, moved east in pitch steps clear of other spines
+# and of stacks. Analog spines keep two pitches from all others.
+proc local_spine {net class points low high} {
     global pitch spines_m4 stacks
+    set low [expr {$low - 0.15}]
+    set high [expr {max($high + 0.15, $low + 0.8)}]
     set x 0.0
     foreach point $points {
         set x [expr {$x + [lindex $point 0]}]
@@ -333,8 +335,9 @@ proc local_spine {net points low high} {
     while {1} {
         set clear 1
         foreach spine $spines_m4 {
-            lassign $spine ox olow ohigh
-            if {abs($ox - $x) < $pitch - 0.001 && $olow < $high + 0.5 && $ohigh > $low - 0.5} {
+            lassign $spine ox olow ohigh oclass
+            set gap [expr {($class eq "analog") != ($oclass eq "analog") ? 2 * $pitch : $pitch}]
+            if {abs($ox - $x) < $gap - 0.001 && $olow < $high + 0.3 && $ohigh > $low - 0.3} {
                 set clear 0
             }
         }
@@ -347,7 +350,7 @@ proc local_spine {net points low high} {
         if {$clear} break
         set x [snap [expr {$x + $pitch}]]
     }
-    lappend spines_m4 [list $x $low $high]
+    lappend spines_m4 [list $x $low $high $class]
     return $x
 }
 
@@ -371,23 +374,8 @@ proc build {ports analog} {
         }
     }
 
-    # corridor spines for logic and supplies, from west to east
-    set corridor {}
-    foreach class {digital supply} {
-        foreach net [lsort [dict keys $count]] {
-            if {[dict get $count $net] == 1 && $net ni $ports} continue
-            if {[net_class $net $analog] eq $class} {
-                lappend corridor $net
-            }
-        }
-    }
     set spine_x [dict create]
-    set x 0.5
-    foreach net $corridor {
-        dict set spine_x $net $x
-        set x [expr {$x + $pitch}]
-    }
-    set rows_x0 [expr {$x + 0.5}]
+    set rows_x0 1.0
 
     # rows marked centred share one axis
     set widest 0.0
@@ -460,19 +448,21 @@ proc build {ports analog} {
         incr index
     }
 
-    # local spines of the analog nets
-    foreach net [lsort [dict keys $count]] {
-        if {[net_class $net $analog] ne "analog"} continue
-        if {[dict get $count $net] == 1 && $net ni $ports} continue
-        set points {}
-        set ys {}
-        foreach key [array names reach *,$net] {
-            lassign [split $key ,] channel
-            lappend points {*}$reach($key)
-            lappend ys [dict get $track_y $channel $net]
+    # spines, analog nets first
+    foreach class {analog supply digital} {
+        foreach net [lsort [dict keys $count]] {
+            if {[net_class $net $analog] ne $class} continue
+            if {[dict get $count $net] == 1 && $net ni $ports} continue
+            set points {}
+            set ys {}
+            foreach key [array names reach *,$net] {
+                lassign [split $key ,] channel
+                lappend points {*}$reach($key)
+                lappend ys [dict get $track_y $channel $net]
+            }
+            set ys [lsort -real $ys]
+            dict set spine_x $net [local_spine $net $class $points [lindex $ys 0] [lindex $ys end]]
         }
-        set ys [lsort -real $ys]
-        dict set spine_x $net [local_spine $net $points [lindex $ys 0] [lindex $ys end]]
     }
 
     # verticals and tracks
@@ -490,11 +480,7 @@ proc build {ports analog} {
         if {[dict exists $spine_x $net]} {
             set sx [dict get $spine_x $net]
             lappend xs $sx
-            if {$net in $corridor} {
-                square via2 $sx $ty 0.1
-            } else {
-                square via3 $sx $ty 0.1
-            }
+            square via3 $sx $ty 0.1
             dict lappend spine_y $net $ty
         }
         set xs [lsort -real $xs]
@@ -505,7 +491,7 @@ proc build {ports analog} {
 
     # spines and port labels
     dict for {net sx} $spine_x {
-        set layer [expr {$net in $corridor ? "metal2" : "metal4"}]
+        set layer metal4
         set ys [lsort -real [dict get $spine_y $net]]
         set y1 [expr {[lindex $ys 0] - 0.15}]
         set y2 [expr {[lindex $ys end] + 0.15}]

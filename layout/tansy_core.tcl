@@ -106,7 +106,7 @@ row [list p vdd {dac_Men_p dac_Mtrim4_p dac_Mtrim3_p dac_Mtrim2_p dac_Mtrim1_p d
                  dac_Msel4 dac_Msel3 dac_Msel2 dac_Msel1 dac_Msel0}] \
     [list n vss {dac_Men_n dac_Mtrim4_n dac_Mtrim3_n dac_Mtrim2_n dac_Mtrim1_n dac_Mtrim0_n
                  dac_Mpin_a dac_Mpin_b dac_Mcas_diode dac_Mcas_clamp dac_Mbpc_clamp dac_Mlevel
-                 dac_Mnand_na dac_Mnand_nb dac_Mboost_n dac_Mboost}] \
+                 dac_Mnand_na dac_Mnand_nb dac_Mboost_n dac_Mboost dac_Mvref_clear}] \
     [list c vdd {dac_Carm}]
 
 # unit array: L40, L20 and L10 groups between dummy rows
@@ -149,9 +149,9 @@ row centred [list c vss {ramp_C1 ramp_C2}]
 
 set ports {vdd vss ibias en trim4 trim3 trim2 trim1 trim0 clk vref}
 
-# Analog nets get their own spines over their devices. The rest share the
-# west corridor, logic first and then VDD and VSS as a shield.
-set analog {ibias vbp vref ramp1 ramp2 set_n reset_n dac_vbpc dac_sum dac_diode_d dac_ref_d dac_pin_x
+# Analog nets keep their tracks next to their rows, behind the supply
+# tracks, and their spines away from the logic.
+set analog {ibias vbp vref ramp1 ramp2 set_n reset_n dac_det dac_vbpc dac_sum dac_diode_d dac_ref_d dac_pin_x
             dac_bit4_d dac_bit3_d dac_bit2_d dac_bit1_d dac_bit0_d dac_steer1 dac_steer2}
 
 build $ports $analog

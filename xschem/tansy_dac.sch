@@ -344,3 +344,9 @@ C {sg13g2_pr/cap_cmim.sym} 3780 1530 0 0 {name=Carm model=cap_cmim w=2.6u l=2.6u
 C {lab_pin.sym} 3780 1500 0 1 {name=l325 sig_type=std_logic lab=det}
 C {lab_pin.sym} 3780 1560 0 1 {name=l326 sig_type=std_logic lab=vdd}
 T {10 fF, det follows a supply ramp with EN already high} 3850 1560 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 1700 0 0 {name=Mvref_clear l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3800 1670 0 1 {name=l420 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 3760 1700 0 0 {name=l421 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 3800 1730 0 1 {name=l422 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3800 1700 0 1 {name=l423 sig_type=std_logic lab=vss}
+T {VREF to VSS while EN is low, so det arms again after a short drop} 3850 1730 0 0 0.18 0.18 {}
