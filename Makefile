@@ -76,6 +76,7 @@ build/layout/tansy_core.spice: build/layout/tansy_core.gds build/lvs/tansy_core.
 	signoff extract build/layout/extract.toml tansy_core > build/layout/extract.log 2>&1 \
 	    || { cat build/layout/extract.log; exit 1; }
 	$(PYTHON) layout/merge.py build/extracted/tansy_core.spice $@
+	$(PYTHON) layout/parasitics.py $@
 
 # The leaf netlists without wire loads, under the core's own level.
 build/lvs/tansy_core.spice: spice/tansy_core.spice $(addprefix build/xschem/,$(addsuffix .spice,tansy_dac tansy_comp tansy_ramp tansy_latch))

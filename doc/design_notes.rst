@@ -501,3 +501,45 @@ CPU. Cuts not made yet: range holds of 2.05 in place of 2.2 periods (7%),
 the range in one transient with one lead-in (9%), and a trim search at 2 ns
 once its stalls are understood (10%). The budget stands in
 ``signoff/pending`` with its figure.
+
+3 Failures of the Drawn Core
+============================
+
+The core was drawn by ``layout/tansy_core.tcl`` and extracted for
+capacitance (``make layout``). The failures below were seen in runs of the
+extracted core at typical with ``signoff sim``, each bench on its own.
+
+3.1 Start-up lost after a 50 ns EN drop
+---------------------------------------
+
+The first extraction failed ``startup_drawn`` at typical. After the 50 ns
+EN drop only three CLK edges followed in 4 us, and the first came 1.2 us
+after EN. While EN was low, VREF rose from 0.40 to 0.65 V. The clamp pulls
+VBPC to VSS, so the VREF cascode turned fully on and the charge on its
+source node (``xdac_ref_d``, about 100 fF of extracted wiring against 1 fF
+in the schematic) ran into VREF. When EN returned, VREF was still near
+0.5 V, the level device held ``det`` low and the boost never ran, so VBP
+came down from 1.1 V on the input diode's 1 uA alone. A first cut of the
+wiring made it worse: ``det`` ran beside ``en_n`` and ``boost_n`` for the
+whole height of the core (25 fF and 29 fF), and the falling ``en_n`` pulled
+``det`` low at the EN edge.
+
+An NMOS (``Mvref_clear``, minimum size) now pulls VREF to VSS while EN is
+low, in the schematic and the layout alike, so the detector arms after any
+drop. ``det`` is wired as an analog net, with its spine over its own
+devices and its tracks behind the supply tracks. The EN drop of 50 ns then
+gave its first edge 0.559 us after EN, and the worst case of the bench was
+the 1 us supply ramp at 0.673 us.
+
+3.2 Ramp nodes through a shared corridor
+----------------------------------------
+
+The first cut took every net that left its row through a Metal2 spine in a
+corridor on the west edge. The ramps then carried 34 and 48 fF of wiring,
+with 18 fF between them, and the comparator outputs 25 fF each to the
+reset lines of the other half. Each net now has its spine over its own
+devices, the rows of the cascodes, comparators and capacitors share one
+axis, and the ramp and VREF devices of the start-up sit in the cascode
+row. The ramps carry 16.2 and 19.3 fF, VREF 17.9 fF, and the largest
+coupling from a logic net is 0.16 fF on a ramp and 0.40 fF on VREF
+(``layout/parasitics.py``, printed by ``make layout``).

@@ -259,3 +259,86 @@ at tt, ss, ff and sf, in 1 us ramps at ten corner combinations and in the
 disabled current (2 pA added). It did not simulate the comparators and latch,
 periods, mismatch or the region below 0.9 V beyond the ramps themselves.
 
+
+4 Review of the Floorplan
+=========================
+
+Before the core was drawn, its floorplan and matching plan (the first
+version of the core layout document) were reviewed apart from the design
+work, with only the specification and the architecture beside them. The
+review worked each finding from kit data, small ngspice runs with the
+kit's models, Magic extractions of test wires and the architecture's
+period budget. It drew and extracted no part of the core. The table gives
+its five findings, the fix of each and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR-1
+     - From the architecture's Ceff of 0.548 pF and its period budget, an
+       18 um MIM (489 fF in the kit's model) leaves Ceff 7% low, which
+       moves code 1 at the fast corner above 2.00 MHz.
+     - serious
+     - The side is set by runs of the extracted core, not by the plan's
+       figure. After the comparator and delay currents were set for the
+       drawn wiring (design note 3.3), code 16 at typical returned to its
+       schematic frequency with a 17.6 um MIM and 16 to 19 fF of ramp
+       wiring.
+     - ``range`` at every corner and sample on the extracted core
+       (``range_low``, ``range_high``).
+   * - FR-2
+     - Ramps taken out to a west corridor and back carry 24 to 34 fF of
+       isolated wire, 109 to 156 fF with neighbours at 0.5 um, and differ
+       by 10 to 47 fF between the two halves.
+     - serious
+     - No corridor. Every spine lies over its own devices, the cascode,
+       comparator and capacitor rows share one axis, and each channel has
+       its analog tracks next to the row, behind the supply tracks. The
+       extracted ramps carry 16.4 and 19.2 fF.
+     - ``make layout`` prints the wiring of both ramps and of VREF
+       (``layout/parasitics.py``, with its tests). ``range`` on the
+       extracted core.
+   * - FR-3
+     - Each unit finger drawn as its own instance gives 117 fingers and 86
+       dummies in the array, 203 PSP instances, which cost about 2 ms of
+       CPU a time point on their own.
+     - serious
+     - The rows simulate the project's own extraction
+       (``layout/merge.py``): parallel fingers of one device become one
+       device of the whole width with ng set to their count, dummies are
+       dropped and every wire capacitor of Magic is kept. The core has 134
+       MOS and 5 MIMs, as in the schematic.
+     - ``pex`` of both configurations, which holds the netlist to the
+       schematic and to Magic's capacitance. The counted CPU table of the
+       README.
+   * - FR-4
+     - A reset or phase track beside a ramp track for 75 um couples about
+       11 fF, which moves the start of a ramp by 6% of VREF.
+     - moderate
+     - Track order by class in every channel (analog next to the row, then
+       the supplies, then logic), and analog spines kept 1 um from logic
+       spines. The largest coupling from a logic net is 0.24 fF on a ramp
+       (EN, static while running) and 2.5 fF on VREF (EN).
+     - ``make layout`` prints the largest logic coupling of each ramp and
+       VREF. ``range`` and ``drift`` on the extracted core.
+   * - FR-5
+     - The base is 20 fingers against a 28-finger input, so k is 0.714 +
+       0.0179 code, 0.8% below the specification's expression. The three
+       fingers of ``Mcas_bias`` can't all sit in point-symmetric pairs.
+     - minor
+     - The range is centred on the drawn ratio by the runs of FR-1, and the
+       trim takes up the rest. The third finger of ``Mcas_bias`` pairs with
+       the spare dummy, as the layout document now says. It only sets the
+       cascode bias.
+     - ``range`` and ``trim`` on the extracted core.
+
+The review raised no finding on the mirrored comparators, whose offsets
+from a linear gradient cancel in the period to first order. It did not
+work a gradient between the centres of the L10, L20 and L40 groups, for
+want of gradient data in the kit.

@@ -19,9 +19,13 @@ Devices sit in horizontal rows. Each row has a tap strip along its devices
 drain channel above and a gate channel below. A channel holds horizontal
 Metal3 tracks at a 0.5 um pitch, one track per net. Every device terminal
 rises or drops on its own Metal2 vertical to its net's track. A net that
-leaves its channel reaches the other channels through a Metal2 spine in a
-corridor along the core's west edge. Metal4 and Metal5 appear only in the
-capacitor via stacks, and TopMetal1 only over the capacitors.
+leaves its channel, and every port, gets a vertical Metal4 spine over its
+own devices, at the top plate stack of a capacitor where it has one and at
+the mean of its pins otherwise. Analog spines keep 1 um from logic spines.
+Within a channel the analog tracks lie next to the row, then the supply
+tracks, then the logic tracks, so the supplies shield the analog nets.
+Metal5 appears only in the capacitor stacks, and TopMetal1 only over the
+capacitors.
 
 The table below lists the rows from the south edge to the north edge.
 
@@ -36,15 +40,18 @@ The table below lists the rows from the south edge to the north edge.
      - SR latch, input delays, phase and reset gates, CLK buffer
      - The fastest edges sit farthest from the ramp and VREF nets
    * - DAC logic
-     - EN and TRIM inverters, start-up detector and boost, IBIAS switch,
-       bit select and dump switches
+     - EN and TRIM inverters, start-up logic and boost, IBIAS switch,
+       cascode bias diode, bit select and dump switches
      - Switch charge stays below the unit array
    * - DAC array
      - Unit fingers in three groups by gate length, with dummy rows
      - Common centroid, section 2
+   * - Latch inputs
+     - Current-set delays and buffers of ``set_n`` and ``reset_n``
+     - The comparator outputs stay short
    * - DAC analog
-     - Input and VREF cascodes, cascode bias diode, steering switches and
-       ramp cascodes
+     - Input and VREF cascodes, steering switches, ramp cascodes, VREF
+       level and clear devices
      - Beside the comparators and capacitors they feed
    * - Comparators
      - ``xcmp1`` and ``xcmp2`` mirrored about the core's vertical axis,
@@ -55,10 +62,11 @@ The table below lists the rows from the south edge to the north edge.
      - The two 18 um MIMs side by side with the same surroundings
      - Equal plates and equal neighbours for the two half periods
 
-The corridor holds the spines in three bands: digital nets (TRIM, EN,
-phases, resets, CLK) on the west, then the VDD and VSS spines as a shield,
-then the analog nets (VBP, VBPC, VREF, ramps) next to the array. The ramp
-and VREF spines run only from the DAC analog row to the capacitor row.
+The rows of the cascodes, the comparators and the capacitors share one
+vertical axis, so each ramp runs from its cascode to its comparator, reset
+switch and capacitor over a few micrometres. The VREF devices of the
+start-up detector (``Mlevel`` and ``Mvref_clear``) sit in the cascode row,
+so VREF does not leave the north end of the core.
 
 2 Matching Plan
 ===============
@@ -90,9 +98,11 @@ spread over the array. The table gives the groups.
 
 Within a group the slots are filled in pairs that are point symmetric
 about the group's centre, each device taking its pairs in turn in
-proportion to its count. Every device of a group therefore has its
-centroid at the group's centre, and a linear gradient in either direction
-cancels in each ratio. The input diode ``Mdiode`` and the VREF copy
+proportion to its count. Every device of a group with an even count
+therefore has its centroid at the group's centre, and a linear gradient in
+either direction cancels in each ratio. ``Mcas_bias`` has three fingers in
+a group of 80 slots, so its third finger pairs with the spare dummy and
+its centroid lies off the centre. It only sets the cascode bias. The input diode ``Mdiode`` and the VREF copy
 ``Mref`` sit inside the L10 group with the base, so the three currents that
 set VREF and the base charge follow one another. Each row ends in a dummy
 finger at both sides, and a dummy row lies on the south and north sides of
@@ -105,9 +115,8 @@ side by side.
 3 Ports
 =======
 
-Every port is a Metal3 label on its spine in the top cell, so that the
-level above lands on the west edge. The table gives their order from
-south to north.
+Every port is a Metal4 label at the south end of its spine in the top
+cell. The level above reaches the pins from Metal5.
 
 .. list-table::
    :header-rows: 1
@@ -117,11 +126,9 @@ south to north.
      - Position
    * - ``clk``
      - Latch rows
-   * - ``en``, ``trim4`` to ``trim0``
-     - DAC logic rows
-   * - ``ibias``
-     - DAC logic rows, beside the IBIAS switch
+   * - ``en``, ``trim4`` to ``trim0``, ``ibias``
+     - DAC logic row
    * - ``vdd``, ``vss``
-     - Shield band, full height
+     - Spines over the whole height
    * - ``vref``
-     - DAC analog row, nearest to the resistor at the level above
+     - DAC analog row

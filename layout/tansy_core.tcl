@@ -91,23 +91,24 @@ proc dummy_row {l count} {
 # Rows, south to north
 # ----------------------------------------------------------------------------
 
-# latch and CLK buffer
-row [list p vdd {lat_Mq_pa lat_Mq_pb lat_Mqn_pa lat_Mqn_pb lat_Mqn_pc lat_Minv1_p lat_Minv2_p
-                 lat_Minv3_p lat_Mp1_pa lat_Mp1_pb lat_Mphi1_p lat_Mp2_pa lat_Mp2_pb lat_Mphi2_p
-                 lat_Mr1_pa lat_Mr1_pb lat_Mr2_pa lat_Mr2_pb lat_Mbuf1_p lat_Mbuf2_p}] \
-    [list n vss {lat_Mq_na lat_Mq_nb lat_Mqn_na lat_Mqn_nb lat_Mqn_nc lat_Minv1_n lat_Minv2_n
-                 lat_Minv3_n lat_Mp1_na lat_Mp1_nb lat_Mphi1_n lat_Mp2_na lat_Mp2_nb lat_Mphi2_n
-                 lat_Mr1_na lat_Mr1_nb lat_Mr2_na lat_Mr2_nb lat_Mbuf1_n lat_Mbuf2_n}]
+# SR latch and CLK buffer
+row [list p vdd {lat_Mq_pa lat_Mq_pb lat_Mqn_pa lat_Mqn_pb lat_Mqn_pc}] \
+    [list n vss {lat_Mq_na lat_Mq_nb lat_Mqn_na lat_Mqn_nb lat_Mqn_nc}] \
+    [list p vdd {lat_Minv1_p lat_Mbuf1_p lat_Mbuf2_p}] \
+    [list n vss {lat_Minv1_n lat_Mbuf1_n lat_Mbuf2_n}]
 
-# DAC logic, start-up and switches
+# phase and reset gates
+row [list p vdd {lat_Minv2_p lat_Minv3_p lat_Mp1_pa lat_Mp1_pb lat_Mphi1_p lat_Mr1_pa lat_Mr1_pb}] \
+    [list n vss {lat_Minv2_n lat_Minv3_n lat_Mp1_na lat_Mp1_nb lat_Mphi1_n lat_Mr1_na lat_Mr1_nb}] \
+    [list p vdd {lat_Mp2_pa lat_Mp2_pb lat_Mphi2_p lat_Mr2_pa lat_Mr2_pb}] \
+    [list n vss {lat_Mp2_na lat_Mp2_nb lat_Mphi2_n lat_Mr2_na lat_Mr2_nb}]
+
+# DAC logic and switches
 row [list p vdd {dac_Men_p dac_Mtrim4_p dac_Mtrim3_p dac_Mtrim2_p dac_Mtrim1_p dac_Mtrim0_p
-                 dac_Mhold dac_Marm dac_Mnand_pa dac_Mnand_pb dac_Mboost_p dac_Msense
-                 dac_Mdump4 dac_Mdump3 dac_Mdump2 dac_Mdump1 dac_Mdump0
+                 dac_Mhold dac_Mdump4 dac_Mdump3 dac_Mdump2 dac_Mdump1 dac_Mdump0
                  dac_Msel4 dac_Msel3 dac_Msel2 dac_Msel1 dac_Msel0}] \
     [list n vss {dac_Men_n dac_Mtrim4_n dac_Mtrim3_n dac_Mtrim2_n dac_Mtrim1_n dac_Mtrim0_n
-                 dac_Mpin_a dac_Mpin_b dac_Mcas_diode dac_Mcas_clamp dac_Mbpc_clamp dac_Mlevel
-                 dac_Mnand_na dac_Mnand_nb dac_Mboost_n dac_Mboost dac_Mvref_clear}] \
-    [list c vdd {dac_Carm}]
+                 dac_Mpin_a dac_Mpin_b dac_Mcas_diode dac_Mcas_clamp}]
 
 # unit array: L40, L20 and L10 groups between dummy rows
 row [list p vdd [dummy_row 40 5]]
@@ -122,12 +123,21 @@ foreach line [centroid 10 10 8 {dac_Mdiode 28 dac_Mref 28 dac_Mbase 20 dac_Mcas_
 }
 row [list p vdd [dummy_row 10 12]]
 
-# latch input delays
-row [list p vdd {lat_Mset_src lat_Mset_pu lat_Mset_inv_p lat_Mset_buf1_p lat_Mset_buf2_p
-                 lat_Mreset_src lat_Mreset_pu lat_Mreset_inv_p lat_Mreset_buf1_p lat_Mreset_buf2_p}] \
-    [list n vss {lat_Mset_pd lat_Mset_inv_n lat_Mset_inv_m lat_Mset_buf1_n lat_Mset_buf2_n
-                 lat_Mreset_pd lat_Mreset_inv_n lat_Mreset_inv_m lat_Mreset_buf1_n lat_Mreset_buf2_n}] \
-    [list c vss {lat_Cset lat_Creset}]
+# start-up detector and boost
+row [list p vdd {dac_Msense dac_Marm dac_Mnand_pa dac_Mnand_pb dac_Mboost_p}] \
+    [list n vss {dac_Mlevel dac_Mnand_na dac_Mnand_nb dac_Mboost_n dac_Mboost dac_Mbpc_clamp
+                 dac_Mvref_clear}] \
+    [list c vdd {dac_Carm}]
+
+# latch input delays, one row each, every stage beside the next
+foreach side {set reset} {
+    row [list p vdd [list lat_M${side}_src lat_M${side}_pu]] \
+        [list n vss [list lat_M${side}_pd]] \
+        [list c vss [list lat_C${side}]] \
+        [list n vss [list lat_M${side}_inv_m lat_M${side}_inv_n]] \
+        [list p vdd [list lat_M${side}_inv_p lat_M${side}_buf1_p lat_M${side}_buf2_p]] \
+        [list n vss [list lat_M${side}_buf1_n lat_M${side}_buf2_n]]
+}
 
 # cascodes and steering
 row centred [list p vdd {dac_Mdiode_c dac_Mref_c dac_Mcas1 dac_Msteer1 dac_Msteer2 dac_Mcas2}]

@@ -49,13 +49,13 @@ mos lat_Mbuf2_p        pmos 0.6   0.13  {d clk g lat_clk_n s vdd b vdd}
 mos lat_Mbuf2_n        nmos 0.3   0.13  {d clk g lat_clk_n s vss b vss}
 
 # input delays
-mos lat_Mset_src       pmos 1.05  4     {d lat_set_s g vbp s vdd b vdd}
+mos lat_Mset_src       pmos 2.6  4     {d lat_set_s g vbp s vdd b vdd}
 mos lat_Mset_pu        pmos 0.15  0.13  {d lat_set_slow g set_n s lat_set_s b vdd}
 mos lat_Mset_pd        nmos 0.15  0.13  {d lat_set_slow g set_n s vss b vss}
 cap lat_Cset           2     {t lat_set_slow b vss}
 mos lat_Mset_inv_p     pmos 0.15  1     {d lat_set_dn g lat_set_slow s vdd b vdd}
 mos lat_Mset_inv_n     nmos 0.15  0.13  {d lat_set_dn g lat_set_slow s lat_set_inv_x b vss}
-mos lat_Mreset_src     pmos 1.05  4     {d lat_reset_s g vbp s vdd b vdd}
+mos lat_Mreset_src     pmos 2.6  4     {d lat_reset_s g vbp s vdd b vdd}
 mos lat_Mreset_pu      pmos 0.15  0.13  {d lat_reset_slow g reset_n s lat_reset_s b vdd}
 mos lat_Mreset_pd      nmos 0.15  0.13  {d lat_reset_slow g reset_n s vss b vss}
 cap lat_Creset         2     {t lat_reset_slow b vss}

@@ -14,12 +14,12 @@ C {ipin.sym} -260 -110 0 0 {name=p4 lab=inn}
 C {ipin.sym} -260 -80 0 0 {name=p5 lab=vbp}
 C {ipin.sym} -260 -50 0 0 {name=p6 lab=en}
 C {opin.sym} -260 -20 0 0 {name=p7 lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mtail l=2u w=0.34u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mtail l=2u w=0.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {about 0.2 uA} 70 30 0 0 0.18 0.18 {}
+T {about 0.4 uA, for the extracted output load} 70 30 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 170 0 0 {name=Minp l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 200 0 1 {name=l5 sig_type=std_logic lab=first_d}
 C {lab_pin.sym} -20 170 0 0 {name=l6 sig_type=std_logic lab=inp}
@@ -44,12 +44,12 @@ C {lab_pin.sym} -20 680 0 0 {name=l18 sig_type=std_logic lab=first_d}
 C {lab_pin.sym} 20 710 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 680 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {mirror load} 70 710 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=Msecond_p l=2u w=0.34u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=Msecond_p l=2u w=0.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 880 0 1 {name=l21 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 850 0 0 {name=l22 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 820 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 850 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {about 0.2 uA} 70 880 0 0 0.18 0.18 {}
+T {about 0.4 uA, for the extracted output load} 70 880 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1020 0 0 {name=Msecond l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 1 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 1020 0 0 {name=l26 sig_type=std_logic lab=first}

@@ -258,12 +258,12 @@ C {lab_pin.sym} 1660 1190 0 0 {name=l158 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 1700 1220 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 1190 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {drives 20 fF plus a buffer in 1 ns} 1750 1220 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mset_src l=4u w=1.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Mset_src l=4u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 0 0 0 {name=l162 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 30 0 1 {name=l163 sig_type=std_logic lab=set_s}
 C {lab_pin.sym} 2120 0 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {about 0.3 uA from VBP, slews the delay node} 2170 30 0 0 0.18 0.18 {}
+T {about 0.75 uA from VBP, slews the delay node and its wiring} 2170 30 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 170 0 0 {name=Mset_pu l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 140 0 1 {name=l165 sig_type=std_logic lab=set_s}
 C {lab_pin.sym} 2080 170 0 0 {name=l166 sig_type=std_logic lab=set_n}
@@ -290,12 +290,12 @@ C {lab_pin.sym} 2080 850 0 0 {name=l180 sig_type=std_logic lab=set_slow}
 C {lab_pin.sym} 2120 880 0 1 {name=l181 sig_type=std_logic lab=set_inv_x}
 C {lab_pin.sym} 2120 850 0 1 {name=l182 sig_type=std_logic lab=vss}
 T {stack} 2170 880 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=Mreset_src l=4u w=1.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=Mreset_src l=4u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 -30 0 1 {name=l183 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2500 0 0 0 {name=l184 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2540 30 0 1 {name=l185 sig_type=std_logic lab=reset_s}
 C {lab_pin.sym} 2540 0 0 1 {name=l186 sig_type=std_logic lab=vdd}
-T {about 0.3 uA from VBP, slews the delay node} 2590 30 0 0 0.18 0.18 {}
+T {about 0.75 uA from VBP, slews the delay node and its wiring} 2590 30 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 170 0 0 {name=Mreset_pu l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 140 0 1 {name=l187 sig_type=std_logic lab=reset_s}
 C {lab_pin.sym} 2500 170 0 0 {name=l188 sig_type=std_logic lab=reset_n}

@@ -2,9 +2,11 @@
 * tansy_comp.spice   Estimated wire loads inside tansy_comp, schematic only
 * ============================================================================
 
-* Every inner net gets at least 0.5 fF. Bare stack nodes made ngspice stop
-* with 'timestep too small' at switching events.
-cw_tail      tail     vss  1f
-cw_first     first    vss  1f
-cw_first_d   first_d  vss  1f
-cw_second_s  second_s vss  0.5f
+* Each value is the net's wiring in the extracted core (make layout), all
+* of it lumped to VSS and rounded to 0.5 fF, with 0.5 fF at least. Bare
+* stack nodes made ngspice stop with 'timestep too small' at switching
+* events.
+cw_tail      tail     vss  3.5f
+cw_first     first    vss  4.5f
+cw_first_d   first_d  vss  5f
+cw_second_s  second_s vss  1f
