@@ -13,7 +13,7 @@ NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS))) \
               $(addprefix build/sim/,$(addsuffix .spice,$(WIRED) tansy_core))
 PYTHON     ?= python3
 
-.PHONY: all netlists layout test signoff demo plots clean
+.PHONY: all netlists layout layout-png test signoff demo plots clean
 
 all: netlists layout cosim
 
@@ -77,6 +77,10 @@ build/layout/tansy_core.spice: build/layout/tansy_core.gds build/lvs/tansy_core.
 	    || { cat build/layout/extract.log; exit 1; }
 	$(PYTHON) layout/merge.py build/extracted/tansy_core.spice $@
 	$(PYTHON) layout/parasitics.py $@
+
+# picture of the layout for the documents
+layout-png: build/layout/tansy_core.gds
+	$(PYTHON_EXE) layout/png.py $< doc/layout.png
 
 # The leaf netlists without wire loads, under the core's own level.
 build/lvs/tansy_core.spice: spice/tansy_core.spice $(addprefix build/xschem/,$(addsuffix .spice,tansy_dac tansy_comp tansy_ramp tansy_latch))

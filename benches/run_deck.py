@@ -81,10 +81,17 @@ def simulate(name, head, body, stem="run", reruns=RERUNS):
 
 
 def main():
-    bench = sys.argv[1]
+    bench, loads = sys.argv[1], sys.argv[2:]
     with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
         title, _, body = handle.read().replace("$ROOT", ROOT).partition("\n")
     includes = f".include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n"
+
+    # A block signed off on its own gets its next stage from the bench.
+    for load in loads:
+        path = os.path.join(ROOT, load)
+        if not os.path.isfile(path):
+            raise SystemExit(f"no load netlist {load}")
+        includes += f".include {path}\n"
     simulate(f"{bench}.sp", f"{title}\n{includes}", body)
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", f"{bench}.py")])
     sys.exit(result.returncode)

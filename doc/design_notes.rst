@@ -543,3 +543,45 @@ axis, and the ramp and VREF devices of the start-up sit in the cascode
 row. The ramps carry 16.2 and 19.3 fF, VREF 17.9 fF, and the largest
 coupling from a logic net is 0.16 fF on a ramp and 0.40 fF on VREF
 (``layout/parasitics.py``, printed by ``make layout``).
+
+3.3 Comparator and latch delays on the drawn wiring
+---------------------------------------------------
+
+The first range run of the extracted core at typical gave 1.59 MHz at code
+16 against 2.06 MHz on the schematic. The comparator outputs and the nodes
+of the latch input delays carried 10 to 35 fF of wiring where the
+schematic had estimated 1 to 3 fF. A probe deck at code 16 (6 us, typical)
+timed each stage from the ramp's crossing of VREF. On the schematic,
+``set_n`` fell after 22 ns and ``set_db`` after 41 ns. On the extracted
+core they took 41 and 73 ns once the delay stages had rows of their own
+with each stage beside the next (before that, with the delays in one long
+row, 41 and 173 ns to the later edge of ``set_db``).
+
+Both comparators now have 0.68 um tail and second-stage sources (0.4 uA
+each, from 0.2 uA), and each latch input delay a 2.6 um source (about
+0.75 uA, from 0.3 uA), so that each stage slews its drawn load as it
+slewed the estimate. The probe then gave 28 and 41.6 ns. The remaining
+1.6 fF of wiring on each ramp and the slower latch edges left code 16 at
+1.986 MHz, and the timing MIMs went from 18 to 17.6 um square, which gave
+2.062 MHz. The enabled current rises by about 1.2 uA. The wire loads that
+the schematic simulates were set to the extracted wiring of each net
+(``spice/wires/``).
+
+Without mismatch, the range runs of the extracted core (1.2 V, 27 C) gave
+a step from code 0 to 1 of 2.140% at typical, 2.054% at slow and 1.925% at
+fast, the largest step 2.180%, 2.290% and 2.114%, f(1) at most 1.8428 MHz
+(fast) and f(30) at least 2.1211 MHz (slow). These were single runs with
+``signoff sim``, six at a time on the machine.
+
+3.4 Cost of the drawn core
+--------------------------
+
+Magic extracts 300 devices from the core: 134 MOS and 5 MIMs of the
+schematic, with every unit finger as its own device, and 161 dummies.
+``layout/merge.py`` writes each finger group as one device and drops the
+dummies, so the netlist that the rows simulate has the schematic's 139
+devices and 819 wire capacitors. The probe deck of note 3.3 (6 us, code
+16, typical, one run at a time on an idle machine) took 25.4 s of
+transient CPU on this netlist and 25.9 s on the schematic with its wire
+loads. A time point of the extracted core costs what one of the schematic
+costs, and the wire capacitors add nothing that could be measured.
