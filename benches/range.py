@@ -5,7 +5,7 @@
 from bench_io import measure, report, report_cost, report_ibias, supply, waveform
 
 # as in the deck
-LEAD = 1.5e-6
+LEAD = 2.5e-6
 HOLDS = (1.8e-6, 1.5e-6, 1.3e-6, 1.15e-6)      # run seg holds codes 8*seg to 8*seg+7
 CODES_PER_RUN = 8
 UNIT_STEP = 1 / 40                              # current step from code 0 to 1

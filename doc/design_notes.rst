@@ -585,3 +585,18 @@ devices and 819 wire capacitors. The probe deck of note 3.3 (6 us, code
 transient CPU on this netlist and 25.9 s on the schematic with its wire
 loads. A time point of the extracted core costs what one of the schematic
 costs, and the wire capacitors add nothing that could be measured.
+
+3.5 First code of each range run read before the bias settled
+-------------------------------------------------------------
+
+With six mismatch samples at slow (1.2 V, 27 C), two range runs of the
+extracted core gave a step of 2.740% and 2.704%, both from code 7 to 8, and
+every sample's largest steps fell on codes 8, 16 and 24, the first code of
+each run. Held on its own for 7 us, code 8 of the worst sample was 1.82%
+above code 7. VBP carries 0.87 pF of extracted wiring besides about 4 pF of
+mirror gates, and after the boost the period settled to -0.89% at 2.2 us
+after EN, -0.20% at 2.8 us and -0.04% at 3.5 us, while the range run read
+its first code from the period that ended 2.2 us after EN. The lead of
+every range run is now 2.5 us in place of 1.5 us, so that period ends about
+3.5 us after EN, which adds 4 us to each run. The six slow samples then
+gave a largest step of 2.223% to 2.239% (``signoff sim``, range, slow).

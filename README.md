@@ -31,7 +31,7 @@ The design points that set TANSY apart are listed below.
 - Steering sits above one cascode per capacitor, so each ramp sees a cascode drain directly and keeps its headroom at 1.1 V.
 - Each DAC bit steers its current either into the sum node or to VSS, so its units never leave saturation and a code change settles within a period.
 - The comparators are two-stage amplifiers with PMOS input pairs whose n-wells are tied to their common source. Each latch input passes a delay set by a current from VBP into a small MIM, which does not follow the ramp slope and keeps every trim step below 2.3% without mismatch.
-- A start-up boost pulls VBP down until VREF, the 1:1 copy of the mirror current, turns on a level device against a small copy of that current. It ends on a level, not after a time. While it runs, an NMOS holds the cascode gate VBPC at VSS, so the input diode and the VREF branch always conduct and the bias has one stable state, whether EN steps, drops or rises with the supply.
+- A start-up boost pulls VBP down until VREF, the 1:1 copy of the mirror current, turns on a level device against a small copy of that current. It ends on a level, not after a time. While it runs, an NMOS holds the cascode gate VBPC at VSS, so the input diode and the VREF branch always conduct and the bias has one stable state, whether EN steps, drops or rises with the supply. VREF is held at VSS while EN is low, so the detector arms again after a short drop.
 
 The blocks and their files are listed below.
 
@@ -39,10 +39,10 @@ The blocks and their files are listed below.
 |---|---|---|
 | `tansy_dac` | `xschem/tansy_dac.sch` | input diode with low-voltage cascode, VREF copy, cascode bias, 40-unit base and 1-2-4-8-16 bits as finger devices, current-steering bit switches, steering, start-up boost with VBPC hold, enable gating |
 | `tansy_comp` | `xschem/tansy_comp.sch` | PMOS-input first stage, NMOS common-source second stage |
-| `tansy_ramp` | `xschem/tansy_ramp.sch` | two cap_cmim of 18 um square, NMOS reset switches |
+| `tansy_ramp` | `xschem/tansy_ramp.sch` | two cap_cmim of 17.6 um square, NMOS reset switches |
 | `tansy_latch` | `xschem/tansy_latch.sch` | current-set delay and buffer on each input, SR latch, make-before-break steering phases, reset drive, CLK buffer |
 | `tansy_rref` | `xschem/tansy_rref.sch` | 400 kohm rppd, eight segments of 0.5 by 98.2 um |
-| `tansy_core` | `spice/tansy_core.spice` | DAC, two comparators, ramp, latch |
+| `tansy_core` | `spice/tansy_core.spice`, `layout/tansy_core.tcl` | DAC, two comparators, ramp, latch; the drawn core |
 | `tansy` | `spice/tansy.spice` | core and resistor |
 | `tansy_trim` | `rtl/tansy_trim.sv` | trim controller, successive approximation over both-edge counts |
 
