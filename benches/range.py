@@ -6,23 +6,31 @@ from bench_io import measure, report, report_cost, report_ibias, supply, wavefor
 
 # as in the deck
 LEAD = 2.5e-6
-HOLDS = (1.8e-6, 1.5e-6, 1.3e-6, 1.15e-6)      # run seg holds codes 8*seg to 8*seg+7
-CODES_PER_RUN = 8
+HOLDS = (1.8e-6, 1.5e-6, 1.3e-6, 1.15e-6)      # group g holds codes 8*g to 8*g+7
+CODES_PER_GROUP = 8
 UNIT_STEP = 1 / 40                              # current step from code 0 to 1
 
 
 def frequencies():
-    """Frequency of each code from the last whole period of its hold, and the sink currents."""
-    found, sinks = [], []
-    for seg, hold in enumerate(HOLDS):
-        time, clk, sink = waveform(f"range_seg{seg}.txt", "v(clk)", "i(v.xfix.xsink.vsink)")
-        if time[-1] < LEAD + CODES_PER_RUN * hold:
-            raise SystemExit(f"run {seg} ends at {time[-1]:.4e} s, before its last hold")
-        for local in range(CODES_PER_RUN):
-            start = LEAD + local * hold
+    """Frequency of each code from the last whole period of its hold, and the sink current."""
+    time, clk, sink, *bits = waveform("range.txt", "v(clk)", "i(v.xfix.xsink.vsink)",
+                                      "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)")
+    found, start = [], LEAD
+    for hold in HOLDS:
+        for _ in range(CODES_PER_GROUP):
+            if time[-1] < start + hold:
+                raise SystemExit(f"the run ends at {time[-1]:.4e} s, before the hold that starts at {start:.4e} s")
+
+            # the trim sources must hold this code through the middle of its hold
+            code = len(found)
+            middle = start + hold / 2
+            seen = sum(1 << (4 - index) for index, bit in enumerate(bits)
+                       if measure.value_at(time, bit, middle) > supply() / 2)
+            if seen != code:
+                raise SystemExit(f"code {seen} at {middle:.4e} s, where code {code} should be held")
             found.append(1 / measure.last_period(time, clk, supply() / 2, start, start + hold))
-        sinks.append(measure.mean_between(time, sink, LEAD, time[-1]))
-    return found, sinks
+            start += hold
+    return found, [measure.mean_between(time, sink, LEAD, time[-1])]
 
 
 frequency, sinks = frequencies()

@@ -597,6 +597,33 @@ above code 7. VBP carries 0.87 pF of extracted wiring besides about 4 pF of
 mirror gates, and after the boost the period settled to -0.89% at 2.2 us
 after EN, -0.20% at 2.8 us and -0.04% at 3.5 us, while the range run read
 its first code from the period that ended 2.2 us after EN. The lead of
-every range run is now 2.5 us in place of 1.5 us, so that period ends about
-3.5 us after EN, which adds 4 us to each run. The six slow samples then
-gave a largest step of 2.223% to 2.239% (``signoff sim``, range, slow).
+every range run went from 1.5 to 2.5 us, so that period ends about 3.5 us
+after EN, and the six slow samples then gave a largest step of 2.223% to
+2.239% (``signoff sim``, range, slow).
+
+The four runs of eight codes, each with its own lead, then cost 56.4 us of
+simulation a sample. The range now runs all 32 codes in one transient with
+one lead: bits 2 to 0 come from one pulse train a group in series, bits 3
+and 4 from two PWL sources, and the script checks the code at the middle
+of every hold. A sample takes 48.6 us, and codes 8, 16 and 24 follow a
+real code change instead of a start-up.
+
+3.6 Start-up tail after the boost
+---------------------------------
+
+The first ``.ci/run`` of the drawn core (commit c14c77b) failed
+``startup_settle`` at typical (2.228%) and fast (3.671%), both in the EN
+step at code 31. The period after EN started 11% short and came within 2%
+only at the fourth period. VBP fell to 0.642 V against 0.721 V at
+typical, because VREF lags the mirror current through the extracted
+capacitance of the VREF copy's source node (``xdac_ref_d``, about 200 fF of
+wiring), so the level device ended the boost late. While VBP recovers,
+the comparator and latch delays, which are biased from it, run short.
+A stronger level device (0.3 to 0.9 um) changed the third period only from
+-2.22% to -2.00%. A slower boost, probe decks at code 31 with the boost
+NMOS at 4, 6, 8 and 12 um long, gave third periods of -2.22%, -1.40%,
+-0.91% and -0.33% at typical and first edges of 0.524, 0.610, 0.676 and
+0.775 us. The boost NMOS is now 0.15/8 um. The startup bench then gave at
+typical, slow and fast a worst first edge of 0.686, 0.809 and 0.570 us, a
+worst later period of 0.911%, 0.561% and 1.545% and a bias state within
+0.04% (``signoff sim``, startup, on ``signoff/tansy_core.toml``).

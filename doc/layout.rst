@@ -37,36 +37,44 @@ The table below lists the rows from the south edge to the north edge.
      - Contents
      - Reason
    * - Latch
-     - SR latch, input delays, phase and reset gates, CLK buffer
+     - SR latch and CLK buffer, then the phase and reset gates, each gate's
+       PMOS and NMOS side by side
      - The fastest edges sit farthest from the ramp and VREF nets
    * - DAC logic
-     - EN and TRIM inverters, start-up logic and boost, IBIAS switch,
-       cascode bias diode, bit select and dump switches
+     - EN and TRIM inverters, IBIAS switch and hold, cascode bias diode and
+       clamp, bit select and dump switches
      - Switch charge stays below the unit array
    * - DAC array
      - Unit fingers in three groups by gate length, with dummy rows
      - Common centroid, section 2
+   * - Start-up
+     - Detector, boost and its clamps, VREF level and clear devices, arming
+       MIM
+     - The detector node stays short, and VREF stays at the north end
    * - Latch inputs
-     - Current-set delays and buffers of ``set_n`` and ``reset_n``
-     - The comparator outputs stay short
+     - One row for the delay and buffers of ``set_n`` and one for
+       ``reset_n``, each stage beside the next
+     - The comparator outputs and the current-set delay nodes stay short
    * - DAC analog
-     - Input and VREF cascodes, steering switches, ramp cascodes, VREF
-       level and clear devices
+     - Input and VREF cascodes, steering switches and ramp cascodes
      - Beside the comparators and capacitors they feed
    * - Comparators
      - ``xcmp1`` and ``xcmp2`` mirrored about the core's vertical axis,
-       with each reset switch beside its comparator
+       with the two reset switches between them
      - A gradient shifts the two thresholds in opposite directions, so
        their sum, which sets the period, keeps it only to second order
    * - Capacitors
-     - The two 18 um MIMs side by side with the same surroundings
+     - The two 17.6 um MIMs side by side with the same surroundings
      - Equal plates and equal neighbours for the two half periods
 
 The rows of the cascodes, the comparators and the capacitors share one
 vertical axis, so each ramp runs from its cascode to its comparator, reset
-switch and capacitor over a few micrometres. The VREF devices of the
-start-up detector (``Mlevel`` and ``Mvref_clear``) sit in the cascode row,
-so VREF does not leave the north end of the core.
+switch and capacitor over a few micrometres.
+
+The first version of this plan had a single latch row, the start-up
+devices in the DAC logic row and every spine in a corridor on the west
+edge. The review of section 4 of the design review and the runs of design
+notes 3.1 to 3.3 changed it to the plan above.
 
 2 Matching Plan
 ===============

@@ -64,7 +64,7 @@ mos dac_Mnand_na       nmos 0.15  0.13  {d dac_boost_n g dac_det s dac_nand_x b 
 mos dac_Mnand_nb       nmos 0.15  0.13  {d dac_nand_x g en s vss b vss}
 mos dac_Mboost_p       pmos 0.15  0.13  {d dac_boost g dac_boost_n s vdd b vdd}
 mos dac_Mboost_n       nmos 0.15  0.13  {d dac_boost g dac_boost_n s vss b vss}
-mos dac_Mboost         nmos 0.15  4     {d vbp g dac_boost s vss b vss}
+mos dac_Mboost         nmos 0.15  8     {d vbp g dac_boost s vss b vss}
 mos dac_Mbpc_clamp     nmos 0.15  0.13  {d dac_vbpc g dac_boost s vss b vss}
 cap dac_Carm           2.6   {t dac_det b vdd}
 mos dac_Mvref_clear    nmos 0.15  0.13  {d vref g dac_en_n s vss b vss}

@@ -298,12 +298,12 @@ C {lab_pin.sym} 3760 1020 0 0 {name=l314 sig_type=std_logic lab=boost_n}
 C {lab_pin.sym} 3800 1050 0 1 {name=l315 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3800 1020 0 1 {name=l316 sig_type=std_logic lab=vss}
 T {minimum, leakage} 3850 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3780 1190 0 0 {name=Mboost l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 1190 0 0 {name=Mboost l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3800 1160 0 1 {name=l317 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3760 1190 0 0 {name=l318 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 3800 1220 0 1 {name=l319 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3800 1190 0 1 {name=l320 sig_type=std_logic lab=vss}
-T {about 5 uA, slow enough to stop on the level} 3850 1220 0 0 0.18 0.18 {}
+T {about 2.5 uA, slow enough to stop on the level before VBP undershoots} 3850 1220 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 0 0 0 {name=Mdump4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 30 0 1 {name=l400 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4180 0 0 0 {name=l401 sig_type=std_logic lab=trim4}
