@@ -36,6 +36,21 @@ def reference():
     return float(value)
 
 
+# Hold of a code against the slow corner's. At 1.2 V and 27 C the codes of
+# the extracted core run 17% faster at typical and 37% faster at fast than
+# at slow, so these holds stay 2.2 periods of the slowest code of a group.
+# Other processes keep the slow corner's holds.
+HOLD_SCALE = {"ss": 1.0, "tt": 0.87, "ff": 0.76}
+
+
+def hold_scale():
+    """Hold of a code at the current process against the slow corner's."""
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if process is None:
+        raise SystemExit("SIGNOFF_PROCESS is not set")
+    return HOLD_SCALE.get(process, 1.0)
+
+
 def report_ibias(currents):
     """Print the sink current farthest from the corner's reference."""
     if not currents:

@@ -2,11 +2,11 @@
 # range.py   Frequency of every trim code and the steps between them
 # =============================================================================
 
-from bench_io import measure, report, report_cost, report_ibias, supply, waveform
+from bench_io import hold_scale, measure, report, report_cost, report_ibias, supply, waveform
 
 # as in the deck
 LEAD = 2.5e-6
-HOLDS = (1.8e-6, 1.5e-6, 1.3e-6, 1.15e-6)      # group g holds codes 8*g to 8*g+7
+HOLDS = tuple(hold * hold_scale() for hold in (1.8e-6, 1.5e-6, 1.3e-6, 1.15e-6))   # group g: codes 8g to 8g+7
 CODES_PER_GROUP = 8
 UNIT_STEP = 1 / 40                              # current step from code 0 to 1
 

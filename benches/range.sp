@@ -4,13 +4,15 @@
 
 * The codes count up from 0 at lead, one every hold. Codes 8*seg to
 * 8*seg+7 share the hold of their group, 2.2 periods of the group's first
-* code at the slow corner, so the last whole period of each hold starts
-* after the code has changed.
+* code, so the last whole period of each hold starts after the code has
+* changed. The holds are the slow corner's, scaled by hold_scale for the
+* faster corners (benches/bench_io.py).
 * The lead of 2.3 us after EN lets the bias settle after the boost. With
 * 1.3 us the first code read 0.9% fast at slow on the drawn core.
 .param lead = 2.5u
-.param h0 = 1.8u  h1 = 1.5u  h2 = 1.3u  h3 = 1.15u
+.param h0 = {1.8u*hold_scale}  h1 = {1.5u*hold_scale}  h2 = {1.3u*hold_scale}  h3 = {1.15u*hold_scale}
 .param s0 = {lead}  s1 = {s0 + 8*h0}  s2 = {s1 + 8*h1}  s3 = {s2 + 8*h2}
+.csparam stop = {s3 + 8*h3 + 0.1u}
 
 vdd   vdd 0 {vdd}
 vss   vss 0 0
@@ -39,7 +41,7 @@ xfix  vdd vss en_drive t4 t3 t2 t1 t0 clk tansy_fixture reference={iref}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 48.6u 0 2n
+tran 2n $&stop 0 2n
 rusage trantime
 wrdata range.txt v(clk) i(v.xfix.xsink.vsink) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc

@@ -7,7 +7,7 @@ import re
 import subprocess
 import sys
 
-from bench_io import ROOT, run_dir
+from bench_io import ROOT, hold_scale, run_dir
 
 STALL = "imestep too small"
 
@@ -81,10 +81,13 @@ def simulate(name, head, body, stem="run", reruns=RERUNS):
 
 
 def main():
-    bench, loads = sys.argv[1], sys.argv[2:]
+    bench = sys.argv[1]
+    loads = [arg for arg in sys.argv[2:] if "=" not in arg]
+    params = [arg for arg in sys.argv[2:] if "=" in arg]
     with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
         title, _, body = handle.read().replace("$ROOT", ROOT).partition("\n")
-    includes = f".include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n"
+    includes = (f".include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n"
+                f".param hold_scale = {hold_scale()}\n")
 
     # A block signed off on its own gets its next stage from the bench.
     for load in loads:
@@ -92,8 +95,17 @@ def main():
         if not os.path.isfile(path):
             raise SystemExit(f"no load netlist {load}")
         includes += f".include {path}\n"
+
+    # Parameters given on the command line come after the deck's own, so
+    # they win.
+    if params:
+        body, end, rest = body.rpartition("\n.end")
+        if not end:
+            raise SystemExit(f"{bench}.sp has no .end line")
+        body = body + "".join(f"\n.param {param}" for param in params) + end + rest
+
     simulate(f"{bench}.sp", f"{title}\n{includes}", body)
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", f"{bench}.py")])
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", f"{bench}.py"), *params])
     sys.exit(result.returncode)
 
 

@@ -2,6 +2,7 @@
 # startup.py   First edge, settling and bias state of each start-up
 # =============================================================================
 
+import sys
 
 from bench_io import measure, report, report_cost, supply, waveform
 
@@ -178,8 +179,8 @@ def main():
     report("rref_kohm", resistance / 1e3, 2)
     report("vref_ratio", vref / (ibias * resistance), 4)
 
-    # supply ramps with EN tied to the supply
-    for name in ("ramp1", "ramp20"):
+    # supply ramps with EN tied to the supply, unless the command left them out
+    for name in (("ramp1", "ramp20") if "ramps=0" not in sys.argv[1:] else ()):
         trace = load(f"{name}.txt")
         enable_count(trace, name, 1, 0)
 

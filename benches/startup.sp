@@ -11,6 +11,8 @@
 * supply through the fixture's 2 kohm while both ramp over supply_rise.
 
 .param code         = 0
+.param ramps        = 1
+.csparam ramps      = {ramps}
 .param supply_start = {vdd}
 .param supply_rise  = 1n
 .param en_low       = {vdd}
@@ -77,6 +79,7 @@ rusage trantime
 wrdata startup_code0.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac_vbpc) v(xfix.xdut.xcore.xdac_boost) i(v.xfix.xsink.vsink) v(rprobe)
 
 * supply ramps, code 0
+if ramps > 0
 alterparam supply_start=0
 alterparam en_low=0
 alterparam supply_rise=1u
@@ -90,5 +93,6 @@ reset
 tran 2n 24.5u 0 2n
 rusage trantime
 wrdata ramp20.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac_vbpc) v(xfix.xdut.xcore.xdac_boost) i(v.xfix.xsink.vsink) v(rprobe)
+end
 .endc
 .end

@@ -1,5 +1,5 @@
 # =============================================================================
-# plots.py   Datasheet curves from a signoff run of the schematic
+# plots.py   Datasheet curves from a signoff run of the extracted core
 # =============================================================================
 
 # Writes doc/range.png and doc/startup.png from the run folders that
@@ -62,7 +62,7 @@ def range_plot():
     axes.axhline(2.0, color="black", lw=0.6, ls="--")
     axes.set_xlabel("trim code")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Schematic, 1.2 V, 27 C, six mismatch samples per corner", fontsize=9)
+    axes.set_title("Extracted core, 1.2 V, 27 C, six mismatch samples per corner", fontsize=9)
     axes.grid(True, lw=0.3)
     save(figure, "range.png")
 
@@ -81,7 +81,7 @@ def startup_plot():
     axes[1].set_xlabel("time (us), EN rises at 0.2 us")
     axes[1].set_xlim(0, 3.2)
     axes[0].legend(fontsize=8, loc="upper right")
-    axes[0].set_title("Schematic, typical corner", fontsize=9)
+    axes[0].set_title("Extracted core, typical corner", fontsize=9)
     for axis in axes:
         axis.grid(True, lw=0.3)
     save(figure, "startup.png")

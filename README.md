@@ -46,7 +46,15 @@ The blocks and their files are listed below.
 | `tansy` | `spice/tansy.spice` | core and resistor |
 | `tansy_trim` | `rtl/tansy_trim.sv` | trim controller, successive approximation over both-edge counts |
 
-## 2 Results
+## 2 Layout
+
+The core is drawn in Magic by `layout/tansy_core.tcl`, which places the kit's device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`) from one device file a block (`layout/tansy_dac.tcl`, `tansy_comp.tcl`, `tansy_ramp.tcl`, `tansy_latch.tcl`) and wires them with the steps in `layout/draw.tcl`. Devices sit in rows with a tap strip each. Every terminal rises or drops on Metal2 to a Metal3 track of its net in the channel above or below its row, and a net that leaves its channel has a Metal4 spine over its own devices. The DAC mirror is an array of 0.3 um unit fingers in three groups by gate length, each filled in point-symmetric pairs with dummies around it, and the comparators are mirror images about the axis that the capacitors share. `doc/layout.rst` gives the floorplan and the matching plan, and section 4 of `doc/design_review.rst` its review. The resistor is not drawn.
+
+The core measures 210.5 by 250.2 um (52,676 um², the `tansy_core.area_um2` figure of the CI run below). `make layout` writes the GDS, the netlist for LVS, Magic's extraction through `signoff extract` and the netlist that the rows simulate, all under `build/`. Magic extracts 300 devices, with every unit finger and dummy on its own. `layout/merge.py` writes each group of parallel fingers as one device of the whole width, as the schematic draws it, drops the dummies and keeps all 819 wire capacitors, so the simulated core has the schematic's 134 MOS and 5 MIMs, and a time point costs about what one of the schematic costs (design note 3.4). `make layout` also prints the wiring of the ramps and VREF and their largest coupling from a logic net (`layout/parasitics.py`). In the build of the CI run the ramps carried 16.4 and 20.0 fF and VREF 17.1 fF.
+
+![Core layout, drawn by layout/png.py (make layout-png) from the GDS of make layout](doc/layout.png)
+
+## 3 Results
 
 Every figure below comes from the schematic (with estimated wire loads), none from an extracted layout or from the model. They are the table that `signoff run signoff/tansy.toml` wrote in a run of `.ci/run` on a clean clone of commit 4900873 with an empty HOME on 8 cores, which ended with SIGNOFF OPEN after 21.5 minutes. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner; the trim search, start-up and drift rows at each corner, and drift at 1.1 and 1.32 V and -40 and 85 C. `signoff/pending` lists every row and part that is not built.
 
@@ -100,7 +108,7 @@ The integration settings were chosen by accuracy first. `make accuracy` on the t
 | Trim search: the same with 1 ns | -0.011 % | -0.008 % | -0.009 % | 4.66 |
 | First circuit: backward Euler, reltol 1e-3, 1 ns (earlier circuit, design note 2.6) | +0.130 % | +0.199 % | +0.258 % | 3.28 |
 
-## 3 Ports
+## 4 Ports
 
 The macro ports are listed below. Digital levels are VSS and VDD.
 
@@ -126,25 +134,31 @@ The trim controller ports are listed below.
 | done | output | search finished and fuse_out valid |
 | no_clock | output | a window counted no oscillator edge |
 
-## 4 Verification
+## 5 Verification
 
 Every row of the specification has one bench in `benches/`, named as its figure (`trim.error_pct`, `range.max_step_pct` and so on). A bench is a plain ngspice deck with a Python script that reads the waveforms through the measurement package in `measure/`, which has its own tests. The IBIAS reference comes from a low-voltage cascode sink of kit NMOS devices fed by the corner's `iref`, EN and TRIM come through 2 kohm with 1 ns edges, and CLK drives a kit buffer and 20 fF. The trim bench runs the controller in the loop through ngspice's d_cosim with a Verilator model built by `make cosim`. Besides its figures, every bench prints the sink current that it delivered (`ibias_ua`), its simulated time (`sim_us`) and the CPU time of its transients (`cpu_s`). The project's own row `startup_state` holds every start-up case to the bias state of the EN step within 1%.
 
-The simulated schematics carry estimated wire loads on every net, from `spice/wires/`. The build inserts them into copies of the netlists under `build/sim/`, so the netlists of the cells stay free of them for LVS.
+Two configurations sign the design off. `signoff/tansy.toml` (kind models) holds every row of the macro and simulates the extracted core (`layout` and `extracted` keys of `tansy_core`) with the resistor as its schematic. `signoff/tansy_core.toml` (kind analog) holds the drawn core to DRC and LVS and its own row `startup_drawn`, with the startup bench loading VREF with the resistor's schematic as the core's next stage. The range bench runs all 32 codes in one transient, each held 2.2 periods of its group's slowest code at the slow corner, and checks the code at the middle of every hold. The leakage bench splits the disabled current by block with the leaf schematics on supplies of their own beside the whole macro. The leaf schematics carry wire loads on every net, from `spice/wires/`, set to each net's wiring in the extracted core. The build inserts them into copies of the netlists under `build/sim/`, so the netlists of the cells stay free of them for LVS.
 
-The benches run second-order Gear at reltol = 1e-4 with trtol = 1, a 2 ns largest step (1 ns in the trim search) and KLU, settings that `make accuracy` holds within 0.2% of a 0.25 ns reference (section 2). ngspice can still stop with 'timestep too small' when a fast edge drives a Newton solution into NaN, because the kit's PSP model has no voltage limiting. Two inverters before each latch input removed the stalls at the latch, but a long step through any slow edge into a gain stage can still give one. As no setting is proved free of them, each deck runs through `benches/run_deck.py`, which runs the deck as it is and, only after a stall, runs it again with reltol = 0.9e-4, then with a largest step of 1 ns, then with both 1 ns and reltol = 0.8e-4. The trim bench reruns its 1 ns search with reltol = 0.9e-4, then 0.8e-4, then with a 0.5 ns step. Each bench prints `stall_reruns`, and it fails when the last attempt stalls too. Design notes 2.6, 2.7 and 2.14 give the history.
+Two planted faults are `[[fault]]` entries, each a patch whose first lines say that it is a deliberate test bug. In `signoff/tansy_core.toml`, the eight L20 fingers of bit 3 are wired to the bit 4 drain track in the layout, which LVS must refuse. In `signoff/tansy.toml`, both IBIAS switch gates are tied to VDD in the schematic and the layout alike, which the disabled current (`supply_off`, leakage bench at fast) must catch. The logic fault and the circuit fault that must move a figure of the model stand in `signoff/pending` until the model and the controller's bench are built.
 
-The review findings DR-1 to DR-12, RV-1 to RV-7 and those of the start-up scheme's own review, each with the run that covers it, are in `doc/design_review.rst`. Design failures met on the way are in `doc/design_notes.rst`. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in `doc/crossings.rst`.
+The benches run second-order Gear at reltol = 1e-4 with trtol = 1, a 2 ns largest step (1 ns in the trim search) and KLU, settings that `make accuracy` holds within 0.2% of a 0.25 ns reference (section 3). ngspice can still stop with 'timestep too small' when a fast edge drives a Newton solution into NaN, because the kit's PSP model has no voltage limiting. Two inverters before each latch input removed the stalls at the latch, but a long step through any slow edge into a gain stage can still give one. As no setting is proved free of them, each deck runs through `benches/run_deck.py`, which runs the deck as it is and, only after a stall, runs it again with reltol = 0.9e-4, then with a largest step of 1 ns, then with both 1 ns and reltol = 0.8e-4. The trim bench reruns its 1 ns search with reltol = 0.9e-4, then 0.8e-4, then with a 0.5 ns step. Each bench prints `stall_reruns`, and it fails when the last attempt stalls too. Design notes 2.6, 2.7 and 2.14 give the history.
 
-## 5 Use
+The review findings DR-1 to DR-12, RV-1 to RV-7, those of the start-up scheme's own review and FR-1 to FR-5 of the floorplan's review, each with the run that covers it, are in `doc/design_review.rst`. Design failures met on the way are in `doc/design_notes.rst`. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in `doc/crossings.rst`.
 
-A fresh machine needs the tools of the `chip` image (ngspice 45, xschem, Verilator, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+## 6 Use
+
+A fresh machine needs the tools of the `chip` image (ngspice 45, xschem, Magic, Verilator, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 The trimmed oscillator at typical, with the controller in the loop, runs with the command below. It prints the code found, the time of done and the trimmed frequency.
 
     make demo
 
-The tests (measurement code and the controller's own testbench and d_cosim runs) pass with the command below. CI runs it through `.ci/run`, followed by `signoff run` on every configuration in `signoff/`.
+The core's layout, its LVS netlist, the extraction and the merged netlist for simulation are built with the command below, which prints the wiring of the ramps and VREF. `make layout-png` redraws `doc/layout.png` and needs `$PYTHON_EXE` with the klayout module.
+
+    make layout
+
+The tests (measurement code, the wiring report and the controller's own testbench and d_cosim runs) pass with the command below. CI runs it through `.ci/run`, followed by `signoff run` on every configuration in `signoff/`.
 
     make test
 
@@ -156,5 +170,5 @@ The shortest benches run at the sixteen crossings of the process, supply, temper
 
     make crossings
 
-One bench at one corner runs with `signoff sim signoff/tansy.toml BENCH --corner typical` (add `--at vdd=1.2 --at temp=27` for the range bench, whose rows run there; `signoff sim` otherwise takes the corner's own supply and temperature). `make plots` redraws the curves in `doc/` from the last signoff run and needs matplotlib. `doc/cost.py` prints the counted CPU table of the last signoff run.
+One bench at one corner runs with `signoff sim signoff/tansy.toml BENCH --corner typical` (add `--at vdd=1.2 --at temp=27` for the range bench, whose rows run there; `signoff sim` otherwise takes the corner's own supply and temperature). `make plots` redraws the curves in `doc/` from the last signoff run and needs matplotlib. `doc/cost.py` prints the counted CPU table of the last signoff run (`python3 doc/cost.py build/signoff/tansy_core` for the core's configuration).
 
