@@ -540,9 +540,10 @@ with 18 fF between them, and the comparator outputs 25 fF each to the
 reset lines of the other half. Each net now has its spine over its own
 devices, the rows of the cascodes, comparators and capacitors share one
 axis, and the ramp and VREF devices of the start-up sit in the cascode
-row. The ramps carry 16.2 and 19.3 fF, VREF 17.9 fF, and the largest
-coupling from a logic net is 0.16 fF on a ramp and 0.40 fF on VREF
-(``layout/parasitics.py``, printed by ``make layout``).
+row. After the later moves of notes 3.3 and 3.6 the ramps carry 16.4 and
+20.0 fF and VREF 18.3 fF, and the largest coupling from a logic net is
+0.23 fF on a ramp and 2.2 fF on VREF, both from EN, which is static while
+the oscillator runs (``layout/parasitics.py``, printed by ``make layout``).
 
 3.3 Comparator and latch delays on the drawn wiring
 ---------------------------------------------------
@@ -583,8 +584,16 @@ dummies, so the netlist that the rows simulate has the schematic's 139
 devices and 819 wire capacitors. The probe deck of note 3.3 (6 us, code
 16, typical, one run at a time on an idle machine) took 25.4 s of
 transient CPU on this netlist and 25.9 s on the schematic with its wire
-loads. A time point of the extracted core costs what one of the schematic
-costs, and the wire capacitors add nothing that could be measured.
+loads, and the same deck with every coupling under 0.5 fF moved to VSS
+took as long, so the wire capacitors add nothing that could be measured.
+Device evaluation took 39 of 45 s in a run under load. After the changes
+of notes 3.3 and 3.6, the same deck took 30.1 s on the extracted core
+against 23.7 s on the schematic of commit c8f3a9a, before those changes,
+with 8674 against 7523 accepted time points and 2828 against 2250
+rejected ones (one run each, idle machine). The drawn core thus costs
+about a quarter more a simulated microsecond than the first circuit did,
+from more time points and somewhat more work for each. The cost of the
+whole sign-off is in the README's counted table.
 
 3.5 First code of each range run read before the bias settled
 -------------------------------------------------------------
@@ -605,8 +614,26 @@ The four runs of eight codes, each with its own lead, then cost 56.4 us of
 simulation a sample. The range now runs all 32 codes in one transient with
 one lead: bits 2 to 0 come from one pulse train a group in series, bits 3
 and 4 from two PWL sources, and the script checks the code at the middle
-of every hold. A sample takes 48.6 us, and codes 8, 16 and 24 follow a
-real code change instead of a start-up.
+of every hold. A sample takes 48.6 us at slow, and codes 8, 16 and 24
+follow a real code change instead of a start-up. The holds were set for
+the slow corner, where the codes run slowest. At 1.2 V and 27 C the codes
+of the extracted core ran 17% faster at typical and 37% faster at fast, so
+the holds there are 0.87 and 0.76 of the slow ones (``hold_scale`` in
+``benches/bench_io.py``), still 2.2 periods of each group's slowest code.
+The six fast samples with the shorter holds gave a largest step of 2.133%
+to 2.160% (``signoff sim``, range, fast).
+
+The core's own configuration ran the whole startup bench a second time on
+the same extracted core. Its startup bench now runs the EN steps and drops
+only (``ramps=0`` on its command line), which is what ``startup_drawn``
+judges, and the supply ramps run once, in ``signoff/tansy.toml``. With
+these cuts the CI run of commit 5d49ef8 counted 186.0 CPU-minutes of
+``signoff run`` on ``signoff/tansy.toml`` and 6.6 on the core's
+configuration, faults included, against 197.7 on ``signoff/tansy.toml``
+alone in the CI run of commit 042ed41 before them, and ``.ci/run`` took
+28.4 minutes against 30.5. Range runs with no mismatch on the tree of
+commit 5d49ef8 gave a step from code 0 to 1 of 2.194% at typical, 2.230%
+at slow and 2.147% at fast, the largest step at each corner.
 
 3.6 Start-up tail after the boost
 ---------------------------------

@@ -288,7 +288,7 @@ its five findings, the fix of each and the run that covers it.
      - The side is set by runs of the extracted core, not by the plan's
        figure. After the comparator and delay currents were set for the
        drawn wiring (design note 3.3), code 16 at typical returned to its
-       schematic frequency with a 17.6 um MIM and 16 to 19 fF of ramp
+       schematic frequency with a 17.6 um MIM and 16 to 20 fF of ramp
        wiring.
      - ``range`` at every corner and sample on the extracted core
        (``range_low``, ``range_high``).
@@ -300,7 +300,7 @@ its five findings, the fix of each and the run that covers it.
      - No corridor. Every spine lies over its own devices, the cascode,
        comparator and capacitor rows share one axis, and each channel has
        its analog tracks next to the row, behind the supply tracks. The
-       extracted ramps carry 16.4 and 19.2 fF.
+       extracted ramps carry 16.4 and 20.0 fF.
      - ``make layout`` prints the wiring of both ramps and of VREF
        (``layout/parasitics.py``, with its tests). ``range`` on the
        extracted core.
@@ -323,8 +323,8 @@ its five findings, the fix of each and the run that covers it.
      - moderate
      - Track order by class in every channel (analog next to the row, then
        the supplies, then logic), and analog spines kept 1 um from logic
-       spines. The largest coupling from a logic net is 0.24 fF on a ramp
-       (EN, static while running) and 2.5 fF on VREF (EN).
+       spines. The largest coupling from a logic net is 0.23 fF on a ramp
+       and 2.2 fF on VREF, both from EN, which is static while running.
      - ``make layout`` prints the largest logic coupling of each ramp and
        VREF. ``range`` and ``drift`` on the extracted core.
    * - FR-5

@@ -50,55 +50,57 @@ The blocks and their files are listed below.
 
 The core is drawn in Magic by `layout/tansy_core.tcl`, which places the kit's device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`) from one device file a block (`layout/tansy_dac.tcl`, `tansy_comp.tcl`, `tansy_ramp.tcl`, `tansy_latch.tcl`) and wires them with the steps in `layout/draw.tcl`. Devices sit in rows with a tap strip each. Every terminal rises or drops on Metal2 to a Metal3 track of its net in the channel above or below its row, and a net that leaves its channel has a Metal4 spine over its own devices. The DAC mirror is an array of 0.3 um unit fingers in three groups by gate length, each filled in point-symmetric pairs with dummies around it, and the comparators are mirror images about the axis that the capacitors share. `doc/layout.rst` gives the floorplan and the matching plan, and section 4 of `doc/design_review.rst` its review. The resistor is not drawn.
 
-The core measures 210.5 by 250.2 um (52,676 um², the `tansy_core.area_um2` figure of the CI run below). `make layout` writes the GDS, the netlist for LVS, Magic's extraction through `signoff extract` and the netlist that the rows simulate, all under `build/`. Magic extracts 300 devices, with every unit finger and dummy on its own. `layout/merge.py` writes each group of parallel fingers as one device of the whole width, as the schematic draws it, drops the dummies and keeps all 819 wire capacitors, so the simulated core has the schematic's 134 MOS and 5 MIMs, and a time point costs about what one of the schematic costs (design note 3.4). `make layout` also prints the wiring of the ramps and VREF and their largest coupling from a logic net (`layout/parasitics.py`). In the build of the CI run the ramps carried 16.4 and 20.0 fF and VREF 17.1 fF.
+The core measures 210.5 by 250.2 um (52,676 um², the `tansy_core.area_um2` figure of the CI run below). `make layout` writes the GDS, the netlist for LVS, Magic's extraction through `signoff extract` and the netlist that the rows simulate, all under `build/`. Magic extracts 300 devices, with every unit finger and dummy on its own. `layout/merge.py` writes each group of parallel fingers as one device of the whole width, as the schematic draws it, drops the dummies and keeps all 819 wire capacitors, so the simulated core has the schematic's 134 MOS and 5 MIMs. A simulated microsecond of it costs about a quarter more than one of the first circuit's schematic (design note 3.4). `make layout` also prints the wiring of the ramps and VREF and their largest coupling from a logic net (`layout/parasitics.py`). In the build of the CI run below the ramps carried 16.4 and 20.0 fF and VREF 18.3 fF, and the largest coupling from a logic net was 0.23 fF on a ramp and 2.2 fF on VREF, both from EN, which is static while the oscillator runs.
 
 ![Core layout, drawn by layout/png.py (make layout-png) from the GDS of make layout](doc/layout.png)
 
 ## 3 Results
 
-Every figure below comes from the schematic (with estimated wire loads), none from an extracted layout or from the model. They are the table that `signoff run signoff/tansy.toml` wrote in a run of `.ci/run` on a clean clone of commit 4900873 with an empty HOME on 8 cores, which ended with SIGNOFF OPEN after 21.5 minutes. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner; the trim search, start-up and drift rows at each corner, and drift at 1.1 and 1.32 V and -40 and 85 C. `signoff/pending` lists every row and part that is not built.
+Every transistor figure below comes from the extracted core, none from the schematic or from the model. They are the tables that `signoff run signoff/tansy.toml` and `signoff run signoff/tansy_core.toml` wrote in a run of `.ci/run` on a clean clone of commit 5d49ef8 with an empty HOME on 8 cores, which ended with SIGNOFF OPEN and SIGNOFF PASS after 28.4 minutes. In both configurations `tansy_core` is simulated from the netlist of `make layout` (the `extracted` key), and the resistor and the kit buffer from their SPICE netlists. Signoff's own table marks the rows of `signoff/tansy.toml` 'met on the schematic', because the resistor and the buffer in the same benches have no layout. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner, the trim search, start-up and drift rows at each corner, and drift at 1.1 and 1.32 V and -40 and 85 C. `signoff/pending` lists every row and part that is not built.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Frequency error after the trim search, typical | at most 3.5 % | 0.303 % | typical | met |
-| Frequency error after the trim search, every corner | at most 3.5 % | 0.8 % | slow | met |
-| Frequency at code 1 (one step to spare below 2.00 MHz) | at most 2 MHz | 1.8917 MHz | fast sample 4 | met |
-| Frequency at code 30 (one step to spare above 2.00 MHz) | at least 2 MHz | 2.1209 MHz | slow sample 1 | met |
-| Largest frequency step between adjacent codes | at most 2.5 % | 2.256 % | slow sample 1 | met |
-| Frequency drift with the code frozen, 1.1 to 1.32 V, -40 to 85 C | at most 8 % | 2.429 % | typical 1.1 V, -40 C | met |
-| Frequency drift with the code frozen (stretch) | at most 4 % | 2.429 % | typical 1.1 V, -40 C | met (stretch) |
-| First rising CLK edge after EN | at most 1 us | 0.622 us | slow | met |
-| Worst period from the third on, against steady state | at most 2 % | 1.442 % | fast | met |
-| Enabled supply current | at most 8 uA | 4.326 uA | typical | met |
-| Enabled supply current against the 4.5 uA budget (stretch) | at most 4.5 uA | 4.326 uA | typical | met (stretch) |
-| Disabled supply current | at most 50 nA | 30.26 nA | fast | met |
-| Frequency shift for a 30% move of the bench reference (stretch) | at most 1 % | 7.571 % | fast | missed (stretch) |
-| VREF, VBP and VBPC after supply ramps and EN drops, against the EN step | at most 1 % | 0.01 % | slow | met |
+| Frequency error after the trim search, typical | at most 3.5 % | 1.351 % | typical | met |
+| Frequency error after the trim search, every corner | at most 3.5 % | 1.351 % | typical | met |
+| Frequency at code 1 (one step to spare below 2.00 MHz) | at most 2 MHz | 1.8785 MHz | fast sample 1 | met |
+| Frequency at code 30 (one step to spare above 2.00 MHz) | at least 2 MHz | 2.1022 MHz | slow sample 3 | met |
+| Largest frequency step between adjacent codes | at most 2.5 % | 2.248 % | slow sample 5 | met |
+| Frequency drift with the code frozen, 1.1 to 1.32 V, -40 to 85 C | at most 8 % | 2.409 % | typical 1.32 V, 85 C | met |
+| Frequency drift with the code frozen (stretch) | at most 4 % | 2.409 % | typical 1.32 V, 85 C | met (stretch) |
+| First rising CLK edge after EN | at most 1 us | 0.809 us | slow | met |
+| First rising CLK edge after EN, drawn and extracted core (`tansy_core.toml`) | at most 1 us | 0.809 us | slow | met |
+| Worst period from the third on, against steady state | at most 2 % | 1.544 % | fast | met |
+| Enabled supply current | at most 8 uA | 5.641 uA | typical | met |
+| Enabled supply current against the 4.5 uA budget (stretch) | at most 4.5 uA | 5.641 uA | typical | missed (stretch) |
+| Disabled supply current | at most 50 nA | 29.075 nA | fast | met |
+| Frequency shift for a 30% move of the bench reference (stretch) | at most 1 % | 7.554 % | fast | missed (stretch) |
+| VREF, VBP and VBPC after supply ramps and EN drops, against the EN step | at most 1 % | 0.039 % | slow | met |
 
-The rows of the model, the controller's bench and reset test and its flow are not measured yet and stand in `signoff/pending`. In the same run the trim search found code 14 at typical (1.9939 MHz), 25 at slow and 5 at fast. The disabled current of 30.26 nA splits into DAC 16.1 nA, latch 13.5 nA and 0.3 nA for each comparator (`leakage` bench). The bench sink delivered its reference within 0.76% of the corner's reference in every run (0.99% at 0.7 and 1.3 times the reference in the `iref` bench), and the resistor read 400.06 kohm at typical (`startup` bench, 435.81 kohm at slow and 364.13 kohm at fast) with VREF within 0.6% of the delivered current times R. The step from code 0 to 1 with no mismatch, 2.212% at typical, 2.224% at slow and 2.156% at fast, and its spread over the samples are in design note 2.8.
+In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck and LVS matched 139 devices and 11 ports. The rows of the model, the controller's bench and reset test and its flow are not measured yet and stand in `signoff/pending`. In the same run the trim search found code 15 at typical, 25 at slow and 6 at fast, done 225.0 us after reset in each, with no stall in any of the 44 runs. The disabled current of 29.075 nA splits into DAC 14.9 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.99% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.44% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3), so the stretch budget of 4.5 uA is missed. Both planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.194% at typical, 2.230% at slow and 2.147% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5d49ef8). The figures behind each change of the drawn core are in design notes 3.1 to 3.6.
 
-![Frequency against trim code at each corner and sample, schematic](doc/range.png)
+![Frequency against trim code at each corner and sample, extracted core](doc/range.png)
 
-![CLK and VREF after EN at typical, codes 0 and 31, schematic](doc/startup.png)
+![CLK and VREF after EN at typical, codes 0 and 31, extracted core](doc/startup.png)
 
 The plots are made by `make plots` (doc/plots.py) from the run folders of the CI run that each names.
 
-The shortest benches also ran once at the sixteen crossings of the specification's process, supply, temperature and passive ranges (`make crossings` on commit b3a4bf4, schematic). All 76 figures were met, with the first edge at most 0.667 us, the worst later period 1.59% and the bias state within 0.01%; the table is `doc/crossings.rst`.
+The shortest benches ran once at the sixteen crossings of the specification's process, supply, temperature and passive ranges on the first circuit's schematic (`make crossings` on commit b3a4bf4). All 76 figures were met, with the first edge at most 0.667 us, the worst later period 1.59% and the bias state within 0.01%; the table is `doc/crossings.rst`. They were not run again on the drawn core.
 
-The sign-off's cost is counted below, one row a bench, by `doc/cost.py` from the same CI run: the simulated microseconds, the CPU seconds of the transients for each of them (stalled attempts included) and their product. Eight runs shared the machine's eight hardware threads. The whole `signoff run` took 21.4 minutes and 163.8 CPU-minutes of user time.
+The sign-off's cost is counted below from the same CI run, one row a bench, by `doc/cost.py`: the simulated microseconds, the CPU seconds of the transients for each of them (stalled attempts included) and their product. Eight runs shared the machine's eight hardware threads. The whole `signoff run` took 25.7 minutes and 186.0 CPU-minutes of user time on `signoff/tansy.toml`, faults included, and 2.4 minutes and 6.6 CPU-minutes on `signoff/tansy_core.toml`, 192.6 CPU-minutes together, within the 200 that let two cores run CI inside 120 minutes. The whole `.ci/run` took 28.4 minutes.
 
 | Bench | Runs | Simulated us a run | CPU s a simulated us | CPU minutes |
 |---|---|---|---|---|
-| `drift` | 12 | 15.0 | 4.01 | 12.0 |
-| `iref` | 3 | 16.5 | 4.08 | 3.4 |
-| `leakage` | 1 | 3.0 | 1.70 | 0.1 |
-| `range` | 18 | 52.4 | 5.11 | 80.3 |
-| `startup` | 3 | 57.5 | 3.10 | 8.9 |
-| `supply` | 1 | 12.0 | 4.58 | 0.9 |
-| `trim` | 3 | 230.0 | 5.05 | 58.1 |
-| all | 41 | 2050 in all | 4.79 | 163.7 |
+| `drift` | 12 | 15.0 | 5.11 | 15.3 |
+| `iref` | 3 | 16.5 | 5.26 | 4.3 |
+| `leakage` | 1 | 3.0 | 2.50 | 0.1 |
+| `range` | 18 | 42.9 | 5.89 | 75.9 |
+| `startup` | 3 | 57.5 | 3.69 | 10.6 |
+| `supply` | 1 | 12.0 | 5.62 | 1.1 |
+| `trim` | 3 | 230.0 | 6.53 | 75.1 |
+| `startup` of `tansy_core.toml` (EN steps and drops) | 3 | 27.4 | 4.34 | 6.0 |
+| all | 44 | 1962 in all | 5.76 | 188.5 |
 
-The sum is over the 150 CPU-minutes that the schematic may take, so the budget stands in `signoff/pending`, and design note 2.15 gives the cuts made and those not made yet. Two range runs (fast, samples 2 and 6) stalled once and ran through on their first rerun; no other run stalled.
+The rest of the user time went to the planted faults, DRC, LVS and extraction. The range runs all 32 codes in one transient with holds scaled to each corner, and the core's own startup bench leaves out the supply ramps that `signoff/tansy.toml` runs on the same extracted core (design note 3.5).
 
 The integration settings were chosen by accuracy first. `make accuracy` on the tree of commit e618b0c compared each with a reference (second-order Gear, reltol 1e-4, largest step 0.25 ns) at typical over 10 us, as the table below shows.
 
