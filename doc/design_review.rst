@@ -263,9 +263,11 @@ periods, mismatch or the region below 0.9 V beyond the ramps themselves.
 4 Review of the Floorplan
 =========================
 
-Before the core was drawn, its floorplan and matching plan (the first
-version of the core layout document) were reviewed apart from the design
-work, with only the specification and the architecture beside them. The
+The floorplan and matching plan, in the first version of the core layout
+document, were reviewed apart from the design work, with only the
+specification and the architecture beside them. The first cut of the
+layout was drawn while the review ran, and the fixes below are in the
+layout that was signed off. The
 review worked each finding from kit data, small ngspice runs with the
 kit's models, Magic extractions of test wires and the architecture's
 period budget. It drew and extracted no part of the core. The table gives
