@@ -50,7 +50,7 @@ The blocks and their files are listed below.
 
 The core is drawn in Magic by `layout/tansy_core.tcl`, which places the kit's device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`) from one device file a block (`layout/tansy_dac.tcl`, `tansy_comp.tcl`, `tansy_ramp.tcl`, `tansy_latch.tcl`) and wires them with the steps in `layout/draw.tcl`. Devices sit in rows with a tap strip each. Every terminal rises or drops on Metal2 to a Metal3 track of its net in the channel above or below its row, and a net that leaves its channel has a Metal4 spine over its own devices. The DAC mirror is an array of 0.3 um unit fingers in three groups by gate length, each filled in point-symmetric pairs with dummies around it, and the comparators are mirror images about the axis that the capacitors share. `doc/layout.rst` gives the floorplan and the matching plan, and section 4 of `doc/design_review.rst` its review. The resistor is not drawn.
 
-The core measures 210.5 by 250.2 um (52,676 um², the `tansy_core.area_um2` figure of the CI run below). `make layout` writes the GDS, the netlist for LVS, Magic's extraction through `signoff extract` and the netlist that the rows simulate, all under `build/`. Magic extracts 300 devices, with every unit finger and dummy on its own. `layout/merge.py` writes each group of parallel fingers as one device of the whole width, as the schematic draws it, drops the dummies and keeps all 819 wire capacitors, so the simulated core has the schematic's 134 MOS and 5 MIMs. A simulated microsecond of it costs about a quarter more than one of the first circuit's schematic (design note 3.4). `make layout` also prints the wiring of the ramps and VREF and their largest coupling from a logic net (`layout/parasitics.py`). In the build of the CI run below the ramps carried 16.4 and 20.0 fF and VREF 18.3 fF, and the largest coupling from a logic net was 0.23 fF on a ramp and 2.2 fF on VREF, both from EN, which is static while the oscillator runs.
+The core measures 210.5 by 250.2 um (52,676 um², the `tansy_core.area_um2` figure of the CI run below). `make layout` writes the GDS, the netlist for LVS, Magic's extraction through `signoff extract` and the netlist that the rows simulate, all under `build/`. Magic extracts 300 devices, with every unit finger and dummy on its own. `layout/merge.py` writes each group of parallel fingers as one device of the whole width, as the schematic draws it, drops the dummies and keeps all 816 wire capacitors, so the simulated core has the schematic's 134 MOS and 5 MIMs. A simulated microsecond of it costs about a quarter more than one of the first circuit's schematic (design note 3.4). `make layout` also prints the wiring of the ramps and VREF and their largest coupling from a logic net (`layout/parasitics.py`). In the build of the CI run below the ramps carried 16.4 and 20.0 fF and VREF 18.3 fF, and the largest coupling from a logic net was 0.23 fF on a ramp and 2.2 fF on VREF, both from EN, which is static while the oscillator runs.
 
 ![Core layout, drawn by layout/png.py (make layout-png) from the GDS of make layout](doc/layout.png)
 
