@@ -577,11 +577,12 @@ fast, the largest step 2.180%, 2.290% and 2.114%, f(1) at most 1.8428 MHz
 3.4 Cost of the drawn core
 --------------------------
 
-Magic extracts 300 devices from the core: 134 MOS and 5 MIMs of the
-schematic, with every unit finger as its own device, and 161 dummies.
-``layout/merge.py`` writes each finger group as one device and drops the
-dummies, so the netlist that the rows simulate has the schematic's 139
-devices and 819 wire capacitors. The probe deck of note 3.3 (6 us, code
+Magic extracts 300 devices from the core: 242 MOS and 5 MIMs for the
+schematic's 134 MOS and 5 MIMs, with each of the 117 unit fingers of the
+nine mirror devices on its own, and 53 dummies. ``layout/merge.py`` writes
+each finger group as one device and drops the dummies, so the netlist that
+the rows simulate had the schematic's 139 devices and, in that build, 819
+wire capacitors (816 in the final one). The probe deck of note 3.3 (6 us, code
 16, typical, one run at a time on an idle machine) took 25.4 s of
 transient CPU on this netlist and 25.9 s on the schematic with its wire
 loads, and the same deck with every coupling under 0.5 fF moved to VSS
