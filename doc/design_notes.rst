@@ -566,7 +566,7 @@ slewed the estimate. The probe then gave 28 and 41.6 ns. The remaining
 1.986 MHz, and the timing MIMs went from 18 to 17.6 um square, which gave
 2.062 MHz. The enabled current rises by about 1.2 uA. The wire loads that
 the schematic simulates were set to the extracted wiring of each net
-(``spice/wires/``).
+(``spice/wires/``, written by ``layout/wires.py``).
 
 Without mismatch, the range runs of the extracted core (1.2 V, 27 C) gave
 a step from code 0 to 1 of 2.140% at typical, 2.054% at slow and 1.925% at

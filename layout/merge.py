@@ -15,13 +15,13 @@ import re
 import sys
 
 MOS = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) (.*)$")
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 SUMMED = ("w", "ad", "as", "pd", "ps")
 
 
 def number(text):
     """A SPICE value with an optional scale letter."""
-    found = re.fullmatch(r"([-+0-9.eE]+)([munpf]?)", text)
+    found = re.fullmatch(r"([-+0-9.eE]+)([munpfa]?)", text)
     if not found:
         raise ValueError(f"unreadable value {text!r}")
     return float(found.group(1)) * SCALE[found.group(2)]

@@ -9,15 +9,15 @@ the net and the largest coupling to a net that is not analog, with that
 net's name. Device capacitance is not counted.
 """
 
-import re
 import sys
+
+from merge import number
 
 SENSITIVE = ("ramp1", "ramp2", "vref")
 ANALOG = {"vdd", "vss", "vbp", "vref", "ramp1", "ramp2", "set_n", "reset_n", "ibias",
           "xdac_vbpc", "xdac_sum", "xdac_diode_d", "xdac_ref_d", "xdac_pin_x", "xdac_det",
           "xdac_steer1", "xdac_steer2", "xdac_bit4_d", "xdac_bit3_d", "xdac_bit2_d",
           "xdac_bit1_d", "xdac_bit0_d"}
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class ParasiticError(Exception):
@@ -26,10 +26,10 @@ class ParasiticError(Exception):
 
 def farads(text):
     """A capacitor value with an optional scale letter."""
-    found = re.fullmatch(r"([-+0-9.eE]+)([munpfa]?)", text)
-    if not found:
-        raise ParasiticError(f"unreadable capacitance {text!r}")
-    return float(found.group(1)) * SCALE[found.group(2)]
+    try:
+        return number(text)
+    except ValueError as error:
+        raise ParasiticError(f"unreadable capacitance {text!r}") from error
 
 
 def analog(net):
