@@ -100,9 +100,9 @@ The sign-off's cost is counted below from the same CI run, one row a bench, by `
 | `startup` of `tansy_core.toml` (EN steps and drops) | 3 | 27.4 | 4.34 | 6.0 |
 | all | 44 | 1962 in all | 5.76 | 188.5 |
 
-The rest of the user time went to the planted faults, DRC, LVS and extraction. A second `.ci/run` on commit ff55d36, whose changes since 5d49ef8 are documents only, repeated every figure of both tables and took 26.5 minutes and 177.0 CPU-minutes of `signoff run` (170.4 and 6.6). The range runs all 32 codes in one transient with holds scaled to each corner, and the core's own startup bench leaves out the supply ramps that `signoff/tansy.toml` runs on the same extracted core (design note 3.5).
+The rest of the user time went to the planted faults, DRC, LVS and extraction. Later `.ci/run`s on commit ff55d36 (documents only since 5d49ef8) and on commit cfeac17 (the schematic wire loads written by `layout/wires.py`, one value parser for the layout scripts) repeated every figure of both tables, and took 26.5 and 26.3 minutes and 177.0 and 176.7 CPU-minutes of `signoff run`. The range runs all 32 codes in one transient with holds scaled to each corner, and the core's own startup bench leaves out the supply ramps that `signoff/tansy.toml` runs on the same extracted core (design note 3.5).
 
-The integration settings were chosen by accuracy first. `make accuracy` on the tree of commit e618b0c compared each with a reference (second-order Gear, reltol 1e-4, largest step 0.25 ns) at typical over 10 us, as the table below shows.
+The integration settings were chosen by accuracy first. `make accuracy` on the tree of commit e618b0c, on the schematic of the first circuit before the core was drawn, compared each with a reference (second-order Gear, reltol 1e-4, largest step 0.25 ns) at typical over 10 us, as the table below shows. It was not run again on the drawn core.
 
 | Setting | Code 0 | Code 16 | Code 31 | CPU s a simulated us |
 |---|---|---|---|---|
