@@ -146,12 +146,14 @@ module tansy_model #(
     // -------------------------------------------------------------------------
 
     // relative value at x from three points, linear between them and beyond
-    // the ends; a segment of zero width is skipped
+    // the ends; a segment of zero width gives way to the other one
     function automatic real scale(input real x, input real x0, input real x1, input real x2,
                                   input real y0, input real y1, input real y2);
-        if ((x > x1 && x2 > x1) || x1 <= x0)
-            return x2 == x1 ? y1 : y1 + (y2 - y1) * (x - x1) / (x2 - x1);
-        return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+        if (x2 > x1 && (x > x1 || x1 <= x0))
+            return y1 + (y2 - y1) * (x - x1) / (x2 - x1);
+        if (x1 > x0)
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+        return y1;
     endfunction
 
     function automatic real by_supply(input real y0, input real y1, input real y2);
