@@ -21,6 +21,7 @@ include mk/cosim.mk
 include mk/crossings.mk
 include mk/accuracy.mk
 include mk/logic.mk
+include mk/flow.mk
 
 # -----------------------------------------------------------------------------
 # Leaf cells from xschem
