@@ -20,6 +20,7 @@ all: netlists layout cosim
 include mk/cosim.mk
 include mk/crossings.mk
 include mk/accuracy.mk
+include mk/montecarlo.mk
 
 # -----------------------------------------------------------------------------
 # Leaf cells from xschem

@@ -1,0 +1,44 @@
+# =============================================================================
+# montecarlo.mk   DAC mismatch run and trim search over virtual parts
+# =============================================================================
+
+MC_DIR      := build/montecarlo
+MC_SAMPLES  := 200
+MC_PARTS    := 1000
+MC_SEED     := 1117
+MC_SPREAD   := $(MC_DIR)/dac_spread.txt
+MODEL_PARAMS ?=
+
+.PHONY: montecarlo dac-montecarlo montecarlo-test montecarlo-params
+
+# -----------------------------------------------------------------------------
+# DAC mismatch run on transistors
+# -----------------------------------------------------------------------------
+
+dac-montecarlo: $(MC_SPREAD)
+
+# One ngspice run a sample, on one core.
+$(MC_SPREAD): montecarlo/dac.toml montecarlo/dac.sp montecarlo/dac_stats.py benches/fixture.spice \
+              build/sim/tansy_dac.spice build/xschem/tansy_rref.spice
+	@mkdir -p $(MC_DIR)
+	signoff sim montecarlo/dac.toml dac --corner typical --samples $(MC_SAMPLES) -j 1 \
+	    --out $(MC_DIR)/dac > $(MC_DIR)/dac.log 2>&1 || { tail -20 $(MC_DIR)/dac.log; exit 1; }
+	$(PYTHON) montecarlo/dac_stats.py $(MC_DIR)/dac $@ --samples $(MC_SAMPLES)
+
+# -----------------------------------------------------------------------------
+# Trim search over the parts
+# -----------------------------------------------------------------------------
+
+montecarlo-params:
+	@test -n "$(MODEL_PARAMS)" || { echo "MODEL_PARAMS must name the model bench's tansy_model.params"; exit 1; }
+	@test -f "$(MODEL_PARAMS)" || { echo "no parameter file $(MODEL_PARAMS)"; exit 1; }
+
+montecarlo-test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider montecarlo/test_montecarlo.py
+
+montecarlo: montecarlo-params montecarlo-test $(MC_SPREAD) build/xschem/tansy_ramp.spice
+	$(PYTHON) montecarlo/montecarlo.py --params $(MODEL_PARAMS) --dac $(MC_SPREAD) \
+	    --kit $(PDK_ROOT)/$(PDK) --ramp build/xschem/tansy_ramp.spice \
+	    --parts $(MC_PARTS) --seed $(MC_SEED) --out $(MC_DIR)/search \
+	    --record doc/montecarlo.rst --plot doc/montecarlo.png \
+	    --command "make montecarlo MODEL_PARAMS=$(MODEL_PARAMS)" --commit "$$(git describe --always --dirty)"
