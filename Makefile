@@ -22,6 +22,7 @@ include mk/crossings.mk
 include mk/accuracy.mk
 include mk/logic.mk
 include mk/flow.mk
+include mk/montecarlo.mk
 
 # -----------------------------------------------------------------------------
 # Leaf cells from xschem
