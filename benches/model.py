@@ -140,10 +140,34 @@ def stimulus(full, vdd, iref):
 # Block runs
 # -----------------------------------------------------------------------------
 
+# leaf instances, each port on the core net of its name unless mapped
+LEAVES = (("xdac", "tansy_dac", {}),
+          ("xcmp1", "tansy_comp", {"inp": "ramp1", "inn": "vref", "out": "set_n"}),
+          ("xcmp2", "tansy_comp", {"inp": "ramp2", "inn": "vref", "out": "reset_n"}),
+          ("xramp", "tansy_ramp", {}),
+          ("xlat", "tansy_latch", {}),
+          ("xrref", "tansy_rref", {}))
+
+
+def leaf_lines(path):
+    """Instance lines of the leaf blocks from their port lists in the netlist."""
+    ports, lines = {}, []
+    for line in open(path):
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt":
+            ports[fields[1]] = [field for field in fields[2:] if "=" not in field]
+    for instance, cell, mapped in LEAVES:
+        if cell not in ports:
+            raise BenchError(f"no subcircuit {cell} in {path}")
+        lines.append(f"{instance} " + " ".join(mapped.get(port, port) for port in ports[cell]) + f" {cell}")
+    return lines
+
+
 def block_run(name, full, vdd, temp, iref, loads):
     """Run the blocks at one condition; return currents, threshold, delays and charges."""
     folder = run_dir()
     lines, holds, pairs = stimulus(full, vdd, iref)
+    lines += leaf_lines(environment("SIGNOFF_NETLIST"))
     lines += [f".param vdd = {vdd}", f".temp {temp}"]
     for net in CORE_NETS[2:]:
         lines.append(f"cw_{net} {net} vss {loads[net]:.4e}")

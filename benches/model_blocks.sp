@@ -3,23 +3,15 @@
 
 * The ramps are held by sources, so the loop is open and the DAC's current,
 * the threshold and each comparator and latch delay can be read apart.
-* model.py writes the trim and ramp sources and the core's wire loads into
-* model_stimulus.spice, which the run's own copy of this deck includes.
+* model.py writes the leaf blocks, wired as in the core by port name, the
+* trim and ramp sources and the core's wire loads into model_stimulus.spice,
+* which the run's own copy of this deck includes.
 
 vdd    vdd 0 {vdd}
 vss    vss 0 0
 xsink  ibias vss tansy_sink reference={iref}
 ven    en_drive 0 pwl(0 0 0.2u 0 0.201u {vdd})
 ren    en_drive en 2k
-
-* leaf blocks wired as in the core
-xdac   vdd vss ibias en trim4 trim3 trim2 trim1 trim0 phi1_n phi2_n vref vbp
-+      ramp1 ramp2 tansy_dac
-xcmp1  vdd vss ramp1 vref vbp en set_n   tansy_comp
-xcmp2  vdd vss ramp2 vref vbp en reset_n tansy_comp
-xramp  vss ramp1 ramp2 rst1 rst2 tansy_ramp
-xlat   vdd vss en vbp set_n reset_n clk phi1_n phi2_n rst1 rst2 tansy_latch
-xrref  vref vss tansy_rref
 
 * clock load, as in the fixture
 vload_supply load_vdd vss {vdd}

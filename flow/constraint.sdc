@@ -53,9 +53,10 @@ set_max_delay $osc_period -ignore_clock_latency \
     -from [get_cells {gate_osc$*}] -to [get_pins {back_meta$*/D}]
 set_false_path -hold -from [get_cells {gate_osc$*}] -to [get_pins {back_meta$*/D}]
 
-# The count bus is read only two tclk edges after back_meta has taken the
-# closed gate, which left on the same oscillator edge as the last count.
-# A bound of one tclk period leaves the other period to the synchroniser.
+# The count bus goes straight into count_held, which the search reads only
+# after gate_back has taken the closed gate, which left on the same
+# oscillator edge as the last count. A bound of one tclk period leaves the
+# other period to the synchroniser.
 set_max_delay $tclk_period -ignore_clock_latency \
     -from [get_cells {rise_count*}] -to [get_clocks tclk]
 set_false_path -hold -from [get_cells {rise_count*}] -to [get_clocks tclk]

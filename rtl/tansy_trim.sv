@@ -79,50 +79,50 @@ module tansy_trim (
     logic [4:0] bit_mask;
     logic [4:0] lower_code;
     logic [8:0] saved_edges;
-    logic       saved_upper;
+    logic [7:0] count_held;
 
     // synchronisers
     always_ff @(posedge tclk or negedge rst_n) begin
         if (!rst_n) begin
-            test_meta <= 1'b0;
-            test_sync <= 1'b0;
-            back_meta <= 1'b0;
-            gate_back <= 1'b0;
+            test_meta  <= 1'b0;
+            test_sync  <= 1'b0;
+            back_meta  <= 1'b0;
+            gate_back  <= 1'b0;
+            count_held <= 8'd0;
         end else begin
-            test_meta <= test_mode;
-            test_sync <= test_meta;
-            back_meta <= gate_osc;
-            gate_back <= back_meta;
+            test_meta  <= test_mode;
+            test_sync  <= test_meta;
+            back_meta  <= gate_osc;
+            gate_back  <= back_meta;
+            count_held <= rise_count;
         end
     end
 
     // window result
-    // rise_count crosses domains as a bus. It is only sampled once the closed
-    // gate has come back through back_meta and gate_back, at least two tclk
-    // periods after its last change, so the path is a false path for STA.
-    // The gate opens and closes on rising edges, which makes the count of
-    // both edges exactly twice the rising count.
+    // rise_count crosses domains as a bus into count_held, which has no logic
+    // in front of it, so a count that moves while the window is open never
+    // reaches the search logic as a glitch. The search reads count_held only
+    // once the closed gate has come back through back_meta and gate_back, at
+    // least a tclk period after the count's last change, so the path is a
+    // false path for STA. The gate opens and closes on rising edges, which
+    // makes the count of both edges exactly twice the rising count.
     logic       returned;
     logic       timed_out;
     logic [8:0] edges;
     logic       keep_bit;
     logic [4:0] kept_code;
-    logic [8:0] lower_edges;
-    logic [8:0] upper_edges;
     logic       take_upper;
 
     assign returned  = gate_seen && !gate_back;
     assign timed_out = !returned && tick == RETURN_LAST;
-    assign edges     = returned ? {rise_count, 1'b0} : 9'd0;
+    assign edges     = returned ? {count_held, 1'b0} : 9'd0;
     assign keep_bit  = edges <= TARGET_EDGES;
     assign kept_code = keep_bit ? code : code & ~bit_mask;
 
     // final pick
     // With the counts on either side of 128 a sum below 256 means the upper
     // code is closer. When both lie above 128 (code 0) the lower code is kept.
-    assign lower_edges = saved_upper ? edges : saved_edges;
-    assign upper_edges = saved_upper ? saved_edges : edges;
-    assign take_upper  = {1'b0, lower_edges} + {1'b0, upper_edges} < PAIR_LIMIT;
+    assign take_upper = {1'b0, saved_edges} + {1'b0, edges} < PAIR_LIMIT;
 
     // search sequence
     // Reset release needs no synchroniser here either, because the sequence
@@ -137,7 +137,6 @@ module tansy_trim (
             bit_mask    <= 5'd0;
             lower_code  <= 5'd0;
             saved_edges <= 9'd0;
-            saved_upper <= 1'b0;
             fuse_out    <= 5'd0;
             done        <= 1'b0;
             no_clock    <= 1'b0;
@@ -217,7 +216,6 @@ module tansy_trim (
                         end else begin
                             // last bit trial, measure the other code
                             saved_edges <= edges;
-                            saved_upper <= !keep_bit;
                             lower_code  <= kept_code;
                             code        <= keep_bit ? code + 5'd1 : kept_code;
                             bit_mask    <= 5'd0;
