@@ -7,7 +7,7 @@ MC_SAMPLES  := 200
 MC_PARTS    := 1000
 MC_SEED     := 1117
 MC_SPREAD   := $(MC_DIR)/dac_spread.txt
-MODEL_PARAMS ?=
+MODEL_PARAMS ?= $(MC_DIR)/tansy_model.params
 
 .PHONY: montecarlo dac-montecarlo montecarlo-test montecarlo-params
 
@@ -29,8 +29,16 @@ $(MC_SPREAD): montecarlo/dac.toml montecarlo/dac.sp montecarlo/dac_stats.py benc
 # Trim search over the parts
 # -----------------------------------------------------------------------------
 
-montecarlo-params:
-	@test -n "$(MODEL_PARAMS)" || { echo "MODEL_PARAMS must name the model bench's tansy_model.params"; exit 1; }
+# The model's parameters at typical, from the model bench's block runs on
+# the leaf schematics and the extracted core.
+$(MC_DIR)/tansy_model.params: benches/model.py benches/model_blocks.sp benches/model_core.sp \
+                              benches/model_tb.sv rtl/tansy_model.sv netlists layout
+	@mkdir -p $(MC_DIR)
+	signoff sim signoff/tansy.toml model --corner typical --out $(MC_DIR)/model \
+	    > $(MC_DIR)/model.log 2>&1 || { tail -20 $(MC_DIR)/model.log; exit 1; }
+	cp $(MC_DIR)/model/spec/model/typical/tansy_model.params $@
+
+montecarlo-params: $(MODEL_PARAMS)
 	@test -f "$(MODEL_PARAMS)" || { echo "no parameter file $(MODEL_PARAMS)"; exit 1; }
 
 montecarlo-test:
@@ -41,4 +49,4 @@ montecarlo: montecarlo-params montecarlo-test $(MC_SPREAD) build/xschem/tansy_ra
 	    --kit $(PDK_ROOT)/$(PDK) --ramp build/xschem/tansy_ramp.spice \
 	    --parts $(MC_PARTS) --seed $(MC_SEED) --out $(MC_DIR)/search \
 	    --record doc/montecarlo.rst --plot doc/montecarlo.png \
-	    --command "make montecarlo MODEL_PARAMS=$(MODEL_PARAMS)" --commit "$$(git describe --always --dirty)"
+	    --command "make montecarlo" --commit "$$(git describe --always --dirty)"
