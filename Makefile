@@ -13,7 +13,7 @@ NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS))) \
               $(addprefix build/sim/,$(addsuffix .spice,$(WIRED) tansy_core))
 PYTHON     ?= python3
 
-.PHONY: all netlists layout layout-png test signoff demo plots clean
+.PHONY: all netlists layout layout-png test signoff demo trim code-change plots clean
 
 all: netlists layout cosim
 
@@ -96,14 +96,23 @@ build/lvs/tansy_core.spice: spice/tansy_core.spice $(addprefix build/xschem/,$(a
 # -----------------------------------------------------------------------------
 
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests flow/test_run.py montecarlo/test_montecarlo.py
 	$(MAKE) test-trim
 
 signoff: all
 	signoff run signoff/tansy.toml
 
-demo: all
+# search on the model, then the extracted core at the code found
+demo: netlists layout $(MC_DIR)/tansy_model.params
+	$(PYTHON) records/demo.py $(MC_DIR)/tansy_model.params
+
+# the full search on transistors, controller in the loop
+trim: all
 	signoff sim signoff/tansy.toml trim --corner typical
+
+# a TRIM change while CLK runs, for the datasheet
+code-change: netlists layout
+	signoff sim records/records.toml code_change --corner typical --out build/records
 
 # datasheet curves from the last signoff run (needs matplotlib)
 plots:

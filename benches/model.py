@@ -223,7 +223,7 @@ def first(values, message):
     return values[0]
 
 
-def start_time(run, capacitance, delay):
+def start_time(run, capacitance):
     """EN to the start of a settled first ramp, from the DAC's current after EN.
 
     The first ramp crosses VREF where the charge delivered since EN reaches
@@ -337,7 +337,7 @@ def main():
             slope, td, device = base["delays"][(code, side)]
             report(f"td{side + 1}_ns_code{code}", td * 1e9, 3)
             report(f"c_devices{side + 1}_ff_code{code}", device * 1e15, 2)
-    t_start = start_time(base, capacitance[0], delay[0])
+    t_start = start_time(base, capacitance[0])
 
     # supply and temperature
     supply_far, temp_far = far_end(vdd, SUPPLY_RANGE), far_end(temp, TEMP_RANGE)

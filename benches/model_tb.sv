@@ -15,6 +15,8 @@ module model_tb;
     logic [4:0] trim = 5'd0;
     logic       clk;
     string      params;
+    real        grid_vdd [3]  = '{1.1, 1.2, 1.32};
+    real        grid_temp [3] = '{-40.0, 27.0, 85.0};
 
     tansy_model model (
         .vdd  (vdd),
@@ -49,6 +51,16 @@ module model_tb;
         measure(5'd0);
         measure(5'd16);
         measure(5'd31);
+
+        // steady frequency across the supply and temperature range
+        foreach (grid_vdd[v])
+            foreach (grid_temp[t]) begin
+                vdd  = grid_vdd[v];
+                temp = grid_temp[t];
+                #1;
+                $display("grid %.2f %.1f %.6f %.6f %.6f", vdd, temp, model.frequency(5'd0) / 1.0e6,
+                         model.frequency(5'd16) / 1.0e6, model.frequency(5'd31) / 1.0e6);
+            end
         $display("model_tb done");
         $finish;
     end

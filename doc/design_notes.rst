@@ -655,3 +655,71 @@ NMOS at 4, 6, 8 and 12 um long, gave third periods of -2.22%, -1.40%,
 typical, slow and fast a worst first edge of 0.686, 0.809 and 0.570 us, a
 worst later period of 0.911%, 0.561% and 1.545% and a bias state within
 0.04% (``signoff sim``, startup, on ``signoff/tansy_core.toml``).
+
+4 Model, Controller and Flow
+============================
+
+4.1 Model fast by lumped leaf wiring
+------------------------------------
+
+The first model bench (``signoff sim``, model, typical) put the model
+1.47%, 1.88% and 1.56% above the extracted core at codes 0, 16 and 31. The
+ramp times agreed within 0.7 ns, but the delays from a ramp's crossing to
+the other ramp's steering edge were 42.8 and 47.4 ns in the core against
+39.9 and 41.8 ns in the block run at the same slope. The leaf schematics
+carried each net's extracted wiring lumped to VSS, and the layout couples
+the slow nodes of the latch delays to fast nets (1.2 fF from ``rst1`` and
+1.9 fF from ``reset_n`` onto ``reset_slow``, each of some 11 fF). With the
+extracted couplings of every leaf placed between their nets, the same run
+gave 43.5 and 48.4 ns. ``layout/wires.py`` now writes every coupling of
+0.25 fF or more between two nets of one leaf as a capacitor between them,
+lumps the rest and leaves those couplings out of the core nets' lumps.
+The model then came within 0.70%, 1.09% and 0.73% at typical, slow and
+fast (``signoff sim``, model, each corner).
+
+4.2 Block runs set the latch at EN
+----------------------------------
+
+The first block run held ramp 1 at mid-ramp from time zero. VREF is held at
+VSS while EN is low, so the comparator saw the ramp above VREF as EN rose,
+set the latch and left every later ramp out of step with the phases, with
+60 uA through the reset switch into the forced ramp. The ramp now stays at
+0 V through the start-up, as in the core, and moves to mid-ramp only for
+the table of code currents. The first estimate of the start-up time also
+counted the crossing at EN, where ramp and VREF are both at 0 V. It now
+counts a crossing only after VREF has risen 50 mV above the ramp.
+
+4.3 Bias tail in the current table
+----------------------------------
+
+After the boost, VBP overshoots and settles with a time constant of about
+0.45 us at slow, so the DAC's current still fell by 0.1% in every 100 ns at
+2.7 us. The bits are differences of codes held 0.4 us apart, and the drift
+put 1 to 2 nA on each of them. VREF follows the same tail within 0.1%, so
+each code's current is now taken against VREF in its own window and
+referred to VREF in the first window. Holding each code 0.8 us instead of
+0.4 us moved no bit by more than 0.2% at slow after that.
+
+4.4 Code currents do not add at slow
+------------------------------------
+
+At slow (1.1 V, -40 C) code 31 drew 0.9% less than the sum of the base and
+the five bits, because the larger current leaves the units less headroom
+under the steering switch and cascode. The model sums the bits, so it runs
+1.07% fast at code 31 at slow, the largest of its nine errors. Longer holds
+gave the same figure. The sum is kept, because every code of the model
+comes from the same six currents and the error stays within the 2% of the
+specification.
+
+4.5 Count bus into the search logic
+-----------------------------------
+
+The flow's netlist showed the bits of the oscillator-domain count feeding
+comparison gates ahead of the gating by the returned window, so a count
+that moved while the window was open could have reached a tclk flop as a
+glitch near its edge. The count now goes into a tclk register with no
+logic in front of it (``count_held``), and the search reads that register.
+The flop that stored which neighbour was measured first had no effect on
+the pick, because the pick compares the sum of both counts, and it is
+gone. The decision still comes on the same tclk edge, so the search's
+timing is unchanged.

@@ -54,7 +54,9 @@ otherwise.
        time-out the count is zero, no_clock is set and done rises.
      - ``tests/trim/tansy_trim_tb.sv`` (``make test-trim``): clock stopped
        high, low, in mid-window and before a window, and reset while
-       waiting.
+       waiting. ``logic`` in CI: nine stops of the model oscillator, each
+       to give done and no_clock within 40 tclk periods, and the reset test
+       with reset applied while the controller waits.
    * - DR-4
      - The comparator delay grows as the ramp slope falls, so it compresses
        the steps only by (1 - alpha) s. With a 2% unit mismatch the
@@ -344,3 +346,68 @@ The review raised no finding on the mirrored comparators, whose offsets
 from a linear gradient cancel in the period to first order. It did not
 work a gradient between the centres of the L10, L20 and L40 groups, for
 want of gradient data in the kit.
+
+5 Review of the Plan for the Model, Controller and Flow
+=======================================================
+
+The plan for the last steps (the drawn core, the model, the controller's
+bench and flow, the datasheet) was reviewed by reading, with the
+specification, the architecture, the findings above, the tool notes and
+the locked limits beside it. The review worked each case through the plan
+and ran no simulation. Its five findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR-1
+     - At the 1 ns step that accuracy needs, the trim, drift, new start-up
+       cases and a range bench with holds near 2.4 us come to over 300
+       CPU-minutes on the schematic, and drawn units add half again.
+     - serious
+     - A counted table (simulated microseconds times CPU seconds a
+       microsecond) gates the work. The cuts come from what is simulated,
+       among them finger groups extracted as one device of the whole
+       width. The 200 CPU-minute line stays.
+     - Every bench prints ``sim_us`` and ``cpu_s``. The README's counted
+       table from the final CI run.
+   * - PR-2
+     - With f(14) = 1.985 MHz and f(15) = 2.020 MHz, counts of 126 and 128
+       keep code 15, which is not the nearest, so a bench that asks for
+       the nearest code fails a correct controller.
+     - serious
+     - A search passes within one count step (1.56%) of the nearest code's
+       error and within 2.8% of 2.00 MHz. The parameter sets are
+       synthetic, because the bench runs once with no corner.
+     - ``logic`` (``benches/logic/tansy_logic_tb.sv``), which also prints
+       how many searches ended on the nearest code.
+   * - PR-3
+     - The largest of 18 mismatch draws near 2.4% is a statistical
+       outcome, not a design target.
+     - moderate
+     - The step from code 0 to 1 without mismatch is held at 2.3% at every
+       corner, and the draws are judged against the locked 2.5%.
+     - ``range`` with six samples at each corner (``range_step``).
+       ``signoff sim`` range runs with ``--samples 0`` at each corner on
+       the tree of commit 5d49ef8 (2.194, 2.230 and 2.147%), not in CI.
+   * - PR-4
+     - Block runs cannot be cut out of a flat extracted core.
+     - serious
+     - Currents and delays come from the leaf schematics, the ramp and
+       core wiring from the extracted netlist.
+     - ``model`` at every corner (``model_match``).
+   * - PR-5
+     - A cascode-bias fault is caught only by a model that is kept blind
+       to the ramp's end.
+     - moderate
+     - The model's fault is a wiring slip at the core's level, both
+       comparators biased from VBPC in place of VBP, which no leaf run
+       sees.
+     - ``tests/faults/comparator_bias_on_vbpc.patch``, caught by
+       ``model_match``.
+

@@ -2,11 +2,13 @@
 # plots.py   Datasheet curves from a signoff run of the extracted core
 # =============================================================================
 
-# Writes doc/range.png and doc/startup.png from the run folders that
-# `signoff run signoff/tansy.toml` leaves in build/signoff/tansy/spec. The
-# range curve is the range bench's own printed figures, f_code0_mhz to
-# f_code31_mhz, not a second measurement. Each plot names the commit checked
-# out in this tree, which must be the one that made the run folders.
+# Writes doc/range.png, doc/startup.png and doc/drift.png from the run
+# folders that `signoff run signoff/tansy.toml` leaves in
+# build/signoff/tansy/spec. The range curve is the range bench's own printed
+# figures, f_code0_mhz to f_code31_mhz, and the drift plot the drift bench's
+# and the model bench's, not a second measurement. Each plot names the
+# commit checked out in this tree, which must be the one that made the run
+# folders.
 
 import glob
 import os
@@ -87,5 +89,57 @@ def startup_plot():
     save(figure, "startup.png")
 
 
+def printed(folder, name):
+    """One figure that a bench printed in a run folder."""
+    text = open(os.path.join(folder, "command.log")).read()
+    found = re.findall(rf"^{name} = (\S+)$", text, re.M)
+    if len(found) != 1:
+        raise SystemExit(f"{folder}: {len(found)} lines of {name}")
+    return float(found[0])
+
+
+def model_grid(corner):
+    """Model frequency at codes 0, 16 and 31 over the supply and temperature grid."""
+    path = os.path.join(SPEC, "model", corner, "model_tb.log")
+    grid = {}
+    for line in open(path):
+        fields = line.split()
+        if fields and fields[0] == "grid":
+            vdd, temp, *frequencies = (float(field) for field in fields[1:])
+            grid[(round(vdd, 2), round(temp))] = dict(zip((0, 16, 31), frequencies))
+    if len(grid) != 9:
+        raise SystemExit(f"{path}: {len(grid)} grid points, 9 expected")
+    return grid
+
+
+def drift_plot():
+    """Drift with the code frozen, extracted core against the model, every corner."""
+    conditions = [(1.1, -40), (1.32, -40), (1.1, 85), (1.32, 85)]
+    markers = {0: "o", 16: "s", 31: "^"}
+    figure, axes = plt.subplots(1, 3, figsize=(7.5, 3.0), sharey=True)
+    for axis, corner in zip(axes, ("typical", "slow", "fast")):
+        grid = model_grid(corner)
+        for code, marker in markers.items():
+            core, model = [], []
+            for vdd, temp in conditions:
+                folder = os.path.join(SPEC, "drift", f"{corner}_temp_{temp}_vdd_{vdd}")
+                core.append(printed(folder, f"drift_pct_code{code}"))
+                model.append((grid[(vdd, temp)][code] / grid[(1.2, 27)][code] - 1) * 100)
+            places = range(len(conditions))
+            axis.plot(places, core, marker=marker, ls="none", color="tab:blue", ms=5,
+                      label=f"core, code {code}")
+            axis.plot(places, model, marker=marker, ls="none", color="tab:orange", ms=5, mfc="none",
+                      label=f"model, code {code}")
+        axis.set_xticks(range(len(conditions)))
+        axis.set_xticklabels([f"{vdd} V\n{temp} C" for vdd, temp in conditions], fontsize=7)
+        axis.set_title(corner, fontsize=9)
+        axis.axhline(0, color="black", lw=0.5)
+        axis.grid(True, lw=0.3)
+    axes[0].set_ylabel("drift against 1.2 V, 27 C (%)")
+    axes[2].legend(fontsize=6, loc="best")
+    save(figure, "drift.png")
+
+
 range_plot()
 startup_plot()
+drift_plot()
