@@ -723,3 +723,116 @@ The flop that stored which neighbour was measured first had no effect on
 the pick, because the pick compares the sum of both counts, and it is
 gone. The decision still comes on the same tclk edge, so the search's
 timing is unchanged.
+
+4.6 Supply budget out of reach
+------------------------------
+
+The enabled current is 5.641 uA at typical and code 31 against the stretch
+budget of 4.5 uA (CI run of commit 5d49ef8). A split of the same macro on
+its leaf schematics, each block on its own supply (code 31, typical, 3 to
+6 us), gave 3.53 uA in the DAC, 0.43 and 0.45 uA in the comparators and
+1.39 uA in the latch. Of the DAC's current, 1.00 uA is the reference that
+the tag sinks from IBIAS, 1.00 uA its copy into the 400 kohm resistor and
+1.26 uA the charging current, which the specification sets at
+I0 (0.72 + 0.018 code). These 3.26 uA leave 1.24 uA for the comparators,
+the latch, the cascode bias and the start-up circuit, and the latch alone,
+which charges its phase, reset and clock nets and passes the crowbar
+current of its delay inverters, draws 1.39 uA. Three attempts on the
+extracted core, each with the schematic and the layout changed alike,
+are listed below (``signoff sim`` supply at typical and range at slow,
+1.2 V, 27 C, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Attempt
+     - Supply (uA)
+     - f(1) slow (MHz)
+     - f(30) slow (MHz)
+     - Step slow (%)
+   * - Comparator tail and second stage at half current (0.34 um)
+     - 5.269
+     - 1.2865
+     - 2.0312
+     - 2.191
+   * - The same, and the latch delay sources at half current (1.3 um)
+     - 5.169
+     - 1.2354
+     - 1.9079
+     - 2.066
+   * - Comparators at a quarter of their current (0.17 um)
+     - 5.036
+     - 1.2079
+     - 1.8449
+     - 2.051
+   * - As built (supply from the CI run of commit 5d49ef8)
+     - 5.641
+     - 1.3284
+     - 2.1219
+     - 2.230
+
+Every cut lengthens the comparator and latch delays, so f(30) at slow
+falls below 2.00 MHz, a binding row, before the supply comes near 4.5 uA.
+The first attempt keeps f(30) at 2.031 MHz without mismatch, and the six
+samples at slow of the CI run of commit cfeac17 lay from 0.020 MHz below to
+0.032 MHz above their nominal, so it would spend the margin of a binding
+row to save 0.37 uA and still draw 5.27 uA. The budget stays
+printed and unmet. Meeting it needs a latch with less switched charge, a
+later architecture change with its own review.
+
+4.7 Reference-current shift out of reach
+----------------------------------------
+
+A 30% move of the bench reference moves the frequency by 7.554% at fast
+against the stretch limit of 1% (CI run of commit 5d49ef8). The ramp term
+does not depend on Iref, but the comparator and latch delays are biased
+from VBP, so they scale as 1/Iref. With a delay share a of the half period,
+Iref at 0.7 of nominal moves the frequency by about a (1/0.7 - 1) = 0.43 a,
+and a is about 18% (45 ns of 245 ns at code 16). The limit of 1% needs a
+below 2.3%, but the steps stay below 2.5% only with the compression that
+the delay gives (DR-4, at least 5%), which puts the shift at 2.1% or more
+with every bias taken from IBIAS. Three attempts on the extracted core,
+each with the schematic and the layout changed alike, are listed below
+(``signoff sim`` iref at fast, range at slow and fast, 1.2 V, 27 C, no
+mismatch). The latch's delay capacitors are already at the 2 um minimum of
+the kit's Magic generator, so the delay was cut by current only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Attempt
+     - Shift fast (%)
+     - f(1) fast (MHz)
+     - f(30) slow (MHz)
+     - Step slow (%)
+   * - Comparator tail and second stage at twice their current (1.36 um)
+     - 6.782
+     - 1.8874
+     - 2.1800
+     - 2.257
+   * - Latch delay sources at twice their current (5.2 um)
+     - 6.392
+     - 1.9127
+     - 2.1974
+     - 2.271
+   * - Both
+     - 5.470
+     - 1.9632
+     - 2.2600
+     - 2.297
+   * - As built (shift from the CI run of commit 5d49ef8)
+     - 7.554
+     - 1.8435
+     - 2.1219
+     - 2.230
+
+Doubling both bias currents cuts the shift only to 5.47%, because part of
+the delay is the latch's own logic, which does not follow IBIAS, and the
+doubling adds current against the supply budget of section 4.6. It also
+lifts f(1) at fast to 1.963 MHz without mismatch, where the six samples at
+fast of the CI run of commit cfeac17 lay up to 0.035 MHz above their
+nominal, so the binding range_low would be at risk. The
+row stays printed and unmet (DR-9). A comparator and delay bias that does
+not follow IBIAS is a later architecture change with its own review.
