@@ -2,9 +2,9 @@
 # drift.py   Frequency drift with the code frozen
 # =============================================================================
 
-from bench_io import measure, report, report_cost, report_ibias, supply, waveform
+from bench_io import hold_scale, measure, report, report_cost, report_ibias, supply, waveform
 
-# code holds, as in the deck
+# code holds at the slow corner's process, as in the deck
 LEAD = 1.5e-6
 HOLDS = {0: 2.7e-6, 16: 1.8e-6, 31: 1.5e-6}
 
@@ -13,6 +13,7 @@ def windows():
     """Start and end of each code's hold."""
     start = LEAD
     for code, hold in HOLDS.items():
+        hold *= hold_scale()
         yield code, start, start + hold
         start += hold
 
@@ -35,6 +36,8 @@ nominal_time, nominal_clk, nominal_sink = waveform("drift_nominal.txt", "v(clk)"
 
 drifts = []
 for code, start, stop in windows():
+    # the last hold ends with the transient, to the deck's rounding
+    stop = min(stop, time[-1], nominal_time[-1])
     f_here = 1 / measure.last_period(time, clk, supply() / 2, start, stop)
     f_nominal = 1 / measure.last_period(nominal_time, nominal_clk, 0.6, start, stop)
     drift = (f_here / f_nominal - 1) * 100

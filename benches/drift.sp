@@ -4,9 +4,13 @@
 
 * Codes 0, 16 and 31 follow each other in one run, each held about three
 * periods of the slowest condition (ss, 1.1 V, -40 C), after a lead-in that
-* holds the start-up. The last whole period of each hold is measured.
-.param supply = {vdd} lead = 1.5u hold0 = 2.7u hold16 = 1.8u hold31 = 1.5u
-.param up16 = {lead+hold0} up31 = {lead+hold0+hold16} stop = {lead+hold0+hold16+hold31}
+* holds the start-up. The last whole period of each hold is measured. The
+* holds are scaled to the corner's process as in the range bench, which
+* leaves at least 2.5 periods at the slowest condition of each process.
+.param supply = {vdd} lead = 1.5u
+.param hold0 = {2.7u*hold_scale} hold16 = {1.8u*hold_scale} hold31 = {1.5u*hold_scale}
+.param up16 = {lead+hold0} up31 = {lead+hold0+hold16}
+.csparam stop = {lead+hold0+hold16+hold31}
 
 vdd   vdd 0 {supply}
 vss   vss 0 0
@@ -23,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 reset
-tran 2n 7.5u 0 2n
+tran 2n $&stop 0 2n
 rusage trantime
 wrdata drift_here.txt v(clk) v(xfix.xdut.xcore.ramp1) v(xfix.xdut.xcore.xdac_steer1) v(xfix.xdut.xcore.xdac_sum)
 +      i(v.xfix.xsink.vsink)
@@ -33,7 +37,7 @@ wrdata drift_here.txt v(clk) v(xfix.xdut.xcore.ramp1) v(xfix.xdut.xcore.xdac_ste
 alterparam supply=1.2
 reset
 option temp=27
-tran 2n 7.5u 0 2n
+tran 2n $&stop 0 2n
 rusage trantime
 wrdata drift_nominal.txt v(clk) i(v.xfix.xsink.vsink)
 .endc

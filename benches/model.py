@@ -38,7 +38,9 @@ RAMP_GAP    = 0.1e-6     # from one ramp's peak to the next ramp
 FALL        = 5e-9
 SKIP        = 5e-9       # start of a ramp left out of its charge
 ARMED       = 0.05       # V, VREF above the first ramp before it counts
-CORE_LEAD   = 2.7e-6     # start of the frequency window in the core run
+CORE_LEAD   = 2.7e-6     # start of the first window in the core run
+CORE_SETTLE = 1.0e-6     # from a code change to its window
+CORE_HOLD   = {0: 2.5e-6, 16: 1.9e-6, 31: 1.6e-6}   # windows, 3.3 periods at slow
 
 
 class BenchError(Exception):
@@ -259,19 +261,30 @@ def fit_delay(points):
 # Whole macro
 # -----------------------------------------------------------------------------
 
+def core_windows():
+    """Frequency window of each code in the core run, scaled to the corner."""
+    scale, windows, start = hold_scale(), {}, CORE_LEAD
+    for code in CODES:
+        stop = start + CORE_HOLD[code] * scale
+        windows[code] = (start, stop)
+        start = stop + CORE_SETTLE
+    return windows
+
+
 def core_run():
-    """Frequency of the whole macro at each code, each from its own EN step."""
+    """Frequency of the whole macro at each code, the codes in turn after one EN step."""
+    windows = core_windows()
     with open(os.path.join(ROOT, "benches", "model_core.sp")) as handle:
         title, _, body = handle.read().replace("$ROOT", ROOT).partition("\n")
-    head = (f"{title}\n.include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n"
-            f".param hold_scale = {hold_scale()}\n")
+    body, end, rest = body.rpartition("\n.end")
+    body += (f"\n.param change16 = {windows[16][0] - CORE_SETTLE:.6e}  change31 = {windows[31][0] - CORE_SETTLE:.6e}"
+             f"\n.csparam stop = {windows[31][1]:.6e}" + end + rest)
+    head = f"{title}\n.include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n"
     simulate("model_core.sp", head, body, stem="core")
     vdd = float(environment("SIGNOFF_VDD"))
-    result = {}
-    for code in CODES:
-        time, clk = waveform(f"core_code{code}.txt", "v(clk)")
-        result[code] = measure.frequency(time, clk, vdd / 2, start=CORE_LEAD, min_periods=2)
-    return result
+    time, clk = waveform("core.txt", "v(clk)")
+    return {code: measure.frequency(time, clk, vdd / 2, start=start, stop=stop, min_periods=2)
+            for code, (start, stop) in windows.items()}
 
 
 # -----------------------------------------------------------------------------

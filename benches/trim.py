@@ -13,9 +13,9 @@ RELEASE   = 1.0e-6
 AFTER     = 3            # whole periods needed after done
 STOP      = 230e-6
 
-# The search runs 230 us through some 900 latch events, so it runs with a
-# 1 ns largest step, which stalled less than 2 or 4 ns, and tighter reruns.
-RERUNS    = (("reltol=0.9e-4", "1n"), ("reltol=0.8e-4", "1n"), ("", "0.5n"))
+# The search runs with the 2 ns largest step of the other decks and their
+# reruns after a stall.
+RERUNS    = (("reltol=0.9e-4", "2n"), ("", "1n"), ("reltol=0.8e-4", "1n"))
 
 DECK = """* trim search, controller through d_cosim
 .include $ROOT/spice/tansy.spice
@@ -51,7 +51,7 @@ adac   [trim4 trim3 trim2 trim1 trim0 done no_clock]
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n {stop} 0 1n
+tran 2n {stop} 0 2n
 rusage trantime
 wrdata trim.txt v(clk) v(done_a) v(no_clock_a) v(trim4_drive) v(trim3_drive) v(trim2_drive) v(trim1_drive) v(trim0_drive)
 .endc

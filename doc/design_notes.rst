@@ -836,3 +836,25 @@ fast of the CI run of commit cfeac17 lay up to 0.035 MHz above their
 nominal, so the binding range_low would be at risk. The
 row stays printed and unmet (DR-9). A comparator and delay bias that does
 not follow IBIAS is a later architecture change with its own review.
+
+4.8 Sign-off cost with the model, controller and flow
+-----------------------------------------------------
+
+The first CI run with the model, the controller's benches, the flow and all
+four faults (commit 48f1641) ended with SIGNOFF PASS on both
+configurations but took 217.9 and 7.3 CPU-minutes of ``signoff run`` and
+35.0 minutes in all, against 200 and 30. Every bench ran 14 to 29% slower
+a simulated microsecond than in the CI run of commit cfeac17 on the same
+extracted core (6.27 against 5.35 CPU seconds over all transients), so a
+run can vary by a fifth on this machine. The trim search, the longest run
+and the one that sets the wall time, now takes the 2 ns largest step of
+the other decks, which ``make accuracy`` holds within 0.011% of the
+reference. At the three corners it ran without a stall in 1176, 1176 and
+1212 CPU seconds against 1348 to 1393 s with 1 ns in the run of commit
+cfeac17, and found codes 14, 25 and 6 (``signoff sim``, trim, each corner,
+on the tree of commit 48f1641 with the change). At typical the 1 ns run had
+kept code 15, the neighbour, as the count's resolution allows. The drift
+bench's holds now scale with the process as the range bench's do, which
+shortens a run at fast from 15.0 to 12.1 us, and the model bench runs its
+three codes after one EN step. ``.ci/run`` runs both configurations at
+once.

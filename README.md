@@ -45,6 +45,9 @@ The blocks and their files are listed below.
 | `tansy_core` | `spice/tansy_core.spice`, `layout/tansy_core.tcl` | DAC, two comparators, ramp, latch; the drawn core |
 | `tansy` | `spice/tansy.spice` | core and resistor |
 | `tansy_trim` | `rtl/tansy_trim.sv` | trim controller, successive approximation over both-edge counts |
+| `tansy_model` | `rtl/tansy_model.sv` | real-number model of the macro, parameters from the model bench |
+
+The datasheet is `doc/datasheet.rst`.
 
 ## 2 Layout
 
@@ -107,7 +110,7 @@ The integration settings were chosen by accuracy first. `make accuracy` on the t
 | Setting | Code 0 | Code 16 | Code 31 | CPU s a simulated us |
 |---|---|---|---|---|
 | Decks: second-order Gear, reltol 1e-4, trtol 1, KLU, 2 ns | -0.011 % | -0.008 % | -0.008 % | 4.18 |
-| Trim search: the same with 1 ns | -0.011 % | -0.008 % | -0.009 % | 4.66 |
+| The same with 1 ns, the trim search's step before design note 4.8 | -0.011 % | -0.008 % | -0.009 % | 4.66 |
 | First circuit: backward Euler, reltol 1e-3, 1 ns (earlier circuit, design note 2.6) | +0.130 % | +0.199 % | +0.258 % | 3.28 |
 
 ## 4 Ports
@@ -142,25 +145,35 @@ Every row of the specification has one bench in `benches/`, named as its figure 
 
 Two configurations sign the design off. `signoff/tansy.toml` (kind models) holds every row of the macro and simulates the extracted core (`layout` and `extracted` keys of `tansy_core`) with the resistor as its schematic. `signoff/tansy_core.toml` (kind analog) holds the drawn core to DRC and LVS and its own row `startup_drawn`, with the startup bench loading VREF with the resistor's schematic as the core's next stage. The range bench runs all 32 codes in one transient, each held about 2.2 periods of its group's slowest code (the slow corner's holds, scaled for typical and fast), and checks the code at the middle of every hold. The leakage bench splits the disabled current by block with the leaf schematics on supplies of their own beside the whole macro. The leaf schematics carry wire loads on every net, from `spice/wires/`, which `layout/wires.py` sets to each net's wiring in the extracted core. The build inserts them into copies of the netlists under `build/sim/`, so the netlists of the cells stay free of them for LVS.
 
-Two planted faults are `[[fault]]` entries, each a patch whose first lines say that it is a deliberate test bug. In `signoff/tansy_core.toml`, the eight L20 fingers of bit 3 are wired to the bit 4 drain track in the layout, which LVS must refuse. In `signoff/tansy.toml`, both IBIAS switch gates are tied to VDD in the schematic and the layout alike, which the disabled current (`supply_off`, leakage bench at fast) must catch. The logic fault and the circuit fault that must move a figure of the model stand in `signoff/pending` until the model and the controller's bench are built.
+The model bench (`benches/model.py`) gives the real-number model its parameters at each corner from block runs of the leaf schematics, wired as in the core with both ramps forced by sources, and from the ramp and core wiring of the extracted netlist. It then runs the whole macro on the extracted core at codes 0, 16 and 31, each from its own EN step, and the model in Icarus Verilog at the same codes, and prints the worst difference (`model.error_pct`). The leaf schematics carry the couplings of the extracted core inside each leaf, which the delays need (design note 4.1). The logic bench (`benches/logic.py`) runs the controller in Icarus Verilog against the model on synthetic parameter sets that put 2.00 MHz nearest each code and beyond both ends, with the oscillator stopped high, low and in mid-window, resets and test-mode drops in mid-search, and a reset test that starts every flop at X. The flow bench (`flow/run.py`) takes the controller through the kit's stock OpenROAD flow and times the routed design at the slow and fast corners with a 5% derate.
 
-The benches run second-order Gear at reltol = 1e-4 with trtol = 1, a 2 ns largest step (1 ns in the trim search) and KLU, settings that `make accuracy` holds within 0.2% of a 0.25 ns reference (section 3). ngspice can still stop with 'timestep too small' when a fast edge drives a Newton solution into NaN, because the kit's PSP model has no voltage limiting. Two inverters before each latch input removed the stalls at the latch, but a long step through any slow edge into a gain stage can still give one. As no setting is proved free of them, each deck runs through `benches/run_deck.py`, which runs the deck as it is and, only after a stall, runs it again with reltol = 0.9e-4, then with a largest step of 1 ns, then with both 1 ns and reltol = 0.8e-4. The trim bench reruns its 1 ns search with reltol = 0.9e-4, then 0.8e-4, then with a 0.5 ns step. Each bench prints `stall_reruns`, and it fails when the last attempt stalls too. Design notes 2.6, 2.7 and 2.14 give the history.
+Four planted faults are `[[fault]]` entries, each a patch whose first lines say that it is a deliberate test bug. In `signoff/tansy_core.toml`, the eight L20 fingers of bit 3 are wired to the bit 4 drain track in the layout, which LVS must refuse. In `signoff/tansy.toml`, both IBIAS switch gates are tied to VDD in the schematic and the layout alike, which the disabled current (`supply_off`) must catch. Both comparators are biased from VBPC in place of VBP in the core's netlist and its layout, a slip that no block run of the leaf cells sees, which `model_match` must catch. The successive approximation keeps a bit on the wrong side of the target in `rtl/tansy_trim.sv`, which `logic_bench` must catch.
 
-The review findings DR-1 to DR-12, RV-1 to RV-7, those of the start-up scheme's own review and FR-1 to FR-5 of the floorplan's review, each with the run that covers it, are in `doc/design_review.rst`. Design failures met on the way are in `doc/design_notes.rst`. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in `doc/crossings.rst`.
+The benches run second-order Gear at reltol = 1e-4 with trtol = 1, a 2 ns largest step and KLU, settings that `make accuracy` holds within 0.2% of a 0.25 ns reference (section 3). ngspice can still stop with 'timestep too small' when a fast edge drives a Newton solution into NaN, because the kit's PSP model has no voltage limiting. Two inverters before each latch input removed the stalls at the latch, but a long step through any slow edge into a gain stage can still give one. As no setting is proved free of them, each deck runs through `benches/run_deck.py`, which runs the deck as it is and, only after a stall, runs it again with reltol = 0.9e-4, then with a largest step of 1 ns, then with both 1 ns and reltol = 0.8e-4. The trim bench takes the same steps, and reruns its whole search. Each bench prints `stall_reruns`, and it fails when the last attempt stalls too. Design notes 2.6, 2.7 and 2.14 give the history.
+
+The review findings DR-1 to DR-12, RV-1 to RV-7, those of the start-up scheme's own review, FR-1 to FR-5 of the floorplan's review and PR-1 to PR-5 of the review of the plan for the model, controller and flow, each with the run that covers it, are in `doc/design_review.rst`. Design failures met on the way are in `doc/design_notes.rst`. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in `doc/crossings.rst`.
 
 ## 6 Use
 
 A fresh machine needs the tools of the `chip` image (ngspice 45, xschem, Magic, Verilator, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-The trimmed oscillator at typical, with the controller in the loop, runs with the command below. It prints the code found, the time of done and the trimmed frequency.
+The first command below builds the leaf netlists and the core's layout, runs the model bench at typical for the model's parameters, runs the trim search of the controller against the model in Icarus Verilog, and then simulates the extracted core for 4.4 us at the code that the search found. It prints the code, the model's frequency and the core's. It takes ⟦DEMO⟧ on one core.
 
     make demo
+
+The full trim search on transistors, with the controller in the loop through d_cosim, is the command below. It simulates 230 us of the whole macro at typical and takes about ⟦TRIM⟧ minutes on one core (the `trim` bench of the CI run below).
+
+    make trim
+
+The Monte Carlo of the trim search over 1,000 virtual parts of the model, with the DAC's spreads from a DC mismatch run on transistors (`make dac-montecarlo`, 200 samples), writes `doc/montecarlo.rst` and `doc/montecarlo.png` and takes about 10 minutes on one core. A TRIM change while CLK runs, for the datasheet, is `make code-change`. `make flow` runs the controller's flow on its own and `make logic` its bench.
+
+    make montecarlo
 
 The core's layout, its LVS netlist, the extraction and the merged netlist for simulation are built with the command below, which prints the wiring of the ramps and VREF. `make layout-png` redraws `doc/layout.png` and needs `$PYTHON_EXE` with the klayout module.
 
     make layout
 
-The tests (measurement code, the wiring report and the controller's own testbench and d_cosim runs) pass with the command below. CI runs it through `.ci/run`, followed by `signoff run` on every configuration in `signoff/`.
+The tests (measurement code, the wiring report, the model bench's readings, the flow's report reading, the Monte Carlo's scripts and the controller's own testbench and d_cosim runs) pass with the command below. CI runs it through `.ci/run`, followed by `signoff run` on every configuration in `signoff/`.
 
     make test
 
