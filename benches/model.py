@@ -283,7 +283,8 @@ def core_run():
     simulate("model_core.sp", head, body, stem="core")
     vdd = float(environment("SIGNOFF_VDD"))
     time, clk = waveform("core.txt", "v(clk)")
-    return {code: measure.frequency(time, clk, vdd / 2, start=start, stop=stop, min_periods=2)
+    # the last window ends with the transient, to the deck's rounding
+    return {code: measure.frequency(time, clk, vdd / 2, start=start, stop=min(stop, time[-1]), min_periods=2)
             for code, (start, stop) in windows.items()}
 
 
