@@ -26,7 +26,7 @@ now driven from q, which the enable input of the latch forces low.
 -----------------------------------------------
 
 VBPC was first taken from a PMOS diode from VDD with an NMOS sink mirrored
-from VBP. At EN the sink carried nothing, so VBPC rose to VDD - |Vth| and cut
+from VBP. At EN the sink carried nothing, so VBPC rose to VDD - \|Vth\| and cut
 the VREF cascode off while the boost pulled VBP far down. VREF then jumped to
 1.1 V and both comparators lost their input range. VBPC now comes from an
 NMOS diode fed by a 54 nA copy of the mirror, so it starts at VSS and follows
@@ -126,7 +126,7 @@ of 1e-3, which in an earlier comparison at typical ran 30% faster and moved
 the frequency by 0.1%.
 
 1.12 Temperature of the drift reference
---------------------------------------
+---------------------------------------
 
 An ngspice ``reset`` reloads the deck's ``.temp``, so the drift bench's
 reference runs first stayed at the corner temperature. The option is now set
@@ -171,7 +171,7 @@ their second attempt, at reltol = 1e-4; none needed the third, and no trim
 run stalled. The whole run took 55 minutes and ended with SIGNOFF OPEN.
 
 2 Repairs after the Review of the First Circuit
-=========================================
+===============================================
 
 The review of the first circuit found a start-up with a second stable
 state, a bench reference 10% off, a resistor 2% low and a sign-off too
@@ -296,7 +296,7 @@ gave no stall, where the first setting stalled in one of the twelve. Other
 settings with step control still stalled now and then (second-order Gear at
 reltol 1e-4 and 1 ns once at typical, code 31, 8.900 us), so the device or
 matrix entry that first gives the NaN is not known.
-=======
+===================================================
 2.8 Comparator delay follows the slope
 --------------------------------------
 
@@ -374,7 +374,7 @@ The repair first proposed was a PMOS from VBPC to VSS with its gate on VBP.
 In a DC run with VBP held at 0 V it held VBPC at 0.636 V at tt, and at
 0.700 V at ss, -40 C and 1.1 V, where the diode's cascode then passed only
 55 nA. With its well on its source and 1 um wide it still left 0.572 V. The
-clamp needs its own |Vgs| and the cascode's below VDD, which does not fit at
+clamp needs its own \|Vgs\| and the cascode's below VDD, which does not fit at
 1.1 V and ss cold, and its threshold rises with the body effect. The review
 of the scheme (design review, section 3) reached the same result with a
 reduced DAC, and the NMOS of note 2.11 replaced it.
@@ -706,7 +706,8 @@ referred to VREF in the first window. Holding each code 0.8 us instead of
 At slow (1.1 V, -40 C) code 31 drew 0.9% less than the sum of the base and
 the five bits, because the larger current leaves the units less headroom
 under the steering switch and cascode. The model sums the bits, so it runs
-1.07% fast at code 31 at slow, the largest of its nine errors. Longer holds
+1.163% fast at code 31 at slow in the CI run of commit 8816071, the largest
+of its nine errors. Longer holds
 gave the same figure. The sum is kept, because every code of the model
 comes from the same six currents and the error stays within the 2% of the
 specification.
@@ -857,4 +858,7 @@ kept code 15, the neighbour, as the count's resolution allows. The drift
 bench's holds now scale with the process as the range bench's do, which
 shortens a run at fast from 15.0 to 12.1 us, and the model bench runs its
 three codes after one EN step. ``.ci/run`` runs both configurations at
-once.
+once. The CI run of commit 8816071 then took 162.3 and 6.8 CPU-minutes of
+``signoff run``, 169.0 together, and 25.0 minutes in all, with 4.93 CPU
+seconds a simulated microsecond over all transients of
+``signoff/tansy.toml``.

@@ -1,0 +1,592 @@
+.. ============================================================================
+.. datasheet.rst   TANSY oscillator macro and trim controller
+.. ============================================================================
+
+==========================================================
+TANSY 2.00 MHz Trimmed Relaxation Oscillator, IHP SG13G2
+==========================================================
+
+1 Description
+=============
+
+TANSY is a trimmed 2.00 MHz clock source for the digital core of a passive
+HF/UHF RFID tag. It is a hard macro in IHP SG13G2 (sg13_lv MOS, rppd
+resistor, cap_cmim capacitors) with a trim controller in SystemVerilog and
+a real-number model of the macro.
+
+The macro is a dual-capacitor relaxation oscillator. A trimmed current
+charges one timing capacitor from 0 V until it reaches VREF, a comparator
+sets or resets an SR latch, and the latch steers the current to the other
+capacitor while the first one is reset. The reset is hidden in the other
+capacitor's ramp. The 1 uA reference sunk from IBIAS sets both the threshold
+and the charge: a 1:1 PMOS copy of it flows in a 400 kohm rppd resistor
+(VREF = 0.40 V), and the five-bit DAC mirrors Ich = Iref (40 + code)/56 from
+the same diode. Each half period is
+
+.. math::
+
+   T/2 = \frac{C_{eff} V_{REF}}{I_{ch}} + t_d
+       = \frac{56\, R\, C_{eff}}{40 + code} + t_d
+
+where the reference current and the supply cancel from the first term. The
+delay td, from a ramp's crossing to the steering edge, carries most of the
+remaining dependence on supply, temperature and reference current. A
+start-up boost on the bias node brings the first CLK edge within 1 us of
+EN, and ends on a level rather than after a time.
+
+The trim controller counts the oscillator's rising edges over 32 periods
+of a 1 MHz tester clock and finds the code by successive approximation,
+then measures the neighbouring code and keeps the nearer one. The code is
+read on fuse pins and stored outside the macro.
+
+The block diagram below shows the macro, its resistor and the controller.
+
+::
+
+               VDD
+                |
+   IBIAS --[input diode]--VBP--+--[VREF copy]-----VREF------[rppd 400k]-- VSS
+                |              |                    |
+             (boost)           +--[DAC 40+code]--+--[steer 1]--[cascode]--RAMP1--[comp 1]--+
+                               |                 +--[steer 2]--[cascode]--RAMP2--[comp 2]--+
+                               |                                  |  |                |
+                               +--> comparator tails,  [MIM][reset] [MIM][reset]  [delays, SR latch]-- CLK
+                                    latch delays                                                       |
+                                                                                                       v
+   tclk, rst_n, test_mode, fuse_in[4:0] ------------------------> [tansy_trim] <---------------- clk_osc
+                                                                       |
+                                         TRIM[4:0] <-- trim[4:0] ------+-- fuse_out[4:0], done, no_clock
+
+2 Pins
+======
+
+2.1 Macro
+---------
+
+The macro's pins are listed below. Digital levels are VSS and VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.1 to 1.32 V
+   * - IBIAS
+     - input
+     - 1 uA reference sunk by the tag's bias generator, cut inside while EN
+       is low
+   * - EN
+     - input
+     - 1 runs the oscillator. 0 stops it, resets both capacitors and holds
+       CLK low
+   * - TRIM[4:0]
+     - input
+     - trim code, held while the oscillator is trimmed or in use
+   * - CLK
+     - output
+     - oscillator clock, first rising edge after the first ramp
+
+The drawn core (``tansy_core``) has the same pins plus VREF, which connects
+to the resistor. Its pins are Metal4 labels.
+
+2.2 Trim controller
+-------------------
+
+The pins of ``tansy_trim`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk_osc
+     - input
+     - CLK of the macro
+   * - tclk
+     - input
+     - 1 MHz tester clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - test_mode
+     - input
+     - 1 runs the search after reset is released
+   * - fuse_in[4:0]
+     - input
+     - stored code, driven to trim outside test mode
+   * - trim[4:0]
+     - output
+     - code to the macro's TRIM pins (the search's code in test mode,
+       fuse_in otherwise)
+   * - fuse_out[4:0]
+     - output
+     - code found by the search, valid with done
+   * - done
+     - output
+     - search finished, held until reset
+   * - no_clock
+     - output
+     - a window returned no oscillator edge, with done and code 0
+
+3 Electrical Characteristics
+============================
+
+3.1 Conditions
+--------------
+
+The figures are taken at the three corners below. The typical corner is
+also the condition of the trim search. The range rows run at 1.2 V and
+27 C at every corner with six fixed mismatch samples, and the drift rows at
+1.1 and 1.32 V and at -40 and 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 12 46
+
+   * - Corner
+     - MOS
+     - VDD
+     - Temperature
+     - rppd, MIM
+   * - typical
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.1 V
+     - -40 C
+     - high resistance, high capacitance
+   * - fast
+     - ff
+     - 1.32 V
+     - 85 C
+     - low resistance, low capacitance
+
+Every bench feeds IBIAS from a cascode sink of kit NMOS at 1 uA, EN and TRIM
+through 2 kohm with 1 ns edges, and loads CLK with a kit buffer and 20 fF.
+
+3.2 Macro
+---------
+
+The table below gives each figure against the specification's limit, with
+the worst case over the corners, samples and conditions of its row, from
+the CI run of commit 8816071 (``.ci/run`` on a clean clone, 8 cores). The
+source column says whether a figure comes from the extracted core, the
+schematic or the model. Where the extracted core is named, the resistor
+and the bench's kit buffer are their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 16 20 16
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Worst
+     - Source
+   * - Frequency error after the trim search, typical
+     - typical, controller in the loop (d_cosim)
+     - at most 3.5%
+     - 0.227% (code 14)
+     - extracted core
+   * - Frequency error after the trim search
+     - every corner
+     - at most 3.5%
+     - 0.862% (fast, code 6)
+     - extracted core
+   * - Frequency at code 1
+     - every corner and sample, 1.2 V, 27 C
+     - at most 2.00 MHz
+     - 1.8785 MHz (fast)
+     - extracted core
+   * - Frequency at code 30
+     - every corner and sample, 1.2 V, 27 C
+     - at least 2.00 MHz
+     - 2.1022 MHz (slow)
+     - extracted core
+   * - Largest step between adjacent codes
+     - every corner and sample, 1.2 V, 27 C
+     - at most 2.5%
+     - 2.248% (slow)
+     - extracted core
+   * - Drift with the code frozen, codes 0, 16, 31
+     - every corner, 1.1 to 1.32 V, -40 to 85 C
+     - at most 8% (stretch 4%)
+     - 2.390% (typical, 1.32 V, 85 C)
+     - extracted core
+   * - First rising CLK edge after EN
+     - every corner, EN steps, drops and supply ramps
+     - at most 1.0 us
+     - 0.809 us (slow)
+     - extracted core
+   * - Worst period from the third on
+     - every corner
+     - at most 2% of steady state
+     - 1.544% (fast)
+     - extracted core
+   * - Bias state after supply ramps and EN drops
+     - every corner
+     - at most 1% (the project's own row)
+     - 0.039% (slow)
+     - extracted core
+   * - Enabled supply current
+     - typical, code 31
+     - at most 8 uA (stretch 4.5 uA)
+     - 5.641 uA
+     - extracted core
+   * - Disabled supply current
+     - fast, 1.32 V, 85 C
+     - at most 50 nA
+     - 29.075 nA
+     - extracted core
+   * - Frequency shift for a 30% move of IBIAS
+     - every corner
+     - at most 1% (stretch)
+     - 7.554% (fast)
+     - extracted core
+   * - Model frequency against the transistors
+     - every corner, codes 0, 16 and 31
+     - at most 2%
+     - 1.163% (slow, code 31)
+     - model against extracted core
+
+The stretch limits of the drift (4%) and of the supply current (4.5 uA)
+gate nothing. The drift meets its stretch limit, and the supply current
+and the reference shift miss theirs (section 10). The trim search ended at
+done 225.0 us after reset at every corner, and the drawn core's own
+configuration gave the same first edge, 0.809 us at slow, with DRC clean
+and LVS matched (139 devices, 11 pins). The disabled current splits into
+14.9 nA in the DAC, 13.6 nA in the latch and 0.35 nA in each comparator.
+
+3.3 Trim controller
+-------------------
+
+The controller was synthesised, placed and routed by the kit's stock
+OpenROAD flow (``flow/run.py``) in the same run. The table below gives its
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Clocks
+     - tclk 1000 ns, clk_osc 285.7 ns (3.5 MHz)
+   * - Standard cells
+     - 396, with 1,145 fillers
+   * - Cell area
+     - 6,314 um²
+   * - Core area, die area
+     - 18,942 um², 30,520 um²
+   * - Setup slack, slow and fast corners, 5% derate
+     - 283.58 ns, 284.82 ns
+   * - Hold slack, slow and fast corners, 5% derate
+     - 0.290 ns, 0.123 ns
+   * - Violations after detailed routing
+     - 0
+
+The clk_osc constraint covers the fastest oscillator seen, 2.97 MHz at code
+31 at fast and -40 C. The crossings between the two clocks are bounded by
+``set_max_delay`` exceptions, each with its reason in ``flow/constraint.sdc``.
+The controller's own bench ran 48 cases with 181 checks and no failure, and
+its reset test saw no unknown output bit.
+
+4 Typical Characteristics
+=========================
+
+The curves below come from the run folders of the CI run of
+commit 8816071 and were drawn by ``make plots`` (``doc/plots.py``).
+Frequency against code is the range bench's own reading at every corner
+and sample on the extracted core.
+
+.. image:: range.png
+   :alt: Frequency against trim code at each corner and sample
+
+The drift with the code frozen is shown below for codes 0, 16 and 31 at
+the four corners of the supply and temperature range, from the drift bench
+on the extracted core and from the model with the parameters of the model
+bench at the same corner.
+
+.. image:: drift.png
+   :alt: Drift against 1.2 V and 27 C, extracted core and model
+
+CLK and VREF after EN at typical, codes 0 and 31, extracted core.
+
+.. image:: startup.png
+   :alt: CLK and VREF after EN
+
+The drawn core, 210.5 by 250.2 um, is shown below (``make layout-png``).
+
+.. image:: layout.png
+   :alt: Layout of tansy_core
+
+5 Real-Number Model
+===================
+
+5.1 Equations
+-------------
+
+``rtl/tansy_model.sv`` gives CLK against TRIM, VDD, temperature and EN. Each
+half period k (ramp 1, then ramp 2) is
+
+.. math::
+
+   h_k = \frac{C_k V_{REF}}{I_{ch}} + t_{d,k}(s_k), \qquad
+   s_k = \frac{I_{ch}}{C_k}, \qquad
+   t_{d,k}(s) = t_{fixed,k} + t_{ramp,k} \sqrt{\frac{1\ \mathrm{V/us}}{s}}
+
+with the charging current the DAC's own sum of its base and the bits that
+the code sets,
+
+.. math::
+
+   I_{ch}(code) = I_{base} + \sum_{b=0}^{4} code_b\, I_{bit,b}
+
+and f = 1/(h1 + h2). The current, VREF and the delay each follow the supply
+and the temperature by a relative factor, linear between the reference
+point and the far end of each range and extrapolated beyond. A ramp
+integrates its current, so a TRIM change in mid-ramp bends the ramp, and the
+new code takes effect at once. EN low holds CLK low at once. After EN rises
+the first ramp starts at t_start and CLK rises at the end of it, so the
+first edge comes at t_start + h1.
+
+5.2 Parameters
+--------------
+
+The ``model`` bench (``benches/model.py``) writes the parameters at each
+corner from runs that it makes at that corner, and none is typed in. The
+sources are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Parameter
+     - Source
+   * - I_base, I_bit,0 to I_bit,4
+     - Block run of the leaf schematics (DAC, comparators, ramp, latch,
+       resistor, wired as in the core) with both ramps forced by sources.
+       Codes 0, 1, 2, 4, 8, 16 and 31 are held 0.4 us each with ramp 1 at
+       0.2 V, and each current is read against VREF in its own window
+       (design note 4.3). Code 31 is a check and is not used.
+   * - VREF
+     - The same run, the VREF copy into the resistor's schematic.
+   * - C_1, C_2
+     - The charge that each forced ramp takes from 0 V to VREF in the same
+       run, less the DAC's current (the capacitor, reset switch, comparator
+       input and cascode drain as drawn in the leaves), plus the ramp net's
+       wiring read from the extracted core (``$SIGNOFF_NETLIST``).
+   * - t_fixed, t_ramp
+     - The delay from each forced ramp's crossing to the other phase's
+       steering edge, at the slopes of codes 0, 16 and 31, fitted by least
+       squares. The core nets carry their wiring from the extracted core,
+       and the leaves their own extracted couplings (design note 4.1).
+   * - t_start
+     - The DAC's current after EN in the same run: the time at which the
+       charge delivered reaches C_1 VREF(t), less one settled ramp.
+   * - supply and temperature factors
+     - The same run at the far end of the supply range and at the far end
+       of the temperature range from the corner's own, code 16 only.
+
+5.3 Agreement with the transistors
+----------------------------------
+
+The same bench runs the whole macro with the extracted core at codes 0, 16
+and 31, each from its own EN step, and the model in Icarus Verilog at the
+same codes, and prints the worst of the three errors (``model.error_pct``).
+The table below gives the CI run of commit 8816071.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Code 0, model / core
+     - Code 16
+     - Code 31
+     - Worst error
+   * - typical
+     - 1.5433 / 1.5325 MHz
+     - 2.0711 / 2.0584 MHz
+     - 2.5313 / 2.5202 MHz
+     - 0.702%
+   * - slow
+     - 1.3243 / 1.3167 MHz
+     - 1.7702 / 1.7604 MHz
+     - 2.1636 / 2.1387 MHz
+     - 1.163%
+   * - fast
+     - 1.8015 / 1.7887 MHz
+     - 2.3885 / 2.3770 MHz
+     - 2.8886 / 2.8807 MHz
+     - 0.711%
+
+At typical the parameters were I_base 0.718 uA, VREF 0.402 V, C_1 489.1 fF
+and C_2 493.0 fF, and the model's first edge at code 16 came 0.666 us after
+EN, against 0.686 us as the worst first edge of the startup bench at
+typical.
+
+5.4 What the model leaves out
+-----------------------------
+
+The model sums the bit currents, so it does not show the 0.9% sag of code
+31 against that sum at the slow corner (design note 4.4). It has no
+mismatch, no comparator offset and no noise, and its start-up time does not
+follow the code, the supply or the temperature. It does not show the
+transient of a TRIM change (section 6.2). Records too long for CI use it,
+among them the Monte Carlo of section 8.
+
+6 Operation
+===========
+
+6.1 Enable and start-up
+-----------------------
+
+With EN low, IBIAS is cut, both capacitors are shorted, VREF is held at VSS
+and CLK is low. When EN rises, the boost pulls VBP down until VREF turns on
+a level device against a small copy of the mirror current, capacitor 1
+ramps first, and CLK rises when it crosses VREF. The first edge and the
+settling of the periods after it are in section 3.2. EN may drop for as
+short as 50 ns and rise again, and the start-up repeats.
+
+6.2 TRIM change while CLK runs
+------------------------------
+
+TRIM should be static while the clock is in use, because a bit switch
+disturbs the current for one period. On the extracted core at typical, a
+change from code 15 to 16 in mid-period made the period that held the
+change 0.86% longer than the new code's steady period and the first whole
+period after it 3.60% longer. From the second period on every period was
+within 0.06%, and within 0.2% from 0.53 us after the change
+(``make code-change``, ``records/code_change.sp``, on the tree of commit
+8816071). The model applies the new
+current at once and shows no such transient.
+
+6.3 Trim search
+---------------
+
+The controller starts a search when test_mode rises, two tclk periods after
+reset is released. Each window waits two tclk periods for the code to
+settle, opens the gate on a rising clk_osc edge, counts rising edges for 32
+tclk periods and closes on a rising edge, so the count of both edges is
+twice the rising count and 128 means 2.00 MHz. The window result comes back
+within four tclk periods. Bits 4 to 0 are tried in turn, each kept when the
+count is at most 128, and the neighbour of the last code is then measured
+and the nearer of the two kept. A search takes six windows, five when it
+ends at code 31, and done rises at most 229 tclk periods after the search
+starts (about 225 us at 1 MHz). Because the count moves in steps of two
+edges (1.56%), the search ends within 2.8% of 2.00 MHz.
+
+If a window counts no edge, or the gate does not come back within four
+tclk periods (clk_osc stopped high, low or in mid-window), the search ends
+with code 0, no_clock and done. The controller's bench stops the oscillator
+in nine ways and saw done and no_clock within 3.9 to 27.7 tclk periods of
+the stop, and its searches ended 187.1 to 227.3 us after the start (logic
+bench of the CI run of commit 8816071).
+
+7 Tester Procedure
+==================
+
+The code is found at wafer or package test at typical supply and
+temperature, and stored in fuses outside the macro. The steps are:
+
+1. Power the tag's core at 1.2 V and let the bias generator sink 1 uA from
+   IBIAS.
+2. Hold rst_n low and test_mode low.
+3. Raise EN. The first CLK edge comes within 1 us, and the periods settle
+   within a few more.
+4. Raise test_mode, so that trim follows the search's code.
+5. Run a 1 MHz tester clock on tclk, 50% duty cycle.
+6. Release rst_n. The search starts two tclk periods later.
+7. Wait for done. It rises within 231 tclk periods of the release (229 for
+   the search and two for the synchroniser). Fail the part if done has not
+   risen after 240 periods.
+8. If no_clock is high, the oscillator did not run. Fail the part.
+9. Read fuse_out[4:0]. This is the code.
+10. Blow the fuses with the code.
+11. Drop test_mode and drive the fuse outputs on fuse_in. Check that trim
+    equals fuse_in, and measure CLK against 2.00 MHz (within 3.5% at
+    typical).
+
+8 Statistical Performance
+=========================
+
+``make montecarlo`` runs the trim search with the controller against the
+model over 1,000 virtual parts. Each part draws its DAC currents from a DC
+mismatch run of the DAC on transistors (``make dac-montecarlo``), and the
+resistor and capacitor from the kit's statistical spreads, with fixed
+seeds. The table below gives the distributions from the record, which
+``make montecarlo`` made on commit e50d9f3 from the model bench's
+parameters at typical. Every figure in it comes from the model, and the
+limits are the specification's. The record, with every spread and its
+source, is ``doc/montecarlo.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 18 13 21
+
+   * - Figure (1,000 parts)
+     - Mean
+     - Sigma
+     - 99th percentile
+     - Worst
+     - Parts above the limit
+   * - Trim error
+     - 0.513%
+     - 0.364%
+     - 1.420%
+     - 1.546%
+     - 0 (3.5%)
+   * - Largest step, all 32 codes
+     - 2.212%
+     - 0.020%
+     - 2.258%
+     - 2.280%
+     - 0 (2.5%)
+
+Every search ended with done and without no_clock, and codes 0 and 31
+bracketed 2.00 MHz on every part. On 210 parts the search kept the
+neighbour of the nearest code, which the count's resolution allows
+(section 6.3). The record leaves out process spread of the MOS devices,
+comparator offset, delay mismatch and the start-up time.
+
+.. image:: montecarlo.png
+   :alt: Trim error and largest step over the virtual parts
+
+9 Layout
+========
+
+The core measures 210.5 by 250.2 um (52,676 um²). The DAC mirror is a
+common-centroid array of unit fingers with dummies, the comparators are
+mirror images about the axis that the capacitors share, and the ramps and
+VREF are routed behind supply tracks, away from logic. The floorplan and
+matching plan are in ``doc/layout.rst``. The resistor is not drawn.
+
+10 Verification Status
+======================
+
+Every binding row of the specification is met in the CI run of commit
+8816071, on the extracted core where the row judges transistors. Two
+stretch rows, which gate nothing, are missed and stay printed in
+``signoff/pending``. The enabled current of 5.641 uA misses the 4.5 uA
+budget, because the reference, its copy into the resistor and the charging
+current alone take 3.26 uA at code 31 and the latch 1.39 uA (design note
+4.6). The frequency moves by 7.554% at fast for a 30% move of the
+reference current against 1%, because the comparator and latch delays are
+biased from IBIAS (design note 4.7). Three recorded attempts for each
+showed them out of reach in this architecture.
+
+The specification's crossings of its ranges ran once on the first
+circuit's schematic (``make crossings``, ``doc/crossings.rst``) and were not
+run again on the drawn core. The controller's routed block was not taken
+through the kit's DRC or LVS, and the resistor has no layout. The model
+leaves out the effects listed in section 5.4.

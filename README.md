@@ -59,51 +59,72 @@ The core measures 210.5 by 250.2 um (52,676 um², the `tansy_core.area_um2` figu
 
 ## 3 Results
 
-Every transistor figure below comes from the extracted core, none from the schematic or from the model. They are the tables that `signoff run signoff/tansy.toml` and `signoff run signoff/tansy_core.toml` wrote in a run of `.ci/run` on a clean clone of commit 5d49ef8 with an empty HOME on 8 cores, which ended with SIGNOFF OPEN and SIGNOFF PASS after 28.4 minutes. In both configurations `tansy_core` is simulated from the netlist of `make layout` (the `extracted` key), and the resistor and the kit buffer from their SPICE netlists. Signoff's own table marks the rows of `signoff/tansy.toml` 'met on the schematic', because the resistor and the buffer in the same benches have no layout. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner, the trim search, start-up and drift rows at each corner, and drift at 1.1 and 1.32 V and -40 and 85 C. `signoff/pending` lists every row and part that is not built.
+Every transistor figure below comes from the extracted core, none from the schematic. They are the tables that `signoff run signoff/tansy.toml` and `signoff run signoff/tansy_core.toml` wrote in a run of `.ci/run` on a clean clone of commit 8816071 with an empty HOME on 8 cores, which ended with SIGNOFF PASS on both after 25.0 minutes. In both configurations `tansy_core` is simulated from the netlist of `make layout` (the `extracted` key), and the resistor and the kit buffer from their SPICE netlists. Signoff's own table marks the rows of `signoff/tansy.toml` 'met on the schematic', because the resistor and the buffer in the same benches have no layout. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner, the trim search, start-up, drift and model rows at each corner, and drift at 1.1 and 1.32 V and -40 and 85 C. The model row compares the model with the extracted core, and the controller's rows come from its own bench, reset test and flow, each run once.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Frequency error after the trim search, typical | at most 3.5 % | 1.351 % | typical | met |
-| Frequency error after the trim search, every corner | at most 3.5 % | 1.351 % | typical | met |
+| Frequency error after the trim search, typical | at most 3.5 % | 0.227 % | typical | met |
+| Frequency error after the trim search, every corner | at most 3.5 % | 0.862 % | fast | met |
 | Frequency at code 1 (one step to spare below 2.00 MHz) | at most 2 MHz | 1.8785 MHz | fast sample 1 | met |
 | Frequency at code 30 (one step to spare above 2.00 MHz) | at least 2 MHz | 2.1022 MHz | slow sample 3 | met |
 | Largest frequency step between adjacent codes | at most 2.5 % | 2.248 % | slow sample 5 | met |
-| Frequency drift with the code frozen, 1.1 to 1.32 V, -40 to 85 C | at most 8 % | 2.409 % | typical 1.32 V, 85 C | met |
-| Frequency drift with the code frozen (stretch) | at most 4 % | 2.409 % | typical 1.32 V, 85 C | met (stretch) |
+| Frequency drift with the code frozen, 1.1 to 1.32 V, -40 to 85 C | at most 8 % | 2.39 % | typical 1.32 V, 85 C | met |
+| Frequency drift with the code frozen (stretch) | at most 4 % | 2.39 % | typical 1.32 V, 85 C | met (stretch) |
 | First rising CLK edge after EN | at most 1 us | 0.809 us | slow | met |
-| First rising CLK edge after EN, drawn and extracted core (`tansy_core.toml`) | at most 1 us | 0.809 us | slow | met |
 | Worst period from the third on, against steady state | at most 2 % | 1.544 % | fast | met |
 | Enabled supply current | at most 8 uA | 5.641 uA | typical | met |
 | Enabled supply current against the 4.5 uA budget (stretch) | at most 4.5 uA | 5.641 uA | typical | missed (stretch) |
 | Disabled supply current | at most 50 nA | 29.075 nA | fast | met |
 | Frequency shift for a 30% move of the bench reference (stretch) | at most 1 % | 7.554 % | fast | missed (stretch) |
+| Model frequency against the transistors (model against the extracted core) | at most 2 % | 1.163 % | slow | met |
+| Failed checks of the self-checking bench around the model | at most 0 | 0 | one run | met |
+| Unknown output bits after reset in Icarus | at most 0 | 0 | one run | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 283.58 ns | one run | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1234 ns | one run | met |
+| Violations after detailed routing | at most 0 | 0 | one run | met |
 | VREF, VBP and VBPC after supply ramps and EN drops, against the EN step | at most 1 % | 0.039 % | slow | met |
+| First rising CLK edge after EN, drawn and extracted core | at most 1 us | 0.809 us | slow | met |
 
-In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck and LVS matched 139 devices and 11 ports. The rows of the model, the controller's bench and reset test and its flow are not measured yet and stand in `signoff/pending`. In the same run the trim search found code 15 at typical, 25 at slow and 6 at fast, done 225.0 us after reset in each, with no stall in any of the 44 runs. The disabled current of 29.075 nA splits into DAC 14.9 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.99% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.44% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3), so the stretch budget of 4.5 uA is missed. Both planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.194% at typical, 2.230% at slow and 2.147% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5d49ef8). The figures behind each change of the drawn core are in design notes 3.1 to 3.6.
+In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck and LVS matched 139 devices and 11 ports. The two stretch rows that are missed stand in `signoff/pending` with their best figures: the analysis and three recorded attempts of design notes 4.6 and 4.7 show them out of reach in this architecture. In the same run the trim search found code 14 at typical, 25 at slow and 6 at fast, done 225.0 us after reset in each, with no stall in any of the 44 simulated runs. The disabled current of 29.075 nA splits into DAC 14.9 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.99% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.44% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3). All four planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.194% at typical, 2.230% at slow and 2.147% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5d49ef8). The figures behind each change of the drawn core are in design notes 3.1 to 3.6.
+
+The model bench's comparison in the same run is given below, model against extracted core. The model's parameters come from the bench's block runs of the leaf schematics at the same corner and from the extracted core's wiring, never from a fit to the core.
+
+| Corner | Code 0, model / core (MHz) | Code 16 | Code 31 | Worst error |
+|---|---|---|---|---|
+| typical | 1.5433 / 1.5325 | 2.0711 / 2.0584 | 2.5313 / 2.5202 | 0.702 % |
+| slow | 1.3243 / 1.3167 | 1.7702 / 1.7604 | 2.1636 / 2.1387 | 1.163 % |
+| fast | 1.8015 / 1.7887 | 2.3885 / 2.3770 | 2.8886 / 2.8807 | 0.711 % |
+
+The controller's bench ran 48 cases with 181 checks and no failure, and 28 of its 39 searches ended on the nearest code, the rest within one count step of it. The routed controller has 396 standard cells (6,314 um² of cells, 18,942 um² of core, 1,145 fillers) with 283.58 ns of setup slack and 0.123 ns of hold slack at the worse of the slow and fast corners, with a 5% derate. The Monte Carlo of the trim search over 1,000 parts of the model (`doc/montecarlo.rst`) gave a worst trim error of 1.546% and a worst step of 2.280%.
 
 ![Frequency against trim code at each corner and sample, extracted core](doc/range.png)
 
+![Drift with the code frozen at each corner, extracted core and model](doc/drift.png)
+
 ![CLK and VREF after EN at typical, codes 0 and 31, extracted core](doc/startup.png)
 
-The plots are made by `make plots` (doc/plots.py) from the run folders of the CI run that each names.
+The plots are made by `make plots` (doc/plots.py) from the run folders of the CI run that each names. The datasheet, `doc/datasheet.rst`, collects these results with the model, the controller's operation and the tester procedure.
 
 The shortest benches ran once at the sixteen crossings of the specification's process, supply, temperature and passive ranges on the first circuit's schematic (`make crossings` on commit b3a4bf4). All 76 figures were met, with the first edge at most 0.667 us, the worst later period 1.59% and the bias state within 0.01%; the table is `doc/crossings.rst`. They were not run again on the drawn core.
 
-The sign-off's cost is counted below from the same CI run, one row a bench, by `doc/cost.py`: the simulated microseconds, the CPU seconds of the transients for each of them (stalled attempts included) and their product. Eight runs shared the machine's eight hardware threads. The whole `signoff run` took 25.7 minutes and 186.0 CPU-minutes of user time on `signoff/tansy.toml`, faults included, and 2.4 minutes and 6.6 CPU-minutes on `signoff/tansy_core.toml`, 192.6 CPU-minutes together, within the 200 that let two cores run CI inside 120 minutes. The whole `.ci/run` took 28.4 minutes.
+The sign-off's cost is counted below from the same CI run, one row a bench, by `doc/cost.py`: the simulated microseconds, the CPU seconds of the transients for each of them (stalled attempts included) and their product, and the CPU time of the benches that simulate no circuit. Both configurations ran at once on the machine's eight cores. The whole `signoff run` took 24.7 minutes and 162.3 CPU-minutes of user time on `signoff/tansy.toml`, faults included, and 3.2 minutes and 6.8 CPU-minutes on `signoff/tansy_core.toml`, 169.0 CPU-minutes together, within the 200 that let two cores run CI inside 120 minutes. The whole `.ci/run` took 25.0 minutes.
 
 | Bench | Runs | Simulated us a run | CPU s a simulated us | CPU minutes |
 |---|---|---|---|---|
-| `drift` | 12 | 15.0 | 5.11 | 15.3 |
-| `iref` | 3 | 16.5 | 5.26 | 4.3 |
-| `leakage` | 1 | 3.0 | 2.50 | 0.1 |
-| `range` | 18 | 42.9 | 5.89 | 75.9 |
-| `startup` | 3 | 57.5 | 3.69 | 10.6 |
-| `supply` | 1 | 12.0 | 5.62 | 1.1 |
-| `trim` | 3 | 230.0 | 6.53 | 75.1 |
-| `startup` of `tansy_core.toml` (EN steps and drops) | 3 | 27.4 | 4.34 | 6.0 |
-| all | 44 | 1962 in all | 5.76 | 188.5 |
+| `drift` | 12 | 13.5 | 4.29 | 11.6 |
+| `iref` | 3 | 16.5 | 4.84 | 4.0 |
+| `leakage` | 1 | 3.0 | 1.70 | 0.1 |
+| `model` | 3 | 26.0 | 3.14 | 4.1 |
+| `range` | 18 | 42.9 | 5.24 | 67.5 |
+| `startup` | 3 | 57.5 | 3.52 | 10.1 |
+| `supply` | 1 | 12.0 | 5.38 | 1.1 |
+| `trim` | 3 | 230.0 | 5.31 | 61.1 |
+| all simulations of `signoff/tansy.toml` | 44 | 1940 in all | 4.93 | 159.5 |
+| `flow` (no circuit simulation) | 1 | | | 1.9 |
+| `logic` (no circuit simulation) | 1 | | | 0.1 |
+| `startup` of `tansy_core.toml` (EN steps and drops) | 3 | 27.4 | 6.04 | 8.3 |
 
-The rest of the user time went to the planted faults, DRC, LVS and extraction. Later `.ci/run`s on commit ff55d36 (documents only since 5d49ef8) and on commit cfeac17 (the schematic wire loads written by `layout/wires.py`, one value parser for the layout scripts) repeated every figure of both tables, and took 26.5 and 26.3 minutes and 177.0 and 176.7 CPU-minutes of `signoff run`. The range runs all 32 codes in one transient with holds scaled to each corner, and the core's own startup bench leaves out the supply ramps that `signoff/tansy.toml` runs on the same extracted core (design note 3.5).
+The benches' own counts (the transients, the flow and the logic bench) add up to 169.8 CPU-minutes in the two configurations, and the runs of the planted faults print 4.3 more, 174.1 in all. That is more than the user time that `time` gave for the two `signoff run`s, so some of signoff's work runs in processes that `time` does not follow, and the user time alone is not a bound. DRC, LVS, extraction and the builds of the faults print no count. A run can vary by a fifth on this machine: the first CI run with the model and controller (commit 48f1641) took 6.27 CPU seconds a simulated microsecond against 4.93 here, before the trim search moved to a 2 ns step (design note 4.8).
 
 The integration settings were chosen by accuracy first. `make accuracy` on the tree of commit e618b0c, on the schematic of the first circuit before the core was drawn, compared each with a reference (second-order Gear, reltol 1e-4, largest step 0.25 ns) at typical over 10 us, as the table below shows. It was not run again on the drawn core.
 
@@ -155,13 +176,13 @@ The review findings DR-1 to DR-12, RV-1 to RV-7, those of the start-up scheme's 
 
 ## 6 Use
 
-A fresh machine needs the tools of the `chip` image (ngspice 45, xschem, Magic, Verilator, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+A fresh machine needs the tools of the `chip` image (ngspice 45, xschem, Magic, Verilator, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-The first command below builds the leaf netlists and the core's layout, runs the model bench at typical for the model's parameters, runs the trim search of the controller against the model in Icarus Verilog, and then simulates the extracted core for 4.4 us at the code that the search found. It prints the code, the model's frequency and the core's. It takes ⟦DEMO⟧ on one core.
+The first command below builds the leaf netlists and the core's layout, runs the model bench at typical for the model's parameters, runs the trim search of the controller against the model in Icarus Verilog, and then simulates the extracted core for 4.4 us at the code that the search found. It prints the code, the model's frequency and the core's. It took 2.0 minutes on one core on the tree of commit 8816071 with the netlists and layout already built, and printed code 14, 2.0068 MHz on the model and 1.9959 MHz on the extracted core.
 
     make demo
 
-The full trim search on transistors, with the controller in the loop through d_cosim, is the command below. It simulates 230 us of the whole macro at typical and takes about ⟦TRIM⟧ minutes on one core (the `trim` bench of the CI run below).
+The full trim search on transistors, with the controller in the loop through d_cosim, is the command below. It simulates 230 us of the whole macro at typical and takes about 20 minutes on one core (1218 CPU seconds at typical in the CI run of section 3).
 
     make trim
 
@@ -177,7 +198,7 @@ The tests (measurement code, the wiring report, the model bench's readings, the 
 
     make test
 
-The integration setting of the benches is checked against a reference with the command below. It simulates the schematic of the whole macro in the bench fixture at typical, 1.2 V and 27 C, at codes 0, 16 and 31 for 10 us, once with Gear 2 at reltol = 1e-4 and a largest step of 0.25 ns and once with each setting in `ACCURACY_SETTINGS` (default `gear2_1e4_t1_2n_klu` and `gear2_1e4_t1_1n_klu`, the settings of the decks and of the trim search; the sweep is `ACCURACY_SWEEP` in `mk/accuracy.mk`). It prints the mean frequency after 3 us of both runs, their difference in percent and the transient CPU seconds per simulated microsecond, and fails when a run stalls, a figure is missing or a setting is more than 0.2% off at any code.
+The integration setting of the benches is checked against a reference with the command below. It simulates the schematic of the whole macro in the bench fixture at typical, 1.2 V and 27 C, at codes 0, 16 and 31 for 10 us, once with Gear 2 at reltol = 1e-4 and a largest step of 0.25 ns and once with each setting in `ACCURACY_SETTINGS` (default `gear2_1e4_t1_2n_klu`, the setting of every deck and of the trim search, and `gear2_1e4_t1_1n_klu`, the trim search's setting before design note 4.8; the sweep is `ACCURACY_SWEEP` in `mk/accuracy.mk`). It prints the mean frequency after 3 us of both runs, their difference in percent and the transient CPU seconds per simulated microsecond, and fails when a run stalls, a figure is missing or a setting is more than 0.2% off at any code.
 
     make accuracy
 
