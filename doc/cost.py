@@ -1,5 +1,5 @@
 # =============================================================================
-# cost.py   Counted CPU table of a signoff run, one row a bench
+# cost.py   Counted transient table of a signoff run, a row a bench
 # =============================================================================
 
 import glob
@@ -45,7 +45,7 @@ def main():
         total_us += simulated
         total_cpu += cpu
 
-    print("| Bench | Runs | Simulated us a run | CPU s a simulated us | CPU minutes |")
+    print("| Bench | Runs | Simulated us a run | Transient s a simulated us | Transient minutes |")
     print("|---|---|---|---|---|")
     for bench, runs, simulated, rate, minutes in rows:
         print(f"| `{bench}` | {runs} | {simulated:.1f} | {rate:.2f} | {minutes:.1f} |")

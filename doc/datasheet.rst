@@ -19,7 +19,7 @@ charges one timing capacitor from 0 V until it reaches VREF, a comparator
 sets or resets an SR latch, and the latch steers the current to the other
 capacitor while the first one is reset. The reset is hidden in the other
 capacitor's ramp. The 1 uA reference sunk from IBIAS sets both the threshold
-and the charge: a 1:1 PMOS copy of it flows in a 400 kohm rppd resistor
+and the charge. A 1:1 PMOS copy of it flows in a 400 kohm rppd resistor
 (VREF = 0.40 V), and the five-bit DAC mirrors Ich = Iref (40 + code)/56 from
 the same diode. Each half period is
 
@@ -391,7 +391,7 @@ sources are listed below.
        squares. The core nets carry their wiring from the extracted core,
        and the leaves their own extracted couplings (design note 4.1).
    * - t_start
-     - The DAC's current after EN in the same run: the time at which the
+     - The DAC's current after EN in the same run, from the time at which the
        charge delivered reaches C_1 VREF(t), less one settled ramp.
    * - supply and temperature factors
      - The same run at the far end of the supply range and at the far end
@@ -468,13 +468,13 @@ change 0.86% longer than the new code's steady period and the first whole
 period after it 3.60% longer. From the second period on every period was
 within 0.06%, and within 0.2% from 0.53 us after the change
 (``make code-change``, ``records/code_change.sp``, on the tree of commit
-8816071). The model applies the new
-current at once and shows no such transient.
+8816071). The model applies the new current at once and shows no such
+transient.
 
 6.3 Trim search
 ---------------
 
-The controller starts a search when test_mode rises, two tclk periods after
+With test_mode high, the controller starts a search two tclk periods after
 reset is released. Each window waits two tclk periods for the code to
 settle, opens the gate on a rising clk_osc edge, counts rising edges for 32
 tclk periods and closes on a rising edge, so the count of both edges is
@@ -488,7 +488,7 @@ edges (1.56%), the search ends within 2.8% of 2.00 MHz.
 
 If a window counts no edge, or the gate does not come back within four
 tclk periods (clk_osc stopped high, low or in mid-window), the search ends
-with code 0, no_clock and done. The controller's bench stops the oscillator
+with code 0, no_clock and done. The controller's bench stopped the oscillator
 in nine ways and saw done and no_clock within 3.9 to 27.7 tclk periods of
 the stop, and its searches ended 187.1 to 227.3 us after the start (logic
 bench of the CI run of commit 8816071).
@@ -502,8 +502,8 @@ temperature, and stored in fuses outside the macro. The steps are:
 1. Power the tag's core at 1.2 V and let the bias generator sink 1 uA from
    IBIAS.
 2. Hold rst_n low and test_mode low.
-3. Raise EN. The first CLK edge comes within 1 us, and the periods settle
-   within a few more.
+3. Raise EN. The first CLK edge comes within 1 us, and every period from
+   the third on is within 2% of steady state.
 4. Raise test_mode, so that trim follows the search's code.
 5. Run a 1 MHz tester clock on tclk, 50% duty cycle.
 6. Release rst_n. The search starts two tclk periods later.

@@ -846,8 +846,8 @@ four faults (commit 48f1641) ended with SIGNOFF PASS on both
 configurations but took 217.9 and 7.3 CPU-minutes of ``signoff run`` and
 35.0 minutes in all, against 200 and 30. Every bench ran 14 to 29% slower
 a simulated microsecond than in the CI run of commit cfeac17 on the same
-extracted core (6.27 against 5.35 CPU seconds over all transients), so a
-run can vary by a fifth on this machine. The trim search, the longest run
+extracted core (6.27 against 5.35 seconds of transient time over all
+transients), so a run can vary by a fifth on this machine. The trim search, the longest run
 and the one that sets the wall time, now takes the 2 ns largest step of
 the other decks, which ``make accuracy`` holds within 0.011% of the
 reference. At the three corners it ran without a stall in 1176, 1176 and
@@ -859,6 +859,9 @@ bench's holds now scale with the process as the range bench's do, which
 shortens a run at fast from 15.0 to 12.1 us, and the model bench runs its
 three codes after one EN step. ``.ci/run`` runs both configurations at
 once. The CI run of commit 8816071 then took 162.3 and 6.8 CPU-minutes of
-``signoff run``, 169.0 together, and 25.0 minutes in all, with 4.93 CPU
-seconds a simulated microsecond over all transients of
-``signoff/tansy.toml``.
+``signoff run``, 169.0 together, and 25.0 minutes in all, with 4.93
+seconds of transient time a simulated microsecond over
+``signoff/tansy.toml``. The transient times that ngspice prints include
+time spent waiting for a core, because in the final run (commit 7d4d519)
+they added up to more than the machine's busy time from ``/proc/stat``,
+156 CPU-minutes over the whole ``.ci/run`` of 23.4 minutes.

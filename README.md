@@ -107,24 +107,26 @@ The plots are made by `make plots` (doc/plots.py) from the run folders of the CI
 
 The shortest benches ran once at the sixteen crossings of the specification's process, supply, temperature and passive ranges on the first circuit's schematic (`make crossings` on commit b3a4bf4). All 76 figures were met, with the first edge at most 0.667 us, the worst later period 1.59% and the bias state within 0.01%; the table is `doc/crossings.rst`. They were not run again on the drawn core.
 
-The sign-off's cost is counted below from the same CI run, one row a bench, by `doc/cost.py`: the simulated microseconds, the CPU seconds of the transients for each of them (stalled attempts included) and their product, and the CPU time of the benches that simulate no circuit. Both configurations ran at once on the machine's eight cores. The whole `signoff run` took 24.7 minutes and 162.3 CPU-minutes of user time on `signoff/tansy.toml`, faults included, and 3.2 minutes and 6.8 CPU-minutes on `signoff/tansy_core.toml`, 169.0 CPU-minutes together, within the 200 that let two cores run CI inside 120 minutes. The whole `.ci/run` took 25.0 minutes.
+A second `.ci/run` on a clean clone of commit 7d4d519, which changes only documents and the pending list's text since 8816071, ended with SIGNOFF PASS on both configurations and repeated every figure of both tables. It is the final run, and the sign-off's cost below comes from it. The whole `.ci/run` took 23.4 minutes on 8 cores. The machine's own count of busy CPU time (`/proc/stat`, every process) over the whole `.ci/run`, the build and tests included, was 156 CPU-minutes, within the 200 that let two cores run CI inside 120 minutes. The `signoff run`s, which ran at once, took 23.2 and 3.3 minutes and 148.3 and 6.5 CPU-minutes of user time on `signoff/tansy.toml`, faults included, and `signoff/tansy_core.toml`.
 
-| Bench | Runs | Simulated us a run | CPU s a simulated us | CPU minutes |
+The table below counts each bench from the same run by `doc/cost.py`: the simulated microseconds, the transient times that ngspice printed for them (stalled attempts included) and their product, and the CPU time of the benches that simulate no circuit. The transient times add up to more than the machine's busy time, so they include time spent waiting for a core while the runs of both configurations shared the eight cores, and the table is an upper bound on each bench's share.
+
+| Bench | Runs | Simulated us a run | Transient s a simulated us | Transient minutes |
 |---|---|---|---|---|
-| `drift` | 12 | 13.5 | 4.29 | 11.6 |
-| `iref` | 3 | 16.5 | 4.84 | 4.0 |
-| `leakage` | 1 | 3.0 | 1.70 | 0.1 |
-| `model` | 3 | 26.0 | 3.14 | 4.1 |
-| `range` | 18 | 42.9 | 5.24 | 67.5 |
-| `startup` | 3 | 57.5 | 3.52 | 10.1 |
-| `supply` | 1 | 12.0 | 5.38 | 1.1 |
-| `trim` | 3 | 230.0 | 5.31 | 61.1 |
-| all simulations of `signoff/tansy.toml` | 44 | 1940 in all | 4.93 | 159.5 |
+| `drift` | 12 | 13.5 | 4.12 | 11.1 |
+| `iref` | 3 | 16.5 | 4.87 | 4.0 |
+| `leakage` | 1 | 3.0 | 1.60 | 0.1 |
+| `model` | 3 | 26.0 | 3.21 | 4.2 |
+| `range` | 18 | 42.9 | 4.67 | 60.1 |
+| `startup` | 3 | 57.5 | 3.41 | 9.8 |
+| `supply` | 1 | 12.0 | 4.85 | 1.0 |
+| `trim` | 3 | 230.0 | 4.82 | 55.4 |
+| all simulations of `signoff/tansy.toml` | 44 | 1940 in all | 4.51 | 145.7 |
 | `flow` (no circuit simulation) | 1 | | | 1.9 |
 | `logic` (no circuit simulation) | 1 | | | 0.1 |
-| `startup` of `tansy_core.toml` (EN steps and drops) | 3 | 27.4 | 6.04 | 8.3 |
+| `startup` of `tansy_core.toml` (EN steps and drops) | 3 | 27.4 | 6.15 | 8.4 |
 
-The benches' own counts (the transients, the flow and the logic bench) add up to 169.8 CPU-minutes in the two configurations, and the runs of the planted faults print 4.3 more, 174.1 in all. That is more than the user time that `time` gave for the two `signoff run`s, so some of signoff's work runs in processes that `time` does not follow, and the user time alone is not a bound. DRC, LVS, extraction and the builds of the faults print no count. A run can vary by a fifth on this machine: the first CI run with the model and controller (commit 48f1641) took 6.27 CPU seconds a simulated microsecond against 4.93 here, before the trim search moved to a 2 ns step (design note 4.8).
+The planted faults' runs printed 4.3 more transient minutes. A run can vary by a fifth on this machine: the first CI run with the model and controller (commit 48f1641) took 6.27 transient seconds a simulated microsecond against 4.51 here, before the trim search moved to a 2 ns step (design note 4.8), and the run of commit 8816071 took 4.93 and 169.0 CPU-minutes of `signoff run` user time.
 
 The integration settings were chosen by accuracy first. `make accuracy` on the tree of commit e618b0c, on the schematic of the first circuit before the core was drawn, compared each with a reference (second-order Gear, reltol 1e-4, largest step 0.25 ns) at typical over 10 us, as the table below shows. It was not run again on the drawn core.
 
@@ -206,5 +208,5 @@ The shortest benches run at the sixteen crossings of the process, supply, temper
 
     make crossings
 
-One bench at one corner runs with `signoff sim signoff/tansy.toml BENCH --corner typical` (add `--at vdd=1.2 --at temp=27` for the range bench, whose rows run there; `signoff sim` otherwise takes the corner's own supply and temperature). `make plots` redraws the curves in `doc/` from the last signoff run and needs matplotlib. `doc/cost.py` prints the counted CPU table of the last signoff run (`python3 doc/cost.py build/signoff/tansy_core` for the core's configuration).
+One bench at one corner runs with `signoff sim signoff/tansy.toml BENCH --corner typical` (add `--at vdd=1.2 --at temp=27` for the range bench, whose rows run there; `signoff sim` otherwise takes the corner's own supply and temperature). `make plots` redraws the curves in `doc/` from the last signoff run and needs matplotlib. `doc/cost.py` prints the counted transient table of the last signoff run (`python3 doc/cost.py build/signoff/tansy_core` for the core's configuration).
 
