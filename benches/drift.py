@@ -7,6 +7,7 @@ from bench_io import hold_scale, measure, report, report_cost, report_ibias, sup
 # code holds at the slow corner's process, as in the deck
 LEAD = 1.5e-6
 HOLDS = {0: 2.7e-6, 16: 1.8e-6, 31: 1.5e-6}
+ROUNDING = 1e-12
 
 
 def windows():
@@ -36,8 +37,12 @@ nominal_time, nominal_clk, nominal_sink = waveform("drift_nominal.txt", "v(clk)"
 
 drifts = []
 for code, start, stop in windows():
-    # the last hold ends with the transient, to the deck's rounding
-    stop = min(stop, time[-1], nominal_time[-1])
+    # The last hold ends with the transient, to the deck's rounding. A
+    # transient that ended any earlier fails.
+    end = min(time[-1], nominal_time[-1])
+    if stop - end > ROUNDING:
+        raise SystemExit(f"a transient ended at {end:.6e} s, before the hold of code {code} at {stop:.6e} s")
+    stop = min(stop, end)
     f_here = 1 / measure.last_period(time, clk, supply() / 2, start, stop)
     f_nominal = 1 / measure.last_period(nominal_time, nominal_clk, 0.6, start, stop)
     drift = (f_here / f_nominal - 1) * 100

@@ -40,6 +40,7 @@ SKIP        = 5e-9       # start of a ramp left out of its charge
 ARMED       = 0.05       # V, VREF above the first ramp before it counts
 CORE_LEAD   = 2.7e-6     # start of the first window in the core run
 CORE_SETTLE = 1.0e-6     # from a code change to its window
+ROUNDING    = 1e-12      # s, the deck's rounding of its stop time
 CORE_HOLD   = {0: 2.5e-6, 16: 1.9e-6, 31: 1.6e-6}   # windows, 3.3 periods at slow
 
 
@@ -283,7 +284,10 @@ def core_run():
     simulate("model_core.sp", head, body, stem="core")
     vdd = float(environment("SIGNOFF_VDD"))
     time, clk = waveform("core.txt", "v(clk)")
-    # the last window ends with the transient, to the deck's rounding
+    # The last window ends with the transient, to the deck's rounding. A
+    # transient that ended any earlier fails.
+    if windows[31][1] - time[-1] > ROUNDING:
+        raise BenchError(f"the core run ended at {time[-1]:.6e} s, before its last window at {windows[31][1]:.6e} s")
     return {code: measure.frequency(time, clk, vdd / 2, start=start, stop=min(stop, time[-1]), min_periods=2)
             for code, (start, stop) in windows.items()}
 

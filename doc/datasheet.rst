@@ -294,8 +294,8 @@ figures.
    * - Violations after detailed routing
      - 0
 
-The clk_osc constraint covers the fastest oscillator seen, 2.97 MHz at code
-31 at fast and -40 C. The crossings between the two clocks are bounded by
+The clk_osc constraint covers the fastest oscillator seen, about 2.97 MHz at code
+31 at fast, 1.1 V and -40 C (drift bench). The crossings between the two clocks are bounded by
 ``set_max_delay`` exceptions, each with its reason in ``flow/constraint.sdc``.
 The controller's own bench ran 48 cases with 181 checks and no failure, and
 its reset test saw no unknown output bit.

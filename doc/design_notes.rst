@@ -665,13 +665,16 @@ worst later period of 0.911%, 0.561% and 1.545% and a bias state within
 The first model bench (``signoff sim``, model, typical) put the model
 1.47%, 1.88% and 1.56% above the extracted core at codes 0, 16 and 31. The
 ramp times agreed within 0.7 ns, but the delays from a ramp's crossing to
-the other ramp's steering edge were 42.8 and 47.4 ns in the core against
-39.9 and 41.8 ns in the block run at the same slope. The leaf schematics
+the other ramp's steering edge were 42.8 and 47.4 ns in the extracted core
+against 39.9 and 41.8 ns in the block run at the same slope (copies of the
+bench's two decks, run by hand at code 16 with the ramps and phases
+saved). The leaf schematics
 carried each net's extracted wiring lumped to VSS, and the layout couples
 the slow nodes of the latch delays to fast nets (1.2 fF from ``rst1`` and
-1.9 fF from ``reset_n`` onto ``reset_slow``, each of some 11 fF). With the
-extracted couplings of every leaf placed between their nets, the same run
-gave 43.5 and 48.4 ns. ``layout/wires.py`` now writes every coupling of
+1.9 fF from ``reset_n`` onto ``reset_slow``, each of some 11 fF). A copy of
+that run's deck, edited by hand in a scratch folder (not kept) to place the
+extracted couplings of every leaf between their nets, gave 43.5 and
+48.4 ns. ``layout/wires.py`` now writes every coupling of
 0.25 fF or more between two nets of one leaf as a capacitor between them,
 lumps the rest and leaves those couplings out of the core nets' lumps.
 The model then came within 0.70%, 1.09% and 0.73% at typical, slow and
@@ -731,7 +734,8 @@ timing is unchanged.
 The enabled current is 5.641 uA at typical and code 31 against the stretch
 budget of 4.5 uA (CI run of commit 5d49ef8). A split of the same macro on
 its leaf schematics, each block on its own supply (code 31, typical, 3 to
-6 us), gave 3.53 uA in the DAC, 0.43 and 0.45 uA in the comparators and
+6 us, a deck written by hand from the leakage bench's block section and
+not kept), gave 3.53 uA in the DAC, 0.43 and 0.45 uA in the comparators and
 1.39 uA in the latch. Of the DAC's current, 1.00 uA is the reference that
 the tag sinks from IBIAS, 1.00 uA its copy into the 400 kohm resistor and
 1.26 uA the charging current, which the specification sets at

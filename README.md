@@ -184,7 +184,7 @@ The first command below builds the leaf netlists and the core's layout, runs the
 
     make demo
 
-The full trim search on transistors, with the controller in the loop through d_cosim, is the command below. It simulates 230 us of the whole macro at typical and takes about 20 minutes on one core (1218 CPU seconds at typical in the CI run of section 3).
+The full trim search on transistors, with the controller in the loop through d_cosim, is the command below. It simulates 230 us of the whole macro at typical and takes about 20 minutes on one core (1218 seconds of transient time at typical in the CI run of commit 8816071).
 
     make trim
 
