@@ -868,9 +868,9 @@ seconds of transient time a simulated microsecond over
 ``signoff/tansy.toml``. The transient times that ngspice prints include
 time spent waiting for a core, because in the final run (commit 7d4d519)
 they added up to more than the machine's busy time from ``/proc/stat``,
-156 CPU-minutes over the whole ``.ci/run`` of 23.4 minutes. The next run,
-on commit 01d8fe7 with the same benches and circuits, ran every bench 22 to
-33% slower and took 30.3 minutes and 204 busy CPU-minutes, just over the
-aims. The margin that a slow pass of this machine needs would take another
+156 CPU-minutes over the whole ``.ci/run`` of 23.4 minutes. The next runs,
+on commits 01d8fe7 and d712067 with the same benches and circuits, ran the
+benches up to 46% slower and took 30.3 and 30.5 minutes and 204 and 212 busy
+CPU-minutes, just over the aims. The margin that a slow pass of this machine needs would take another
 cut of about a fifth of the work, in the trim search or the range bench,
 which has not been made.

@@ -107,26 +107,26 @@ The plots are made by `make plots` (doc/plots.py) from the run folders of the CI
 
 The shortest benches ran once at the sixteen crossings of the specification's process, supply, temperature and passive ranges on the first circuit's schematic (`make crossings` on commit b3a4bf4). All 76 figures were met, with the first edge at most 0.667 us, the worst later period 1.59% and the bias state within 0.01%; the table is `doc/crossings.rst`. They were not run again on the drawn core.
 
-Two more `.ci/run`s on clean clones repeated every figure of both tables with SIGNOFF PASS on both configurations: one on commit 7d4d519, which changes only documents and the pending list's text since 8816071, and the final one on commit 01d8fe7, which changes only documents and the headings of `doc/cost.py` since 7d4d519. The sign-off's cost below comes from the final run. The whole `.ci/run` took 30.3 minutes on 8 cores, and the machine's own count of busy CPU time (`/proc/stat`, every process) over it, the build and tests included, was 204 CPU-minutes. The `signoff run`s, which ran at once, took 30.0 and 3.2 minutes and 194.0 and 6.4 CPU-minutes of user time on `signoff/tansy.toml`, faults included, and `signoff/tansy_core.toml`. That misses the aims of 30 minutes and 200 CPU-minutes by 0.3 minutes and 4 CPU-minutes, and the miss stands in `signoff/pending`. The run before it on 7d4d519, with the same benches and circuits, took 23.4 minutes and 156 busy CPU-minutes (148.3 and 6.5 of `signoff run`). The machine ran the benches 22 to 33% slower a simulated microsecond in the final run (the 3 us leakage run aside), so the same work varies by about a third here, and only the faster run held the aims, with margin.
+Three more `.ci/run`s on clean clones repeated every figure of both tables with SIGNOFF PASS on both configurations: on commit 7d4d519 (documents and the pending list's text only since 8816071), on commit 01d8fe7 (documents and the headings of `doc/cost.py` only) and, the final one, on commit d712067, whose drift and model benches now fail when a transient ends before their last window. The sign-off's cost below comes from the final run. The whole `.ci/run` took 30.5 minutes on 8 cores, and the machine's own count of busy CPU time (`/proc/stat`, every process) over it, the build and tests included, was 212 CPU-minutes. The `signoff run`s, which ran at once, took 30.2 and 4.3 minutes and 199.1 and 8.6 CPU-minutes of user time on `signoff/tansy.toml`, faults included, and `signoff/tansy_core.toml`. That misses the aims of 30 minutes and 200 CPU-minutes, and the miss stands in `signoff/pending`. The run on 7d4d519, with the same benches and circuits, took 23.4 minutes and 156 busy CPU-minutes (148.3 and 6.5 of `signoff run`), and the one on 01d8fe7 30.3 minutes and 204. The machine ran the benches up to 46% slower a simulated microsecond in the final run than on 7d4d519, so the same work varies by about a third or more here, and only the fastest run held the aims, with margin.
 
 The table below counts each bench from the final run by `doc/cost.py`: the simulated microseconds, the transient times that ngspice printed for them (stalled attempts included) and their product, and the CPU time of the benches that simulate no circuit. The transient times add up to more than the machine's busy time, so they include time spent waiting for a core while the runs of both configurations shared the eight cores, and the table is an upper bound on each bench's share.
 
 | Bench | Runs | Simulated us a run | Transient s a simulated us | Transient minutes |
 |---|---|---|---|---|
-| `drift` | 12 | 13.5 | 5.23 | 14.1 |
-| `iref` | 3 | 16.5 | 6.34 | 5.2 |
-| `leakage` | 1 | 3.0 | 2.60 | 0.1 |
-| `model` | 3 | 26.0 | 4.20 | 5.5 |
-| `range` | 18 | 42.9 | 6.16 | 79.4 |
-| `startup` | 3 | 57.5 | 4.40 | 12.7 |
-| `supply` | 1 | 12.0 | 5.92 | 1.2 |
-| `trim` | 3 | 230.0 | 6.39 | 73.5 |
-| all simulations of `signoff/tansy.toml` | 44 | 1940 in all | 5.93 | 191.6 |
-| `flow` (no circuit simulation) | 1 | | | 2.5 |
+| `drift` | 12 | 13.5 | 5.63 | 15.2 |
+| `iref` | 3 | 16.5 | 5.11 | 4.2 |
+| `leakage` | 1 | 3.0 | 2.00 | 0.1 |
+| `model` | 3 | 26.0 | 3.30 | 4.3 |
+| `range` | 18 | 42.9 | 6.82 | 87.8 |
+| `startup` | 3 | 57.5 | 3.83 | 11.0 |
+| `supply` | 1 | 12.0 | 6.25 | 1.2 |
+| `trim` | 3 | 230.0 | 6.68 | 76.8 |
+| all simulations of `signoff/tansy.toml` | 44 | 1940 in all | 6.21 | 200.7 |
+| `flow` (no circuit simulation) | 1 | | | 2.0 |
 | `logic` (no circuit simulation) | 1 | | | 0.1 |
-| `startup` of `tansy_core.toml` (EN steps and drops) | 3 | 27.4 | 5.83 | 8.0 |
+| `startup` of `tansy_core.toml` (EN steps and drops) | 3 | 27.4 | 7.91 | 10.9 |
 
-The planted faults' runs printed 5.1 more transient minutes. The trim search, three runs of 230 us, sets the wall time, and with range it takes four fifths of the work. In the run of 7d4d519 the same table came to 4.51 transient seconds a simulated microsecond against 5.93 here, in the run of commit 8816071 to 4.93, and in the first CI run with the model and controller (commit 48f1641), before the trim search moved to a 2 ns step (design note 4.8), to 6.27.
+The planted faults' runs printed 4.5 more transient minutes. The trim search, three runs of 230 us, sets the wall time, and with range it takes four fifths of the work. In the run of 7d4d519 the same table came to 4.51 transient seconds a simulated microsecond against 6.21 here, in the run of commit 8816071 to 4.93, and in the first CI run with the model and controller (commit 48f1641), before the trim search moved to a 2 ns step (design note 4.8), to 6.27.
 
 The integration settings were chosen by accuracy first. `make accuracy` on the tree of commit e618b0c, on the schematic of the first circuit before the core was drawn, compared each with a reference (second-order Gear, reltol 1e-4, largest step 0.25 ns) at typical over 10 us, as the table below shows. It was not run again on the drawn core.
 
