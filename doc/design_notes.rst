@@ -29,8 +29,9 @@ VBPC was first taken from a PMOS diode from VDD with an NMOS sink mirrored
 from VBP. At EN the sink carried nothing, so VBPC rose to VDD - \|Vth\| and cut
 the VREF cascode off while the boost pulled VBP far down. VREF then jumped to
 1.1 V and both comparators lost their input range. VBPC now comes from an
-NMOS diode fed by a 54 nA copy of the mirror, so it starts at VSS and follows
-VBP up (0.32 V at typical, 0.43 V at slow, 0.23 V at fast).
+NMOS diode fed by a copy of 3/28 of the mirror current (108 nA at typical),
+so it starts at VSS and follows VBP up (0.32 V at typical, 0.43 V at slow,
+0.23 V at fast).
 
 1.3 Mirror ratio against the gate length
 ----------------------------------------

@@ -4,11 +4,14 @@
 """Write the extracted core with each group of parallel MOS fingers as one device.
 
 Magic gives every unit finger of the DAC array as its own device. Fingers
-that share model, length and all four nets become one device of the whole
-width with ng set to their count, as the schematic draws them, so a time
-point costs what the schematic's does. Junction areas and perimeters are
-summed. Dummies, whose terminals are all on one net, are dropped. Every
-wire capacitor is kept as Magic wrote it.
+that share model, length, finger width and all four nets become one device
+of the whole width with ng set to their count, as the schematic draws them,
+so a time point costs what the schematic's does. A finger of another width
+stays a device of its own, so LVS and the simulation both see it. Junction
+areas and perimeters are summed by net, so a finger drawn the other way
+round adds its drain area to the net that its drain is on. Dummies, whose
+terminals are all on one net, are dropped. Every wire capacitor is kept as
+Magic wrote it.
 """
 
 import re
@@ -16,7 +19,6 @@ import sys
 
 MOS = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) (.*)$")
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-SUMMED = ("w", "ad", "as", "pd", "ps")
 
 
 def number(text):
@@ -40,27 +42,42 @@ def merge(lines):
         if len({drain, gate, source, bulk}) == 1:
             continue
         ends = tuple(sorted((drain, source)))
-        key = (model, ends, gate, bulk, values["l"])
+        fingers = int(values.get("ng", "1"))
+        width = number(values["w"])
+        finger = round(width / fingers * 1e9)
+        key = (model, ends, gate, bulk, values["l"], finger)
         if key not in groups:
-            groups[key] = {"drain": drain, "source": source, "ng": 0, "layout": values.get("pre_layout", "0"),
-                           **{name: 0.0 for name in SUMMED}}
+            groups[key] = {"drain": drain, "source": source, "ng": 0, "w": 0.0,
+                           "layout": values.get("pre_layout", "0"),
+                           "area": {drain: 0.0, source: 0.0}, "perimeter": {drain: 0.0, source: 0.0}}
             order.append(key)
             kept.append((key, None))
         group = groups[key]
-        group["ng"] += int(values.get("ng", "1"))
-        for name in SUMMED:
-            group[name] += number(values[name])
+        group["ng"] += fingers
+        group["w"] += width
+
+        # junctions by net
+        group["area"][drain] += number(values["ad"])
+        group["area"][source] += number(values["as"])
+        group["perimeter"][drain] += number(values["pd"])
+        group["perimeter"][source] += number(values["ps"])
     out, index = [], 0
     for key, line in kept:
         if key is None:
             out.append(line)
             continue
-        model, _, gate, bulk, length = key
+        model, _, gate, bulk, length, _ = key
         group = groups[key]
-        out.append(f"XM{index} {group['drain']} {gate} {group['source']} {bulk} {model} "
+        drain, source = group["drain"], group["source"]
+        area, perimeter = group["area"], group["perimeter"]
+        if drain == source:
+            area[drain] /= 2
+            perimeter[drain] /= 2
+        out.append(f"XM{index} {drain} {gate} {source} {bulk} {model} "
                    f"w={group['w'] * 1e6:.4g}u l={length} ng={group['ng']} "
-                   f"ad={group['ad'] * 1e12:.5g}p as={group['as'] * 1e12:.5g}p "
-                   f"pd={group['pd'] * 1e6:.5g}u ps={group['ps'] * 1e6:.5g}u pre_layout={group['layout']}")
+                   f"ad={area[drain] * 1e12:.5g}p as={area[source] * 1e12:.5g}p "
+                   f"pd={perimeter[drain] * 1e6:.5g}u ps={perimeter[source] * 1e6:.5g}u "
+                   f"pre_layout={group['layout']}")
         index += 1
     return out
 

@@ -47,14 +47,22 @@ def test_fit_of_a_flat_delay_has_no_slope_term():
 
 def test_wire_loads_lump_the_core_nets():
     loads = model.wire_loads(CORE)
-    assert loads["ramp1"] == pytest.approx(12.1e-15)
-    assert loads["ramp2"] == pytest.approx(17e-15)
-    assert loads["vbp"] == pytest.approx(800e-15)
+    assert model.total(loads, "ramp1") == pytest.approx(12.1e-15)
+    assert model.total(loads, "ramp2") == pytest.approx(17e-15)
+    assert model.total(loads, "vbp") == pytest.approx(800e-15)
+
+
+def test_wire_loads_keep_the_coupling_to_vdd_apart(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(open(CORE).read().replace("Cw5 vbp vss 800f", "Cw5 vbp vss 200f\nCw50 vdd vbp 600f"))
+    loads = model.wire_loads(str(path))["vbp"]
+    assert loads["vss"] == pytest.approx(200e-15)
+    assert loads["vdd"] == pytest.approx(600e-15)
 
 
 def test_wire_loads_leave_out_a_leaf_coupling():
     # set_slow to rst1 is the latch's own coupling, so rst1 keeps 24 fF
-    assert model.wire_loads(CORE)["rst1"] == pytest.approx(24e-15)
+    assert model.total(model.wire_loads(CORE), "rst1") == pytest.approx(24e-15)
 
 
 def test_wire_loads_read_only_the_core():

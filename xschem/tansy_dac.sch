@@ -129,7 +129,7 @@ C {lab_pin.sym} 860 200 0 1 {name=l69 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 820 170 0 0 {name=l70 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 860 140 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 170 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {54 nA, off with VBP at VDD} 910 200 0 0 0.18 0.18 {}
+T {3/28 of the diode, 108 nA, off with VBP at VDD} 910 200 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 340 0 0 {name=Mcas_diode l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 310 0 1 {name=l73 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 820 340 0 0 {name=l74 sig_type=std_logic lab=vbpc}
