@@ -39,16 +39,29 @@ def reference():
 # Hold of a code against the slow corner's. At 1.2 V and 27 C the codes of
 # the extracted core run 17% faster at typical and 37% faster at fast than
 # at slow, so these holds stay 2.2 periods of the slowest code of a group.
-# Other processes keep the slow corner's holds.
-HOLD_SCALE = {"ss": 1.0, "tt": 0.87, "ff": 0.76}
+# The period follows the passives more than the MOS, so a crossing takes the
+# longer of its process's and its passives' holds, and any other process
+# keeps the slow corner's.
+HOLD_SCALE          = {"ss": 1.0, "tt": 0.87, "ff": 0.76}
+HOLD_SCALE_PASSIVES = {"wcs": 1.0, "typ": 0.87, "bcs": 0.76}
+
+
+def passives(header):
+    """Corner of the rppd models in a signoff header file."""
+    with open(header) as handle:
+        found = re.search(r"cornerRES\.lib\s+res_(\w+)", handle.read())
+    if not found:
+        raise SystemExit(f"no rppd corner in {header}")
+    return found.group(1)
 
 
 def hold_scale():
-    """Hold of a code at the current process against the slow corner's."""
+    """Hold of a code at the current corner against the slow corner's."""
     process = os.environ.get("SIGNOFF_PROCESS")
-    if process is None:
-        raise SystemExit("SIGNOFF_PROCESS is not set")
-    return HOLD_SCALE.get(process, 1.0)
+    header = os.environ.get("SIGNOFF_HEADER")
+    if process is None or header is None:
+        raise SystemExit("SIGNOFF_PROCESS or SIGNOFF_HEADER is not set")
+    return max(HOLD_SCALE.get(process, 1.0), HOLD_SCALE_PASSIVES.get(passives(header), 1.0))
 
 
 def report_ibias(currents):
