@@ -329,3 +329,97 @@ def test_value_at_outside_raises(moment):
     time, values = square(cycles=2)
     with pytest.raises(measure.MeasureError):
         measure.value_at(time, values, moment)
+
+
+# -----------------------------------------------------------------------------
+# Pulses against half of a moving supply
+# -----------------------------------------------------------------------------
+
+def test_pulses_known_count():
+    rises = [100 * NS, 700 * NS, 1300 * NS]
+    time, values = pulse_train(rises, [200 * NS] * 3, 2000 * NS)
+    found = measure.pulses(time, values, [HIGH] * len(time))
+    assert [rise for rise, _ in found] == pytest.approx(rises, abs=1e-12)
+    assert [fall for _, fall in found] == pytest.approx([rise + 200 * NS for rise in rises], abs=1e-12)
+    assert measure.refires(found) == 2
+    assert measure.refires(measure.pulses(time, values, [HIGH] * len(time), start=600 * NS)) == 1
+    assert measure.refires([]) == 0
+
+
+@pytest.mark.parametrize("widths", [(30 * NS, 600 * NS), (600 * NS, 30 * NS)])
+def test_pulses_unequal_both_orders(widths):
+    rises = [100 * NS, 1000 * NS]
+    time, values = pulse_train(rises, widths, 2000 * NS)
+    found = measure.pulses(time, values, [HIGH] * len(time))
+    assert len(found) == 2
+    assert [moment for pulse in found for moment in pulse] == pytest.approx(
+        [rises[0], rises[0] + widths[0], rises[1], rises[1] + widths[1]], abs=1e-12)
+    assert measure.refires(found) == 1
+
+
+def test_pulse_against_ramping_supply():
+    # The node follows a supply that ramps from 0 to 1.2 V over 2 us and lets
+    # go at 1 us, when the supply is only 0.6 V: against half of the final
+    # supply there is no pulse, against half of the moment's supply one.
+    ramp, release = 2000 * NS, 1000 * NS
+    time = sorted({moment * 5 * NS for moment in range(601)} | {release + EDGE})
+    supply = [HIGH * min(moment / ramp, 1.0) for moment in time]
+    values = [level if moment < release else level * max(0.0, 1 - (moment - release) / EDGE)
+              for moment, level in zip(time, supply)]
+    assert measure.crossings(time, values, HIGH / 2, "rise") == []
+    found = measure.pulses(time, values, supply)
+    assert len(found) == 1
+    assert found[0][0] == pytest.approx(0.0, abs=1e-12)
+    assert found[0][1] == pytest.approx(release + EDGE / 2, abs=1e-12)
+
+
+def test_pulse_still_high_and_chatter():
+    time = [moment * NS for moment in range(12)]
+    values = [0.0, 0.0, 0.55, 0.65, 0.57, 0.63, 0.9, 1.2, 0.65, 0.55, 0.62, 1.2]
+    found = measure.pulses(time, values, [HIGH] * len(time))
+    assert found == [(pytest.approx(4.5 * NS, rel=1e-9), None)]
+    assert measure.refires(found) == 0
+    assert len(measure.pulses(time, values, [HIGH] * len(time), hysteresis=0.0)) == 3
+    # high at the start of the window
+    assert measure.pulses(time, values, [HIGH] * len(time), start=7 * NS) == [(7 * NS, None)]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda time, values, supply: (time, values, supply[:-1]),          "supply has"),
+    (lambda time, values, supply: (time, values[:-1], supply),          "values has"),
+    (lambda time, values, supply: (time, values, HIGH),                 "supply must be a waveform"),
+    (lambda time, values, supply: (time, values, [0.0] * len(supply)),  "never rises above 0"),
+    (lambda time, values, supply: ([], [], []),                         "two samples"),
+    (lambda time, values, supply: (time, values[:3] + [float("nan")] + values[4:], supply), "finite"),
+    (lambda time, values, supply: (time, values, supply[:3] + [float("inf")] + supply[4:]), "finite"),
+    (lambda time, values, supply: (time[::-1], values, supply),         "backwards"),
+])
+def test_pulses_bad_input_raises(change, message):
+    time, values = square(cycles=3)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.pulses(*change(time, values, [HIGH] * len(time)))
+
+
+def test_pulses_bad_settings_raise():
+    time, values = square(cycles=3)
+    supply = [HIGH] * len(time)
+    with pytest.raises(measure.MeasureError, match="outside the data"):
+        measure.pulses(time, values, supply, 0.0, time[-1] + NS)
+    with pytest.raises(measure.MeasureError, match="fraction"):
+        measure.pulses(time, values, supply, fraction=1.5)
+    with pytest.raises(measure.MeasureError, match="hysteresis"):
+        measure.pulses(time, values, supply, hysteresis=-0.1)
+    with pytest.raises(measure.MeasureError, match="pulses must be a list"):
+        measure.refires(None)
+
+
+def test_pulses_from_garbled_files(tmp_path):
+    # a file without the boost column, and a file cut in mid-row
+    path = tmp_path / "boost.txt"
+    write_wrdata(path, *square(cycles=2), name="v(vdd)")
+    columns = measure.read_columns(path)
+    with pytest.raises(measure.MeasureError, match="no column 'boost'"):
+        measure.column(columns, "boost")
+    path.write_text(path.read_text() + " 1.0e-6\n")
+    with pytest.raises(measure.MeasureError, match="expected 2 fields"):
+        measure.read_columns(path)

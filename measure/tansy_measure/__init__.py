@@ -3,6 +3,7 @@
 # =============================================================================
 
 from .errors import MeasureError
+from .pulses import pulses, refires
 from .timing import (
     crossings,
     frequency,
@@ -23,7 +24,9 @@ __all__ = [
     "last_period",
     "mean_between",
     "periods",
+    "pulses",
     "read_columns",
+    "refires",
     "rising_edges",
     "value_at",
     "worst_deviation",

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The `tansy_measure` package reads the waveform files written by the oscillator testbenches and finds edge times, periods, frequencies and window averages. Every bench post-processing script imports it, so edges and periods are found in one place only. It uses the Python 3.11 standard library and nothing else.
+The `tansy_measure` package reads the waveform files written by the oscillator testbenches and finds edge times, periods, frequencies, window averages and pulses against a moving supply. Every bench post-processing script imports it, so edges and periods are found in one place only. It uses the Python 3.11 standard library and nothing else.
 
 A bench writes its waveforms with `wrdata` after `set wr_singlescale` and `set wr_vecnames`. The first line holds the column names and every further line holds one time point, with the time first. Names are folded to lower case. A lookup by name accepts either form that ngspice writes, so `clk` finds `v(clk)` and `i(vdd)` finds `vdd#branch`.
 
@@ -22,12 +22,16 @@ The package exports the functions below. Times are in seconds, and levels are in
 | `worst_deviation(periods, reference)` | `(index, deviation)` of the period farthest from `reference`, as a signed fraction |
 | `mean_between(time, values, start, stop)` | trapezoid time average, interpolated at both ends |
 | `value_at(time, values, moment)` | value at one moment, interpolated linearly |
+| `pulses(time, values, supply, start=None, stop=None, fraction=0.5, hysteresis=None)` | `(rise, fall)` of each pulse above `fraction` times the supply of each moment inside the window, `fall` `None` for a pulse still high at `stop` |
+| `refires(pulses)` | number of pulses after the first |
 
 A window given as `None` extends to that end of the data. Edges that lie exactly on a window limit are inside the window.
 
 ## 3 Edge detection
 
 An edge is counted when the signal passes from below a band around the level to above it (or the reverse for a falling edge). The band is `hysteresis` wide and centred on the level. It defaults to 10 % of the peak-to-peak swing of the waveform, and `hysteresis=0.0` gives a bare level crossing. The edge time is the last crossing of the level itself before the signal leaves the band, interpolated linearly between samples. Chatter inside the band is therefore counted once, and a signal that only touches the level gives no edge.
+
+A pulse is found the same way against a level that moves with the supply: `supply` is a waveform on the same time base as the signal, and the level at each sample is `fraction` times the supply there, so a node that rises with a supply ramp is judged against the supply of that moment rather than the final one. The band is `hysteresis` wide in the unit of the signal and defaults to 10 % of the highest supply in the window. A signal already above the band at the window start gives a pulse that rises at the start.
 
 The worst deviation does not depend on the order of the periods. Two deviations of equal magnitude go to the longer period, and the index points to the first occurrence of the worst value.
 
@@ -45,7 +49,7 @@ Every failure raises `MeasureError`, a subclass of `ValueError`. File errors nam
 
 A repeated time is accepted, because ngspice can write a breakpoint twice. A step at such a point gives a crossing at that time.
 
-The measurements fail on a window that is empty or extends beyond the data, on a window without a rising edge, and on fewer whole periods than `min_periods`.
+The measurements fail on a window that is empty or extends beyond the data, on a window without a rising edge, and on fewer whole periods than `min_periods`. `pulses` also fails on a supply that is not a waveform of the same length, holds a value that is not finite or never rises above 0 in the window, and on a fraction outside 0 to 1.
 
 ## 5 Command line
 
