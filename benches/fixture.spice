@@ -3,13 +3,14 @@
 * ============================================================================
 
 * IBIAS sink of kit NMOS, EN and TRIM through 2 kohm, CLK into a kit buffer
-* and 20 fF. The reference current and its rise time are parameters.
+* and 20 fF. The reference current, its rise time and the moment at which
+* it starts (delay, 0 by default) are parameters.
 
 .subckt tansy_fixture vdd vss en_drive trim4_drive trim3_drive trim2_drive
-+                     trim1_drive trim0_drive clk reference=1u rise=1n
++                     trim1_drive trim0_drive clk reference=1u rise=1n delay=0
 
 * reference sink
-xsink  ibias vss tansy_sink reference={reference} rise={rise}
+xsink  ibias vss tansy_sink reference={reference} rise={rise} delay={delay}
 
 * source resistance
 ren    en_drive    en    2k
@@ -37,11 +38,13 @@ cload   clk vss 20f
 * the cascodes take the pin's swing. Within 1% of the reference from 0.3 to
 * 1.0 V at tt, ss and ff, -40 to 85 C. vsink measures the current delivered.
 * mm_ok=0 keeps the sink out of the macro's mismatch draw, because a bench
-* reference does not share the macro's device mismatch.
+* reference does not share the macro's device mismatch. Both reference
+* sources stay at 0 until delay and then rise over rise; with the default
+* delay of 0 the repeated first point leaves them as they were.
 
-.subckt tansy_sink ibias vss reference=1u rise=1n
-iref_source  vss ref_d pwl(0 0 {rise} {reference})
-icas_source  vss cas   pwl(0 0 {rise} {reference})
+.subckt tansy_sink ibias vss reference=1u rise=1n delay=0
+iref_source  vss ref_d pwl(0 0 {delay} 0 {delay+rise} {reference})
+icas_source  vss cas   pwl(0 0 {delay} 0 {delay+rise} {reference})
 xref_c       ref_d cas ref_x vss    sg13_lv_nmos w=4u l=4u ng=1 m=1 mm_ok=0
 xref_m       ref_x ref_d vss vss    sg13_lv_nmos w=2u l=8u ng=1 m=1 mm_ok=0
 xcas_bias    cas cas vss vss        sg13_lv_nmos w=0.6u l=8u ng=1 m=1 mm_ok=0
