@@ -1,4 +1,5 @@
-* startup.sp   Start-up after EN steps, supply ramps and EN drops
+* startup.sp   Start-up after EN steps, supply ramps, EN drops, a low IBIAS
+*              and a late IBIAS
 
 .include $ROOT/spice/tansy.spice
 .include $ROOT/benches/fixture.spice
@@ -9,10 +10,17 @@
 * A step case holds the supply at {vdd} and pulls EN low until en_at. A ramp
 * case sets supply_start to 0, and with en_low at 0 EN stays tied to the
 * supply through the fixture's 2 kohm while both ramp over supply_rise.
+* ibias_scale sets the sink's reference against the corner's iref, and
+* ibias_at the moment at which it starts. ramps=0 leaves out the supply
+* ramps, and ibias_cases=0 the low and late IBIAS cases.
 
 .param code         = 0
 .param ramps        = 1
 .csparam ramps      = {ramps}
+.param ibias_cases  = 1
+.csparam ibias_cases = {ibias_cases}
+.param ibias_scale  = 1
+.param ibias_at     = 0
 .param supply_start = {vdd}
 .param supply_rise  = 1n
 .param en_low       = {vdd}
@@ -44,7 +52,8 @@ et2  t2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
 et1  t1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
 et0  t0 0 vdd 0 {code-2*floor(code/2)}
 
-xfix vdd vss en_drive t4 t3 t2 t1 t0 clk tansy_fixture reference={iref} rise={supply_rise}
+xfix vdd vss en_drive t4 t3 t2 t1 t0 clk tansy_fixture reference={iref*ibias_scale} rise={supply_rise}
++    delay={ibias_at}
 
 * resistor probe, same corner, ideal 1 uA
 iprobe vss rprobe 1u
@@ -52,6 +61,7 @@ xprobe rprobe vss tansy_rref
 
 .save v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp)
 +     v(xfix.xdut.xcore.xdac_vbpc) v(xfix.xdut.xcore.xdac_boost) i(v.xfix.xsink.vsink) v(rprobe)
++     @i.xfix.xsink.iref_source[current]
 
 * ----------------------------------------------------------------------------
 * Runs
@@ -77,6 +87,25 @@ reset
 tran 2n 21.45u 0 2n
 rusage trantime
 wrdata startup_code0.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac_vbpc) v(xfix.xdut.xcore.xdac_boost) i(v.xfix.xsink.vsink) v(rprobe)
+
+* EN step, code 0, IBIAS at 0.7 times iref from the start. Both IBIAS
+* cases end at 8 us, before the first drop of EN at drop1.
+if ibias_cases > 0
+alterparam ibias_scale=0.7
+reset
+tran 2n 8u 0 2n
+rusage trantime
+wrdata low.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac_vbpc) v(xfix.xdut.xcore.xdac_boost) i(v.xfix.xsink.vsink) v(rprobe)
+
+* EN step, code 0, nominal IBIAS from 2 us after the EN step at en_at
+alterparam ibias_scale=1
+alterparam ibias_at=2.2u
+reset
+tran 2n 8u 0 2n
+rusage trantime
+wrdata late.txt v(vdd) v(clk) v(xfix.en) v(xfix.xdut.vref) v(xfix.xdut.xcore.vbp) v(xfix.xdut.xcore.xdac_vbpc) v(xfix.xdut.xcore.xdac_boost) i(v.xfix.xsink.vsink) v(rprobe) @i.xfix.xsink.iref_source[current]
+alterparam ibias_at=0
+end
 
 * supply ramps, code 0
 if ramps > 0
