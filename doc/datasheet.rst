@@ -223,7 +223,8 @@ and the bench's kit buffer are their schematics.
      - 2.390% (typical, 1.32 V, 85 C)
      - extracted core
    * - First rising CLK edge after EN
-     - every corner, EN steps, drops and supply ramps
+     - every corner, EN steps and drops (supply ramps: settling and bias
+       state only, as CLK can run before the supply reaches 1.1 V)
      - at most 1.0 us
      - 0.809 us (slow)
      - extracted core
