@@ -87,7 +87,7 @@ class Run:
 
 def point_folders(root, bench, name):
     """Run folders of a bench at a crossing. signoff names them after the corner
-    and any condition that --at set (ss_low_passives_vdd_1.2_temp_27)."""
+    and any condition that --at set (ss_low_passives_temp_27.0_vdd_1.2)."""
     pattern = re.compile(re.escape(name) + r"(_(vdd|temp|iref)_[-+0-9.eE]+)*")
     return sorted(path for path in glob.glob(os.path.join(root, "*", "spec", bench, "*"))
                   if os.path.isdir(path) and pattern.fullmatch(os.path.basename(path)))
@@ -330,11 +330,13 @@ def document(root, config=CONFIG):
         f"{tree} {netlist} The start-up and leakage benches run at every crossing at its own supply "
         "and temperature, and the range bench without mismatch at the crossings that sit at 1.2 V "
         "and 27 C.")
-    complete = len(crossings) - len(not_run)
-    summary = f"Of the {len(crossings)} crossings, {complete} ran every bench that belongs to them."
-    if not_run:
-        summary += " These did not: " + words(f"{name} ({words(missing)} not run)"
-                                              for name, missing in not_run.items()) + "."
+    nothing = [corner["name"] for corner in crossings if not_run.get(corner["name"]) == benches(corner)]
+    partly = {name: missing for name, missing in not_run.items() if name not in nothing}
+    summary = f"Of the {len(crossings)} crossings, {len(crossings) - len(not_run)} ran every bench that belongs to them."
+    if nothing:
+        summary += f" No bench ran at {words(nothing)}."
+    for name, missing in partly.items():
+        summary += f" At {name}, {words(missing)} did not run."
     text += paragraph(summary)
     text += ["The crossings are listed below.", ""]
     text += table(("Crossing", "Process", "Supply", "Temperature", "Passives", "Benches"),
@@ -375,7 +377,9 @@ def document(root, config=CONFIG):
             misses.append(f"- {row.crossing}, {row.figure}: {row.reason}, missed.")
         elif row.status in ("missing", "unreadable"):
             misses.append(f"- {row.crossing}, {row.figure}: {row.status}, {row.reason}.")
-    for name, missing in not_run.items():
+    if nothing:
+        misses.append(f"- No bench ran at {words(nothing)}.")
+    for name, missing in partly.items():
         misses.append(f"- {name}: {words(missing)} not run.")
     if misses:
         text += paragraph("Every figure that missed its limit or was not given, every run that failed, "
@@ -390,8 +394,11 @@ def document(root, config=CONFIG):
     spent = cost(runs)
     if spent:
         text += heading("4 Cost", "=")
+        unpriced = sum(not all(run.values.get(key) for key in COST) for run in ran)
         text += paragraph("The simulated time and the transient CPU time that each bench printed "
-                          "(stalled attempts included) are given below.")
+                          "(stalled attempts included) are given below."
+                          + (f" {unpriced} runs that printed no CPU time are left out." if unpriced > 1 else
+                             " One run that printed no CPU time is left out." if unpriced else ""))
         text += table(("Bench", "Runs", "Simulated us a run", "CPU s a run", "Largest CPU s", "CPU minutes"),
                       spent)
         text += [""]

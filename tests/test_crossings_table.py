@@ -3,6 +3,7 @@
 # =============================================================================
 
 import os
+import shutil
 import sys
 
 import pytest
@@ -76,7 +77,7 @@ def project(tmp_path):
     for name in ("ss_bcs_cold_low", "tt_low_passives"):
         write_run(root, "bias", "startup", name, ["stall_reruns = 0", *lines(STARTUP)])
         write_run(root, "bias", "leakage", name, ["stall_reruns = 0", *lines(LEAKAGE)])
-    write_run(root, "range", "range", "tt_low_passives_vdd_1.2_temp_27", ["stall_reruns = 0", *lines(RANGE)])
+    write_run(root, "range", "range", "tt_low_passives_temp_27.0_vdd_1.2", ["stall_reruns = 0", *lines(RANGE)])
     return config, root
 
 
@@ -114,7 +115,7 @@ def test_known_figures_are_judged(project):
 def test_limits_are_inclusive(project):
     config, root = project
     replace(root, "startup", "ss_bcs_cold_low", lines(STARTUP | {"first_edge_us": 1.0, "boost_refires": 1}))
-    replace(root, "range", "tt_low_passives_vdd_1.2_temp_27",
+    replace(root, "range", "tt_low_passives_temp_27.0_vdd_1.2",
             lines(RANGE | {"f_code1_mhz": 2.0, "f_code30_mhz": 1.9999}), group="range")
     found = status(config, root)
     assert found[("ss_bcs_cold_low", "startup.first_edge_us")][1] == "met"
@@ -129,8 +130,17 @@ def test_document_names_commit_core_and_crossings(project):
     document = text(config, root)
     assert "on commit a39528f. The tree was clean." in document
     assert "Every figure comes from the extracted core" in document
-    assert "Of the 3 crossings, 2 ran every bench that belongs to them. These did not: ss_bcs (startup and leakage not run)." in document
-    assert "- ss_bcs: startup and leakage not run." in document
+    assert "Of the 3 crossings, 2 ran every bench that belongs to them. No bench ran at ss_bcs." in document
+    assert "- No bench ran at ss_bcs." in document
+
+
+def test_crossing_with_some_benches_is_named(project):
+    config, root = project
+    shutil.rmtree(root / "range")
+    document = text(config, root)
+    assert "Of the 3 crossings, 1 ran every bench that belongs to them." in document
+    assert "At tt_low_passives, range did not run." in document
+    assert "- tt_low_passives: range not run." in document
 
 
 def test_dirty_tree_is_named(project):
@@ -209,6 +219,22 @@ def test_failed_run_is_failed_with_its_reason(project):
             "(code0: 3 rising CLK edges after EN, too few to judge settling).") in text(config, root)
 
 
+def test_failed_range_run_at_its_conditions(project):
+    config, root = project
+    replace(root, "range", "tt_low_passives_temp_27.0_vdd_1.2",
+            ["stall_reruns = 0", "Traceback (most recent call last):",
+             '  File "benches/range.py", line 36, in <module>',
+             "tansy_measure.errors.MeasureError: one rising edge in the window, no whole period"], group="range")
+    (root / "range.log").write_text(
+        "range tt_low_passives temp=27.0 vdd=1.2: the command of bench range exited with 1: "
+        "tansy_measure.errors.MeasureError: one rising edge in the window, no whole period; see x/command.log\n")
+    found = status(config, root)
+    for figure in ("f_code1_mhz", "f_code30_mhz", "max_step_pct"):
+        assert found[("tt_low_passives", f"range.{figure}")] == ("", "failed")
+    assert ("- tt_low_passives, range: the run failed, so none of its figures is judged "
+            "(tansy_measure.errors.MeasureError: one rising edge in the window, no whole period).") in text(config, root)
+
+
 def test_run_that_signoff_failed_is_failed_even_with_its_figures(project):
     config, root = project
     (root / "bias.log").write_text("leakage ss_bcs_cold_low: the command of bench leakage never read "
@@ -246,7 +272,7 @@ def test_worst_of_a_figure_printed_twice(project, order):
 @pytest.mark.parametrize("order", [(2.1, 1.95), (1.95, 2.1)])
 def test_worst_of_a_lower_bound_over_two_runs(project, order):
     config, root = project
-    replace(root, "range", "tt_low_passives_vdd_1.2_temp_27", lines(RANGE | {"f_code30_mhz": order[0]}), group="range")
+    replace(root, "range", "tt_low_passives_temp_27.0_vdd_1.2", lines(RANGE | {"f_code30_mhz": order[0]}), group="range")
     write_run(root, "range", "range", "tt_low_passives", lines(RANGE | {"f_code30_mhz": order[1]}))
     assert status(config, root)[("tt_low_passives", "range.f_code30_mhz")] == ("1.95 MHz", "MISSED")
 
