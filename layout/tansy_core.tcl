@@ -108,7 +108,7 @@ row [list p vdd {dac_Men_p dac_Mtrim4_p dac_Mtrim3_p dac_Mtrim2_p dac_Mtrim1_p d
                  dac_Mhold dac_Mdump4 dac_Mdump3 dac_Mdump2 dac_Mdump1 dac_Mdump0
                  dac_Msel4 dac_Msel3 dac_Msel2 dac_Msel1 dac_Msel0}] \
     [list n vss {dac_Men_n dac_Mtrim4_n dac_Mtrim3_n dac_Mtrim2_n dac_Mtrim1_n dac_Mtrim0_n
-                 dac_Mpin_a dac_Mpin_b dac_Mcas_diode dac_Mcas_clamp}]
+                 dac_Mpin_a dac_Mpin_b dac_Mpin_run dac_Mpin_start dac_Mcas_diode dac_Mcas_clamp}]
 
 # unit array: L40, L20 and L10 groups between dummy rows
 row [list p vdd [dummy_row 40 5]]
@@ -123,11 +123,20 @@ foreach line [centroid 10 10 8 {dac_Mdiode 28 dac_Mref 28 dac_Mbase 20 dac_Mcas_
 }
 row [list p vdd [dummy_row 10 12]]
 
-# start-up detector and boost
-row [list p vdd {dac_Msense dac_Marm dac_Mnand_pa dac_Mnand_pb dac_Mboost_p}] \
-    [list n vss {dac_Mlevel dac_Mnand_na dac_Mnand_nb dac_Mboost_n dac_Mboost dac_Mbpc_clamp
-                 dac_Mvref_clear}] \
-    [list c vdd {dac_Carm}]
+# start-up: start diode, reference copy and ratioed boost
+row [list p vdd {dac_Mstart.1 dac_Mstart.2 dac_Mcopy dac_Mstart_hold dac_Mnand_pa dac_Mnand_pb dac_Mboost_p}] \
+    [list n vss [concat {dac_Mcopy_diode.1 dac_Mcopy_diode.2 dac_Mcopy_diode.3} \
+                 [lmap unit {1 2 3 4 5 6 7 8 9 10 11 12} {string cat dac_Mboost. $unit}] \
+                 {dac_Mboost_on dac_Mnand_na dac_Mnand_nb dac_Mboost_n dac_Mbpc_clamp dac_Mvref_clear}]] \
+    [list c vdd {dac_Cpower}]
+
+# trip detector, one-shot latch and guard, each detector device beside the
+# next to keep det and its sense drain short
+row [list p vdd [concat [lmap unit {1 2 3 4 5 6 7 8 9 10 11 12 13 14} {string cat dac_Msense. $unit}] \
+                 {dac_Msense_cas dac_Msense_onp dac_Mkeep dac_Mdet_p dac_Mguard_tail}]] \
+    [list p dac_guard_s {dac_Mguard_a dac_Mguard_b}] \
+    [list n vss {dac_Msense_clear dac_Msense_on dac_Mtrip dac_Mclear dac_Mdet_n dac_Mguard_md dac_Mguard_m
+                 dac_Mguard_clamp}]
 
 # latch input delays, one row each, every stage beside the next
 foreach side {set reset} {
@@ -162,6 +171,7 @@ set ports {vdd vss ibias en trim4 trim3 trim2 trim1 trim0 clk vref}
 # Analog nets keep their tracks next to their rows, behind the supply
 # tracks, and their spines away from the logic.
 set analog {ibias vbp vref ramp1 ramp2 set_n reset_n dac_det dac_vbpc dac_sum dac_diode_d dac_ref_d dac_pin_x
+            dac_pin_y dac_vbs dac_copy dac_boost_x dac_sense dac_sense_out dac_guard_s dac_guard_m dac_guard
             dac_bit4_d dac_bit3_d dac_bit2_d dac_bit1_d dac_bit0_d dac_steer1 dac_steer2}
 
 build $ports $analog

@@ -107,7 +107,7 @@ C {lab_pin.sym} 440 820 0 1 {name=l55 sig_type=std_logic lab=diode_d}
 C {lab_pin.sym} 440 850 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {low-voltage cascode, keeps Vds equal to the units} 490 880 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1020 0 0 {name=Mpin_a l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 990 0 1 {name=l57 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 440 990 0 1 {name=l57 sig_type=std_logic lab=pin_y}
 C {lab_pin.sym} 400 1020 0 0 {name=l58 sig_type=std_logic lab=en}
 C {lab_pin.sym} 440 1050 0 1 {name=l59 sig_type=std_logic lab=pin_x}
 C {lab_pin.sym} 440 1020 0 1 {name=l60 sig_type=std_logic lab=vss}
@@ -244,27 +244,9 @@ C {lab_pin.sym} 3340 850 0 0 {name=l278 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 3380 820 0 1 {name=l279 sig_type=std_logic lab=steer2}
 C {lab_pin.sym} 3380 850 0 1 {name=l280 sig_type=std_logic lab=vdd}
 T {ramp sees this drain directly} 3430 880 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3360 1020 0 0 {name=Msense l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3380 1050 0 1 {name=l281 sig_type=std_logic lab=det}
-C {lab_pin.sym} 3340 1020 0 0 {name=l282 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 3380 990 0 1 {name=l283 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3380 1020 0 1 {name=l284 sig_type=std_logic lab=vdd}
-T {small copy, short gate keeps det fast} 3430 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 1190 0 0 {name=Mlevel l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3380 1160 0 1 {name=l285 sig_type=std_logic lab=det}
-C {lab_pin.sym} 3340 1190 0 0 {name=l286 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 3380 1220 0 1 {name=l287 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3380 1190 0 1 {name=l288 sig_type=std_logic lab=vss}
-T {wins once VREF nears its level} 3430 1220 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3780 0 0 0 {name=Marm l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3800 30 0 1 {name=l289 sig_type=std_logic lab=det}
-C {lab_pin.sym} 3760 0 0 0 {name=l290 sig_type=std_logic lab=en}
-C {lab_pin.sym} 3800 -30 0 1 {name=l291 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3800 0 0 1 {name=l292 sig_type=std_logic lab=vdd}
-T {arms the boost while disabled} 3850 30 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3780 170 0 0 {name=Mnand_pa l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3800 200 0 1 {name=l293 sig_type=std_logic lab=boost_n}
-C {lab_pin.sym} 3760 170 0 0 {name=l294 sig_type=std_logic lab=det}
+C {lab_pin.sym} 3760 170 0 0 {name=l294 sig_type=std_logic lab=det_n}
 C {lab_pin.sym} 3800 140 0 1 {name=l295 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3800 170 0 1 {name=l296 sig_type=std_logic lab=vdd}
 T {minimum, leakage} 3850 200 0 0 0.18 0.18 {}
@@ -276,7 +258,7 @@ C {lab_pin.sym} 3800 340 0 1 {name=l300 sig_type=std_logic lab=vdd}
 T {minimum, leakage} 3850 370 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3780 510 0 0 {name=Mnand_na l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3800 480 0 1 {name=l301 sig_type=std_logic lab=boost_n}
-C {lab_pin.sym} 3760 510 0 0 {name=l302 sig_type=std_logic lab=det}
+C {lab_pin.sym} 3760 510 0 0 {name=l302 sig_type=std_logic lab=det_n}
 C {lab_pin.sym} 3800 540 0 1 {name=l303 sig_type=std_logic lab=nand_x}
 C {lab_pin.sym} 3800 510 0 1 {name=l304 sig_type=std_logic lab=vss}
 T {stack, off at EN low} 3850 540 0 0 0.18 0.18 {}
@@ -298,12 +280,6 @@ C {lab_pin.sym} 3760 1020 0 0 {name=l314 sig_type=std_logic lab=boost_n}
 C {lab_pin.sym} 3800 1050 0 1 {name=l315 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3800 1020 0 1 {name=l316 sig_type=std_logic lab=vss}
 T {minimum, leakage} 3850 1050 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3780 1190 0 0 {name=Mboost l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3800 1160 0 1 {name=l317 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 3760 1190 0 0 {name=l318 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 3800 1220 0 1 {name=l319 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3800 1190 0 1 {name=l320 sig_type=std_logic lab=vss}
-T {about 2.5 uA, slow enough to stop on the level before VBP undershoots} 3850 1220 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 0 0 0 {name=Mdump4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 30 0 1 {name=l400 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4180 0 0 0 {name=l401 sig_type=std_logic lab=trim4}
@@ -340,13 +316,157 @@ C {lab_pin.sym} 3760 1360 0 0 {name=l322 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 3800 1390 0 1 {name=l323 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3800 1360 0 1 {name=l324 sig_type=std_logic lab=vss}
 T {VBPC to VSS while boosting, cascodes stay on} 3850 1390 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 3780 1530 0 0 {name=Carm model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 3780 1500 0 1 {name=l325 sig_type=std_logic lab=det}
-C {lab_pin.sym} 3780 1560 0 1 {name=l326 sig_type=std_logic lab=vdd}
-T {10 fF, det follows a supply ramp with EN already high} 3850 1560 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3780 1700 0 0 {name=Mvref_clear l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3800 1670 0 1 {name=l420 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 3760 1700 0 0 {name=l421 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 3800 1730 0 1 {name=l422 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3800 1700 0 1 {name=l423 sig_type=std_logic lab=vss}
 T {VREF to VSS while EN is low, so det arms again after a short drop} 3850 1730 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 0 0 0 {name=Mpin_run l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 -30 0 1 {name=l601 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 4680 0 0 0 {name=l602 sig_type=std_logic lab=boost_n}
+C {lab_pin.sym} 4720 30 0 1 {name=l603 sig_type=std_logic lab=pin_y}
+C {lab_pin.sym} 4720 0 0 1 {name=l604 sig_type=std_logic lab=vss}
+T {IBIAS to VBP once the boost ends} 4770 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 170 0 0 {name=Mpin_start l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 140 0 1 {name=l605 sig_type=std_logic lab=vbs}
+C {lab_pin.sym} 4680 170 0 0 {name=l606 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 4720 200 0 1 {name=l607 sig_type=std_logic lab=pin_y}
+C {lab_pin.sym} 4720 170 0 1 {name=l608 sig_type=std_logic lab=vss}
+T {IBIAS to the start diode while boosting} 4770 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 340 0 0 {name=Mstart l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4720 370 0 1 {name=l609 sig_type=std_logic lab=vbs}
+C {lab_pin.sym} 4680 340 0 0 {name=l610 sig_type=std_logic lab=vbs}
+C {lab_pin.sym} 4720 310 0 1 {name=l611 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 340 0 1 {name=l612 sig_type=std_logic lab=vdd}
+T {start diode, input diode's density, small gate} 4770 370 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 510 0 0 {name=Mstart_hold l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4720 540 0 1 {name=l613 sig_type=std_logic lab=vbs}
+C {lab_pin.sym} 4680 510 0 0 {name=l614 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 4720 480 0 1 {name=l615 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 510 0 1 {name=l616 sig_type=std_logic lab=vdd}
+T {start diode off outside the boost} 4770 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 680 0 0 {name=Mcopy l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4720 710 0 1 {name=l617 sig_type=std_logic lab=copy}
+C {lab_pin.sym} 4680 680 0 0 {name=l618 sig_type=std_logic lab=vbs}
+C {lab_pin.sym} 4720 650 0 1 {name=l619 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 680 0 1 {name=l620 sig_type=std_logic lab=vdd}
+T {IBIAS/2, only while boosting} 4770 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 850 0 0 {name=Mcopy_diode l=1u w=1.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 820 0 1 {name=l621 sig_type=std_logic lab=copy}
+C {lab_pin.sym} 4680 850 0 0 {name=l622 sig_type=std_logic lab=copy}
+C {lab_pin.sym} 4720 880 0 1 {name=l623 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 850 0 1 {name=l624 sig_type=std_logic lab=vss}
+T {three units of 0.5/1 for trip and boost} 4770 880 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1020 0 0 {name=Mtrip l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 990 0 1 {name=l625 sig_type=std_logic lab=det}
+C {lab_pin.sym} 4680 1020 0 0 {name=l626 sig_type=std_logic lab=copy}
+C {lab_pin.sym} 4720 1050 0 1 {name=l627 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 1020 0 1 {name=l628 sig_type=std_logic lab=vss}
+T {one unit, IBIAS/6, trips at 1/3 of the mirror} 4770 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1190 0 0 {name=Mboost l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 1160 0 1 {name=l629 sig_type=std_logic lab=boost_x}
+C {lab_pin.sym} 4680 1190 0 0 {name=l630 sig_type=std_logic lab=copy}
+C {lab_pin.sym} 4720 1220 0 1 {name=l631 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 1190 0 1 {name=l632 sig_type=std_logic lab=vss}
+T {4 IBIAS, bounds the overshoot, zero without IBIAS} 4770 1220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1360 0 0 {name=Mboost_on l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 1330 0 1 {name=l633 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 4680 1360 0 0 {name=l634 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 4720 1390 0 1 {name=l635 sig_type=std_logic lab=boost_x}
+C {lab_pin.sym} 4720 1360 0 1 {name=l636 sig_type=std_logic lab=vss}
+T {boost switch} 4770 1390 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 1530 0 0 {name=Msense l=10u w=4.2u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4720 1560 0 1 {name=l637 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 4680 1530 0 0 {name=l638 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 4720 1500 0 1 {name=l639 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 1530 0 1 {name=l640 sig_type=std_logic lab=vdd}
+T {half the mirror, units of the DAC} 4770 1560 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 1700 0 0 {name=Msense_cas l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4720 1730 0 1 {name=l641 sig_type=std_logic lab=sense_out}
+C {lab_pin.sym} 4680 1700 0 0 {name=l642 sig_type=std_logic lab=copy}
+C {lab_pin.sym} 4720 1670 0 1 {name=l643 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 4720 1700 0 1 {name=l644 sig_type=std_logic lab=vdd}
+T {holds the sense drain still, det swings alone} 4770 1730 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5120 0 0 0 {name=Msense_on l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5140 -30 0 1 {name=l645 sig_type=std_logic lab=det}
+C {lab_pin.sym} 5100 0 0 0 {name=l646 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 5140 30 0 1 {name=l647 sig_type=std_logic lab=sense_out}
+C {lab_pin.sym} 5140 0 0 1 {name=l648 sig_type=std_logic lab=vss}
+T {no trip unless the boost runs} 5190 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5120 170 0 0 {name=Msense_onp l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5140 200 0 1 {name=l649 sig_type=std_logic lab=det}
+C {lab_pin.sym} 5100 170 0 0 {name=l650 sig_type=std_logic lab=boost_n}
+C {lab_pin.sym} 5140 140 0 1 {name=l651 sig_type=std_logic lab=sense_out}
+C {lab_pin.sym} 5140 170 0 1 {name=l652 sig_type=std_logic lab=vdd}
+T {passes det high at 1.1 V} 5190 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5120 340 0 0 {name=Mclear l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5140 310 0 1 {name=l653 sig_type=std_logic lab=det}
+C {lab_pin.sym} 5100 340 0 0 {name=l654 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 5140 370 0 1 {name=l655 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5140 340 0 1 {name=l656 sig_type=std_logic lab=vss}
+T {arms the boost while EN is low} 5190 370 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5120 510 0 0 {name=Msense_clear l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5140 480 0 1 {name=l657 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 5100 510 0 0 {name=l658 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 5140 540 0 1 {name=l659 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5140 510 0 1 {name=l660 sig_type=std_logic lab=vss}
+T {empties the sense drain, no charge onto det at EN} 5190 540 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5120 680 0 0 {name=Mdet_p l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5140 710 0 1 {name=l661 sig_type=std_logic lab=det_n}
+C {lab_pin.sym} 5100 680 0 0 {name=l662 sig_type=std_logic lab=det}
+C {lab_pin.sym} 5140 650 0 1 {name=l663 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5140 680 0 1 {name=l664 sig_type=std_logic lab=vdd}
+T {minimum, leakage} 5190 710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5120 850 0 0 {name=Mdet_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5140 820 0 1 {name=l665 sig_type=std_logic lab=det_n}
+C {lab_pin.sym} 5100 850 0 0 {name=l666 sig_type=std_logic lab=det}
+C {lab_pin.sym} 5140 880 0 1 {name=l667 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5140 850 0 1 {name=l668 sig_type=std_logic lab=vss}
+T {pulls det_n and its capacitor down fast} 5190 880 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5120 1020 0 0 {name=Mkeep l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5140 1050 0 1 {name=l669 sig_type=std_logic lab=det}
+C {lab_pin.sym} 5100 1020 0 0 {name=l670 sig_type=std_logic lab=det_n}
+C {lab_pin.sym} 5140 990 0 1 {name=l671 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5140 1020 0 1 {name=l672 sig_type=std_logic lab=vdd}
+T {holds the trip until EN falls} 5190 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5120 1190 0 0 {name=Mguard_tail l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5140 1220 0 1 {name=l673 sig_type=std_logic lab=guard_s}
+C {lab_pin.sym} 5100 1190 0 0 {name=l674 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 5140 1160 0 1 {name=l675 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5140 1190 0 1 {name=l676 sig_type=std_logic lab=vdd}
+T {one unit, 36 nA} 5190 1220 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5120 1360 0 0 {name=Mguard_a l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5140 1390 0 1 {name=l677 sig_type=std_logic lab=guard_m}
+C {lab_pin.sym} 5100 1360 0 0 {name=l678 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 5140 1330 0 1 {name=l679 sig_type=std_logic lab=guard_s}
+C {lab_pin.sym} 5140 1360 0 1 {name=l680 sig_type=std_logic lab=guard_s}
+T {wins in normal operation} 5190 1390 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5120 1530 0 0 {name=Mguard_b l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5140 1560 0 1 {name=l681 sig_type=std_logic lab=guard}
+C {lab_pin.sym} 5100 1530 0 0 {name=l682 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 5140 1500 0 1 {name=l683 sig_type=std_logic lab=guard_s}
+C {lab_pin.sym} 5140 1530 0 1 {name=l684 sig_type=std_logic lab=guard_s}
+T {wins once VBP falls below VBPC} 5190 1560 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5120 1700 0 0 {name=Mguard_md l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5140 1670 0 1 {name=l685 sig_type=std_logic lab=guard_m}
+C {lab_pin.sym} 5100 1700 0 0 {name=l686 sig_type=std_logic lab=guard_m}
+C {lab_pin.sym} 5140 1730 0 1 {name=l687 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5140 1700 0 1 {name=l688 sig_type=std_logic lab=vss}
+T {guard load} 5190 1730 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5540 0 0 0 {name=Mguard_m l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5560 -30 0 1 {name=l689 sig_type=std_logic lab=guard}
+C {lab_pin.sym} 5520 0 0 0 {name=l690 sig_type=std_logic lab=guard_m}
+C {lab_pin.sym} 5560 30 0 1 {name=l691 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5560 0 0 1 {name=l692 sig_type=std_logic lab=vss}
+T {guard load} 5610 30 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5540 170 0 0 {name=Mguard_clamp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5560 140 0 1 {name=l693 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 5520 170 0 0 {name=l694 sig_type=std_logic lab=guard}
+C {lab_pin.sym} 5560 200 0 1 {name=l695 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5560 170 0 1 {name=l696 sig_type=std_logic lab=vss}
+T {VBPC below VBP, no second state} 5610 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 5540 1870 0 0 {name=Cpower model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 5540 1840 0 1 {name=l697 sig_type=std_logic lab=det_n}
+C {lab_pin.sym} 5540 1900 0 1 {name=l698 sig_type=std_logic lab=vdd}
+T {60 fF, powers up armed with det_n high} 5610 1900 0 0 0.18 0.18 {}
