@@ -875,3 +875,96 @@ benches up to 46% slower and took 30.3 and 30.5 minutes and 204 and 212 busy
 CPU-minutes, just over the aims. The margin that a slow pass of this machine needs would take another
 cut of about a fifth of the work, in the trim search or the range bench,
 which has not been made.
+
+5 One-Shot Start-Up Boost
+=========================
+
+The boost of the drawn core ended when VREF turned on an NMOS level device
+against a small copy of the mirror current. It had no memory, so it fired
+again whenever IBIAS fell below a trip current that the NMOS threshold set,
+from 0.16 to 1.03 uA over the crossings (RV-8), and its re-firing was also
+what pulled the bias out of its second stable state (RV-1). The new boost
+has a start diode that takes IBIAS while the boost runs, a boost current
+of four times a copy of IBIAS, a trip at one third of IBIAS, a latch that
+holds the trip until EN falls, and a guard that pulls VBPC to VSS whenever
+it rises above VBP. The failures below were met while it was designed, in
+probe decks of the whole macro on the extracted core with the new devices
+edited in and estimated wiring, run in ngspice outside signoff and not
+kept, and in ``signoff sim`` startup runs on the drawn layout. Each figure
+is from the extracted core.
+
+5.1 Start diode in strong inversion
+-----------------------------------
+
+The first start diode was two of the DAC's 0.3/10 um units, which carry
+36 nA each in the input diode. With all of IBIAS in them they ran in strong
+inversion, their gate sat at 0.29 V at typical and the bench's sink had no
+headroom. The start diode is now two 1/2 um devices, at the input diode's
+current density, and its gate sits within a few millivolts of VBP's final
+value.
+
+5.2 Overshoot of a strong boost
+-------------------------------
+
+A boost of eight times IBIAS pulled VBP 92 mV below its final value at
+typical before the detector acted, and VREF rose to 0.78 V before the first
+edge. A boost of four times IBIAS bounds the mirror current at four times
+its final value, because VBP stops falling where the two are equal, and
+still brings the first edge within 0.78 us of EN at slow.
+
+5.3 Trip ratio of a narrow device
+---------------------------------
+
+A 0.15 um trip device against a 0.5 um copy diode carried 0.37 uA in place
+of 0.15 uA at fast, so the boost ended with the mirror at 1.7 times its
+final current. In this kit a narrow device does not carry its share of
+width against a wide one. The copy diode and the trip device are now units
+of 0.5/1 um, and the boost twelve fingers of 1/1 um.
+
+5.4 Trip at a supply too low to run
+-----------------------------------
+
+In supply ramps of 1 and 20 us with EN tied high, the detector node rose
+with the supply through the sense devices' leakage and the wiring's
+coupling, and the latch closed near 0.5 V, before IBIAS or the boost could
+act. With the boost spent, the bias was left in its second state, VREF at
+0.16 V with VBP at 0.19 V and VBPC at 0.63 V at slow with a 20 us ramp. The
+sense path now passes through a switch that conducts only while the boost
+is high, which stays off while the supply is too low for the boost logic
+to drive it, and a 60 fF MIM holds det_n at VDD while the supply rises, so
+the latch powers up armed.
+
+5.5 Second bias state without the boost
+---------------------------------------
+
+With VBP low, the cascode bias branch drives VBPC up to 0.6 to 0.8 V, which
+starves the cascodes of the input diode and of the VREF branch, so the
+diode cannot deliver IBIAS and VBP stays low (RV-1). A one-shot boost
+cannot be relied on to break that state. An NMOS diode from VBPC to VBP
+did not break it at slow, because its own threshold left VBPC 0.44 V above
+VBP. The guard is a PMOS pair on VBP and VBPC with a 36 nA tail from VBP,
+which drives an NMOS that pulls VBPC to VSS whenever VBPC rises above VBP.
+In normal operation VBP is 0.13 V (slow) to 0.72 V (fast) above VBPC and
+the guard's output stays at VSS. In a probe run of the 20 us ramp at slow
+it acted from about 16 to 19 us and the bias ended at the EN step's state.
+
+5.6 No boost after an EN drop
+-----------------------------
+
+After an EN drop the boost did not fire again, and the first edge came
+1.56 us after a 1 us drop at slow, with the bias state 2.7% off at fast
+after it. The drain of the sense devices had charged to VDD while the
+boost was off, and when the boost switch closed at EN its charge tripped
+the detector at once. An NMOS now empties that drain while EN is low.
+
+5.7 Delay of the detector
+-------------------------
+
+The sense devices' drain carries about 39 fF of wiring and moved with the
+detector node, so the detector took some 100 ns to trip, and the boost
+ended with the mirror at 1.6 to 2.0 times its final current. At fast
+code 31 the third period was then 1.96% short. A PMOS cascode on the sense
+drain, with its gate on the copy's NMOS diode, holds that drain still, so
+only the detector node swings. The boost now ends with the mirror at 1.4
+to 1.6 times its final current, and the third period at fast code 31 is
+within 0.9%.

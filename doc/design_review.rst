@@ -411,3 +411,77 @@ and ran no simulation. Its five findings are listed below.
      - ``tests/faults/comparator_bias_on_vbpc.patch``, caught by
        ``model_match``.
 
+
+6 Review of the Drawn Core
+==========================
+
+The landed design with the drawn core was read again as at a design
+review, with short runs of the extracted macro, and each finding below was
+seen in a run. The table gives the findings on the start-up bias, the
+crossings and the layout scripts, with their fixes and the runs that now
+cover them. The other findings of that review are listed in
+``signoff/pending`` until they are built. Design notes 5.1 to 5.7 give the
+runs behind the new boost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-8
+     - The detector compared a sense PMOS on VBP with an NMOS on VREF, so
+       the boost ended at an NMOS threshold (trip IBIAS 0.16 to 1.03 uA
+       over the crossings) and fired again whenever IBIAS fell below it.
+       At ss with bcs passives, -40 C and 1.1 V it fired every 0.29 us at
+       the nominal 1 uA.
+     - serious
+     - One-shot boost (design note 5). A start diode takes IBIAS while the
+       boost runs, the boost is four times a copy of IBIAS, the detector
+       trips when half the mirror current passes a sixth of IBIAS, and a
+       latch holds the trip until EN falls. A guard pulls VBPC to VSS
+       whenever it rises above VBP, so the bias has one stable state
+       without the boost. The scheme's review is section 7.
+     - ``startup`` at every corner prints ``boost_refires``, which the
+       project's row ``startup_boost_refires`` holds at 0, with the cases
+       ``low`` (IBIAS at 0.7 times) and ``late`` (IBIAS 2 us after EN).
+       ``make crossings`` (``doc/crossings.rst``).
+   * - RV-10
+     - ``doc/crossings.rst`` came from the first circuit's schematic and
+       crossed the passives with the MOS only at 1.2 V and 27 C.
+     - serious
+     - ``make crossings`` runs the extracted core and crosses ss, ff and
+       tt with the other passives at both temperature and supply ends, 32
+       crossings in all, with the new start-up cases.
+     - ``make crossings`` on the commit that ``doc/crossings.rst`` names.
+   * - RV-11
+     - ``layout/wires.py`` lumped each net's coupling to VDD on VSS, so a
+       supply step moved VREF by -48% and +58% in the schematic at ss,
+       -40 C against -17% and +19% with the extracted split.
+     - minor
+     - Each net's coupling to VDD stays on VDD in the wire files and in
+       the model bench's block runs. ``make test`` fails when the
+       committed wire files differ from those of the present extraction.
+     - ``make test`` (``layout/wires.py --check``),
+       ``tests/test_model_bench.py``.
+   * - RV-13
+     - ``layout/merge.py`` grouped fingers without their width and summed
+       junction areas by position, so a finger of the wrong width or one
+       drawn the other way round would be averaged out after LVS.
+       ``tansy_dac.sch`` gave the cascode bias branch as 54 nA.
+     - minor
+     - The width of a finger is in the group's key and the junctions are
+       summed by net. The branch is given as 3/28 of the diode current.
+     - ``tests/test_merge.py``. The merged netlist of the present layout
+       is unchanged by the fix.
+   * - RV-21
+     - The supply-ramp cases timed a first edge from VDD reaching 1.1 V,
+       where CLK already runs, and the datasheet listed ramps under the
+       first-edge row.
+     - minor
+     - The ramps give no first edge. Their settling and bias state still
+       count in ``settle_pct`` and ``state_pct``.
+     - ``startup`` at every corner, datasheet section 3.2.
