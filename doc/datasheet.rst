@@ -31,8 +31,9 @@ the same diode. Each half period is
 where the reference current and the supply cancel from the first term. The
 delay td, from a ramp's crossing to the steering edge, carries most of the
 remaining dependence on supply, temperature and reference current. A
-start-up boost on the bias node brings the first CLK edge within 1 us of
-EN, and ends on a level rather than after a time.
+one-shot start-up boost on the bias node brings the first CLK edge within
+1 us of EN. It ends when the mirror current reaches a third of the
+reference, and it does not fire again until EN falls.
 
 The trim controller counts the oscillator's rising edges over 32 periods
 of a 1 MHz tester clock and finds the code by successive approximation,
@@ -453,11 +454,22 @@ among them the Monte Carlo of section 8.
 -----------------------
 
 With EN low, IBIAS is cut, both capacitors are shorted, VREF is held at VSS
-and CLK is low. When EN rises, the boost pulls VBP down until VREF turns on
-a level device against a small copy of the mirror current, capacitor 1
-ramps first, and CLK rises when it crosses VREF. The first edge and the
-settling of the periods after it are in section 3.2. EN may drop for as
-short as 50 ns and rise again, and the start-up repeats.
+and CLK is low. When EN rises, IBIAS flows into a small start diode, and a
+copy of it sets a boost current of four times IBIAS that pulls VBP down.
+The boost ends when half of the mirror current passes a sixth of IBIAS,
+that is at a third of the reference, and a latch holds it off until EN
+falls again. IBIAS then flows into the input diode, capacitor 1 ramps
+first, and CLK rises when it crosses VREF. The first edge and the settling
+of the periods after it are in section 3.2. EN may drop for as short as
+50 ns and rise again, and the start-up repeats with one boost.
+
+If IBIAS arrives after EN, the boost current is zero until it does, and the
+start-up runs from its arrival. A sag of IBIAS or of the supply while the
+clock runs does not fire the boost again. Under a supply ramp with EN tied
+to the supply, the boost fires once when the supply is high enough for it
+to act. A guard pulls the cascode gate VBPC to VSS whenever it rises above
+VBP, so the bias cannot rest in the state in which VBPC starves the
+cascodes of the input diode and the VREF branch.
 
 6.2 TRIM change while CLK runs
 ------------------------------

@@ -327,8 +327,11 @@ its five findings, the fix of each and the run that covers it.
      - moderate
      - Track order by class in every channel (analog next to the row, then
        the supplies, then logic), and analog spines kept 1 um from logic
-       spines. The largest coupling from a logic net is 0.23 fF on a ramp
-       and 2.2 fF on VREF, both from EN, which is static while running.
+       spines. The largest coupling from a logic net was 0.23 fF on a ramp
+       and 2.2 fF on VREF, both from EN, which is static while running. In
+       the layout with the one-shot boost it is 0.25 fF on a ramp from EN
+       and 2.4 fF on VREF from phi2_n, which switches at every steering
+       edge.
      - ``make layout`` prints the largest logic coupling of each ramp and
        VREF. ``range`` and ``drift`` on the extracted core.
    * - FR-5

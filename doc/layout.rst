@@ -48,9 +48,14 @@ The table below lists the rows from the south edge to the north edge.
      - Unit fingers in three groups by gate length, with dummy rows
      - Common centroid, section 2
    * - Start-up
-     - Detector, boost and its clamps, VREF level and clear devices, arming
-       MIM
-     - The detector node stays short, and VREF stays at the north end
+     - Start diode, reference copy, boost and its clamps, VREF clear, the
+       MIM that powers the latch up armed
+     - The boost devices sit beside the copy that sets their current
+   * - Trip and guard
+     - The fourteen sense units of 0.3/10 um, their cascode and switches,
+       trip device, latch, and the VBPC guard
+     - The detector node stays short, because its delay sets how far the
+       boost overshoots
    * - Latch inputs
      - One row for the delay and buffers of ``set_n`` and one for
        ``reset_n``, each stage beside the next

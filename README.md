@@ -31,13 +31,13 @@ The design points that set TANSY apart are listed below.
 - Steering sits above one cascode per capacitor, so each ramp sees a cascode drain directly and keeps its headroom at 1.1 V.
 - Each DAC bit steers its current either into the sum node or to VSS, so its units never leave saturation and a code change settles within a period.
 - The comparators are two-stage amplifiers with PMOS input pairs whose n-wells are tied to their common source. Each latch input passes a delay set by a current from VBP into a small MIM, which does not follow the ramp slope and keeps every trim step below 2.3% without mismatch.
-- A start-up boost pulls VBP down until VREF, the 1:1 copy of the mirror current, turns on a level device against a small copy of that current. It ends on a level, not after a time. While it runs, an NMOS holds the cascode gate VBPC at VSS, so the input diode and the VREF branch always conduct and the bias has one stable state, whether EN steps, drops or rises with the supply. VREF is held at VSS while EN is low, so the detector arms again after a short drop.
+- A one-shot start-up boost fires once for each EN rise or supply ramp. While it runs, IBIAS flows into a small start diode at the input diode's current density, whose copy sets a boost current of four times IBIAS and a trip current. The boost pulls VBP down until half of the mirror current passes a sixth of IBIAS, so it ends at a third of the reference at every corner, and a latch then holds it off until EN falls. Without IBIAS the boost current is zero, and a dip of IBIAS or of the supply while running cannot fire it again. An NMOS holds the cascode gate VBPC at VSS while the boost runs, and a small guard pulls VBPC to VSS whenever it rises above VBP, so the bias has one stable state without help from the boost. VREF is held at VSS and the latch is cleared while EN is low, so the boost fires again after a drop as short as 50 ns.
 
 The blocks and their files are listed below.
 
 | Block | File | Contents |
 |---|---|---|
-| `tansy_dac` | `xschem/tansy_dac.sch` | input diode with low-voltage cascode, VREF copy, cascode bias, 40-unit base and 1-2-4-8-16 bits as finger devices, current-steering bit switches, steering, start-up boost with VBPC hold, enable gating |
+| `tansy_dac` | `xschem/tansy_dac.sch` | input diode with low-voltage cascode, VREF copy, cascode bias, 40-unit base and 1-2-4-8-16 bits as finger devices, current-steering bit switches, steering, one-shot start-up boost with start diode and trip latch, VBPC guard, enable gating |
 | `tansy_comp` | `xschem/tansy_comp.sch` | PMOS-input first stage, NMOS common-source second stage |
 | `tansy_ramp` | `xschem/tansy_ramp.sch` | two cap_cmim of 17.6 um square, NMOS reset switches |
 | `tansy_latch` | `xschem/tansy_latch.sch` | current-set delay and buffer on each input, SR latch, make-before-break steering phases, reset drive, CLK buffer |
@@ -53,7 +53,7 @@ The datasheet is `doc/datasheet.rst`.
 
 The core is drawn in Magic by `layout/tansy_core.tcl`, which places the kit's device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`) from one device file a block (`layout/tansy_dac.tcl`, `tansy_comp.tcl`, `tansy_ramp.tcl`, `tansy_latch.tcl`) and wires them with the steps in `layout/draw.tcl`. Devices sit in rows with a tap strip each. Every terminal rises or drops on Metal2 to a Metal3 track of its net in the channel above or below its row, and a net that leaves its channel has a Metal4 spine over its own devices. The DAC mirror is an array of 0.3 um unit fingers in three groups by gate length, each filled in point-symmetric pairs with dummies around it, and the comparators are mirror images about the axis that the capacitors share. `doc/layout.rst` gives the floorplan and the matching plan, and section 4 of `doc/design_review.rst` its review. The resistor is not drawn.
 
-The core measures 210.5 by 250.2 um (52,676 um², the `tansy_core.area_um2` figure of the CI run below). `make layout` writes the GDS, the netlist for LVS, Magic's extraction through `signoff extract` and the netlist that the rows simulate, all under `build/`. Magic extracts 300 devices, with every unit finger and dummy on its own. `layout/merge.py` writes each group of parallel fingers as one device of the whole width, as the schematic draws it, drops the dummies and keeps all 816 wire capacitors, so the simulated core has the schematic's 134 MOS and 5 MIMs. A simulated microsecond of it costs about a quarter more than one of the first circuit's schematic (design note 3.4). `make layout` also prints the wiring of the ramps and VREF and their largest coupling from a logic net (`layout/parasitics.py`). In the build of the CI run below the ramps carried 16.4 and 20.0 fF and VREF 18.3 fF, and the largest coupling from a logic net was 0.23 fF on a ramp and 2.2 fF on VREF, both from EN, which is static while the oscillator runs.
+The core measures 212.6 by 270.9 um (57,597 um², the `tansy_core.area_um2` figure of the CI run below). `make layout` writes the GDS, the netlist for LVS, Magic's extraction through `signoff extract` and the netlist that the rows simulate, all under `build/`. Magic extracts 347 devices, with every unit finger and dummy on its own. `layout/merge.py` writes each group of parallel fingers of one width as one device of the whole width, as the schematic draws it, drops the dummies and keeps all 989 wire capacitors, so the simulated core has the schematic's 154 MOS and 5 MIMs. A simulated microsecond of it costs about a quarter more than one of the first circuit's schematic (design note 3.4). `make layout` also prints the wiring of the ramps and VREF and their largest coupling from a logic net (`layout/parasitics.py`). In the build of the CI run below the ramps carried 16.4 and 20.0 fF and VREF 23.8 fF. The largest coupling from a logic net was 0.25 fF on a ramp, from EN, which is static while the oscillator runs, and 2.4 fF on VREF, from phi2_n, which switches at every steering edge. The schematic's wire loads in `spice/wires/` are written from this extraction by `make wires`, and `make test` fails when they differ from it.
 
 ![Core layout, drawn by layout/png.py (make layout-png) from the GDS of make layout](doc/layout.png)
 
