@@ -422,9 +422,9 @@ The landed design with the drawn core was read again as at a design
 review, with short runs of the extracted macro, and each finding below was
 seen in a run. The table gives the findings on the start-up bias, the
 crossings and the layout scripts, with their fixes and the runs that now
-cover them. The other findings of that review are listed in
-``signoff/pending`` until they are built. Design notes 5.1 to 5.7 give the
-runs behind the new boost.
+cover them. The other findings of that review (RV-9, RV-12, RV-14 to RV-20,
+RV-22 and RV-23) are not fixed yet and are not in this table. Design notes
+5.1 to 5.7 give the runs behind the new boost.
 
 .. list-table::
    :header-rows: 1
