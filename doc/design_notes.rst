@@ -968,3 +968,16 @@ drain, with its gate on the copy's NMOS diode, holds that drain still, so
 only the detector node swings. The boost now ends with the mirror at 1.4
 to 1.6 times its final current, and the third period at fast code 31 is
 within 0.9%.
+
+5.8 Range holds at a fast process with slow passives
+----------------------------------------------------
+
+The first run of the range bench at the crossing of ff MOS with wcs
+passives (1.2 V, 27 C) failed with one rising edge in a hold, because the
+holds were scaled by the process alone, to 0.76 of the slow corner's at
+ff, while the period follows the passives more than the MOS. Code 0 ran
+near 0.77 us against a hold of 1.37 us, and six holds saw a single edge.
+The holds now take the longer of the process's and the passives' scale,
+which leaves the three corners of the sign-off as they were. In ``make
+crossings`` on commit 5693ff2 the range bench then gave every figure at all
+four passive crossings (``doc/crossings.rst``).

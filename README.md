@@ -164,7 +164,7 @@ The trim controller ports are listed below.
 
 ## 5 Verification
 
-Every row of the specification has one bench in `benches/`, named as its figure (`trim.error_pct`, `range.max_step_pct` and so on). A bench is a plain ngspice deck with a Python script that reads the waveforms through the measurement package in `measure/`, which has its own tests. The IBIAS reference comes from a low-voltage cascode sink of kit NMOS devices fed by the corner's `iref`, EN and TRIM come through 2 kohm with 1 ns edges, and CLK drives a kit buffer and 20 fF. The trim bench runs the controller in the loop through ngspice's d_cosim with a Verilator model built by `make cosim`. Besides its figures, every bench prints the sink current that it delivered (`ibias_ua`), its simulated time (`sim_us`) and the CPU time of its transients (`cpu_s`). The project's own row `startup_state` holds every start-up case to the bias state of the EN step within 1%.
+Every row of the specification has one bench in `benches/`, named as its figure (`trim.error_pct`, `range.max_step_pct` and so on). A bench is a plain ngspice deck with a Python script that reads the waveforms through the measurement package in `measure/`, which has its own tests. The IBIAS reference comes from a low-voltage cascode sink of kit NMOS devices fed by the corner's `iref`, EN and TRIM come through 2 kohm with 1 ns edges, and CLK drives a kit buffer and 20 fF. The trim bench runs the controller in the loop through ngspice's d_cosim with a Verilator model built by `make cosim`. Besides its figures, every bench prints the sink current that it delivered (`ibias_ua`), its simulated time (`sim_us`) and the CPU time of its transients (`cpu_s`). The project's own row `startup_state` holds every start-up case to the bias state of the EN step within 1%. The startup bench runs EN steps at codes 0 and 31, EN drops of 50 ns, 200 ns and 1 us, and supply ramps of 1 and 20 us with EN tied to the supply, which count for settling and bias state but give no first edge, because CLK can run before the supply reaches 1.1 V. Two more cases print under their own names: IBIAS at 0.7 times `iref` from the start (`low`), and IBIAS arriving 2 us after EN (`late`), whose first edge is timed from the arrival. The bench counts the boost pulses of every case against half of the supply at each moment, and the project's row `startup_boost_refires` holds the pulses after the first release of each case (`startup.boost_refires`) at 0 at every corner.
 
 Two configurations sign the design off. `signoff/tansy.toml` (kind models) holds every row of the macro and simulates the extracted core (`layout` and `extracted` keys of `tansy_core`) with the resistor as its schematic. `signoff/tansy_core.toml` (kind analog) holds the drawn core to DRC and LVS and its own row `startup_drawn`, with the startup bench loading VREF with the resistor's schematic as the core's next stage. The range bench runs all 32 codes in one transient, each held about 2.2 periods of its group's slowest code (the slow corner's holds, scaled for typical and fast), and checks the code at the middle of every hold. The leakage bench splits the disabled current by block with the leaf schematics on supplies of their own beside the whole macro. The leaf schematics carry wire loads on every net, from `spice/wires/`, which `layout/wires.py` sets to each net's wiring in the extracted core. The build inserts them into copies of the netlists under `build/sim/`, so the netlists of the cells stay free of them for LVS.
 
