@@ -488,3 +488,91 @@ RV-22 and RV-23) are not fixed yet and are not in this table. Design notes
      - The ramps give no first edge. Their settling and bias state still
        count in ``settle_pct`` and ``state_pct``.
      - ``startup`` at every corner, datasheet section 3.2.
+
+7 Review of the One-Shot Boost
+==============================
+
+Before the one-shot boost was drawn, the scheme was reviewed apart from the
+design work, with only the specification, the architecture, the findings
+of section 6 and the proposal to go on. The proposal came with an
+extracted core into which the new devices had been edited, with estimated
+wire loads. The review worked EN steps at the three corners, 42 crossings of
+the MOS and passive corners at the supply and temperature ends, supply
+ramps of 1, 20 and 100 us with EN tied to the supply, EN drops of 10 ns to
+1 us, IBIAS at 0.7 times, IBIAS arriving 2 us after EN, IBIAS and supply
+dips while running, the disabled and enabled currents and a start from the
+second bias state at fast, in ngspice runs of the whole macro. The layout
+was drawn while the review ran, and the changes of design notes 5.3, 5.6
+and 5.7 were made in that time for causes of their own. The table gives the
+review's four findings, the fix of each and the run that covers it, on the
+drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR-1
+     - After an EN drop of 10 or 50 ns at tt and ff, the boost ended 2 to
+       8 ns after EN rose, with VBP 336 to 374 mV above its final value,
+       and the third period after the drop was 4.25% (tt) and 7.9% (ff)
+       long. The sense drain floated while the boost was off, rose above
+       the supply with VBP and tripped the detector as the boost switch
+       closed.
+     - serious
+     - An NMOS empties the sense drain while EN is low, and the PMOS
+       cascode keeps that drain off the detector node (design notes 5.6
+       and 5.7).
+     - ``startup`` drops of 50 ns, 200 ns and 1 us at every corner, each
+       with one boost pulse. Probe runs on the drawn core at code 31 with
+       drops of 10, 50 and 100 ns at tt and ff fired the boost once at
+       each EN rise and gave a third period within 1.61%.
+   * - BR-2
+     - The trip level of a slow VBP sweep was 0.55, 0.33 and 0.79 of IBIAS
+       at tt, ss and ff and 0.23 to 0.33 over three mismatch seeds at ss,
+       not the 0.3 of the proposal, because the 0.15 um trip device
+       carried more than its share of width and was not a current source
+       near VSS. The boost ended with the mirror above its final current,
+       and with IBIAS at 0.7 times at ff the third period was 2.33% short.
+     - moderate
+     - Trip device and copy diode of the same 0.5/1 um units, and the
+       cascoded sense drain, which shortens the detector's delay (design
+       notes 5.3 and 5.7).
+     - On the drawn core, a slow VBP sweep with the boost held on gives a
+       trip at 0.455, 0.424 and 0.484 of IBIAS at tt, ss and ff, 0.424
+       and 0.486 at ss with bcs and ff with wcs passives, and 0.385 to
+       0.503 over four mismatch seeds at ss and two at ff (probe decks,
+       not kept). ``startup`` case ``low`` at every corner.
+   * - BR-3
+     - The n-well of the guard's input pair floated in the proposal's
+       netlist, at -0.22 to +0.32 V against 0.6 V on the pair's sources.
+     - minor
+     - The pair's well is tied to its common source in the schematic and
+       the layout.
+     - LVS of ``signoff/tansy_core.toml``.
+   * - BR-4
+     - In a 100 us supply ramp at ff with bcs passives, 85 C and EN tied to
+       the supply, the latch and the start diode oscillated at 0.37 to
+       0.42 V of supply, and the boost fired 13 times. The bias still
+       ended at the EN step's state.
+     - minor
+     - No change was made for this finding. The drawn core differs from
+       the proposal in the sense path (design notes 5.6 and 5.7).
+     - Probe runs of 100 us ramps on the drawn core at tt, ss and ff (not
+       kept): the boost rose above half of the supply once in each, at
+       0.37, 0.65 and 0.15 V, and VBP and VBPC ended within 0.5% of the
+       EN step's values at the same corner. ``startup`` ramps of 1 and 20 us at every corner
+       count one pulse each.
+
+The review also found the scheme sound in the EN step at the three
+corners, in its 42 crossings (first edges 0.53 to 0.73 us, worst third
+period 1.08%, 0.11% at the failing crossing of RV-8), in 1 and 20 us ramps,
+in EN drops of 200 ns and 1 us, with IBIAS at 0.7 times, late and dipping,
+in supply dips and in the disabled current (22.9 nA for the core). It did
+not reach the second bias state at tt and ss, where its operating point
+did not converge, did not map EN drops between 50 and 200 ns, ran no mismatch
+transients and no code between 0 and 31.

@@ -105,7 +105,7 @@ The controller's bench ran 48 cases with 181 checks and no failure, and 28 of it
 
 The plots are made by `make plots` (doc/plots.py) from the run folders of the CI run that each names. The datasheet, `doc/datasheet.rst`, collects these results with the model, the controller's operation and the tester procedure.
 
-The shortest benches ran once at the sixteen crossings of the specification's process, supply, temperature and passive ranges on the first circuit's schematic (`make crossings` on commit b3a4bf4). All 76 figures were met, with the first edge at most 0.667 us, the worst later period 1.59% and the bias state within 0.01%; the table is `doc/crossings.rst`. They were not run again on the drawn core.
+The shortest benches ran once at 32 crossings of the specification's process, supply, temperature and passive ranges on the extracted core (`make crossings` on commit 5693ff2): the twelve crossings of the MOS corners with supply and temperature, ss, ff and tt against the other passives at both ends of the supply and temperature ranges, and four passive crossings at 1.2 V and 27 C for the range. All 172 figures with a limit were met. The first edge came at most 0.778 us after EN, the worst later period was 1.680% and the bias state within 0.153%, no case fired the boost after its first release, and the disabled current was at most 22.95 nA. At the passive crossings f(1) was at most 1.8671 MHz, f(30) at least 2.1002 MHz and the largest step 2.238% without mismatch. At ss with bcs passives, -40 C and 1.1 V, where the earlier boost fired every 0.29 us, the boost fired once in each case and the worst later period was 0.939%. The table is `doc/crossings.rst`.
 
 Three more `.ci/run`s on clean clones repeated every figure of both tables with SIGNOFF PASS on both configurations: on commit 7d4d519 (documents and the pending list's text only since 8816071), on commit 01d8fe7 (documents and the headings of `doc/cost.py` only) and, the final one, on commit d712067, whose drift and model benches now fail when a transient ends before their last window. The sign-off's cost below comes from the final run. The whole `.ci/run` took 30.5 minutes on 8 cores, and the machine's own count of busy CPU time (`/proc/stat`, every process) over it, the build and tests included, was 212 CPU-minutes. The `signoff run`s, which ran at once, took 30.2 and 4.3 minutes and 199.1 and 8.6 CPU-minutes of user time on `signoff/tansy.toml`, faults included, and `signoff/tansy_core.toml`. That misses the aims of 30 minutes and 200 CPU-minutes, and the miss stands in `signoff/pending`. The run on 7d4d519, with the same benches and circuits, took 23.4 minutes and 156 busy CPU-minutes (148.3 and 6.5 of `signoff run`), and the one on 01d8fe7 30.3 minutes and 204. The machine ran the benches up to 46% slower a simulated microsecond in the final run than on 7d4d519, so the same work varies by about a third or more here, and only the fastest run held the aims, with margin.
 
@@ -174,7 +174,7 @@ Four planted faults are `[[fault]]` entries, each a patch whose first lines say 
 
 The benches run second-order Gear at reltol = 1e-4 with trtol = 1, a 2 ns largest step and KLU, settings that `make accuracy` holds within 0.2% of a 0.25 ns reference (section 3). ngspice can still stop with 'timestep too small' when a fast edge drives a Newton solution into NaN, because the kit's PSP model has no voltage limiting. Two inverters before each latch input removed the stalls at the latch, but a long step through any slow edge into a gain stage can still give one. As no setting is proved free of them, each deck runs through `benches/run_deck.py`, which runs the deck as it is and, only after a stall, runs it again with reltol = 0.9e-4, then with a largest step of 1 ns, then with both 1 ns and reltol = 0.8e-4. The trim bench takes the same steps, and reruns its whole search. Each bench prints `stall_reruns`, and it fails when the last attempt stalls too. Design notes 2.6, 2.7 and 2.14 give the history.
 
-The review findings DR-1 to DR-12, RV-1 to RV-7, those of the start-up scheme's own review, FR-1 to FR-5 of the floorplan's review and PR-1 to PR-5 of the review of the plan for the model, controller and flow, each with the run that covers it, are in `doc/design_review.rst`. Design failures met on the way are in `doc/design_notes.rst`. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in `doc/crossings.rst`.
+The review findings DR-1 to DR-12, RV-1 to RV-7, those of the start-up scheme's own review, FR-1 to FR-5 of the floorplan's review, PR-1 to PR-5 of the review of the plan for the model, controller and flow, RV-8, RV-10, RV-11, RV-13 and RV-21 of the review of the drawn core and BR-1 to BR-4 of the one-shot boost's review, each with the run that covers it, are in `doc/design_review.rst`. The other findings of the review of the drawn core (RV-9, RV-12, RV-14 to RV-20, RV-22 and RV-23) are not fixed yet. Design failures met on the way are in `doc/design_notes.rst`. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in `doc/crossings.rst`.
 
 ## 6 Use
 
@@ -204,7 +204,7 @@ The integration setting of the benches is checked against a reference with the c
 
     make accuracy
 
-The shortest benches run at the sixteen crossings of the process, supply, temperature and passive ranges with the command below, which writes `doc/crossings.rst`. It takes about 11 minutes on 8 cores.
+The shortest benches run at the 32 crossings of the process, supply, temperature and passive ranges on the extracted core with the command below, which writes `doc/crossings.rst`. It took about 33 minutes with six cores and 170 CPU-minutes on commit 5693ff2.
 
     make crossings
 
