@@ -152,7 +152,10 @@ each. Design notes 2.1 to 2.10 give the runs behind the fixes.
      - An NMOS holds VBPC at VSS while the boost is on, so both cascodes
        stay on and the boost can only end. A 10 fF MIM from det to VDD arms
        the detector when EN is already high during a supply ramp. The
-       scheme was reviewed before it was built (section 3).
+       scheme was reviewed before it was built (section 3). Since the
+       one-shot boost (sections 6 and 7), a guard pulls VBPC to VSS
+       whenever it rises above VBP, so the bias leaves that state without
+       the boost.
      - ``startup`` at every corner: EN step at codes 0 and 31, supply ramps
        of 1 and 20 us with EN tied high, EN dropped for 50 ns, 200 ns and
        1 us. It prints ``first_edge_us`` and ``settle_pct`` as the worst
