@@ -49,7 +49,7 @@ HOLD_SCALE_PASSIVES = {"wcs": 1.0, "typ": 0.87, "bcs": 0.76}
 def passives(header):
     """Corner of the rppd models in a signoff header file."""
     with open(header) as handle:
-        found = re.search(r"cornerRES\.lib\s+res_(\w+)", handle.read())
+        found = re.search(r"cornerRES\.lib\s+res_([a-z]+)", handle.read())
     if not found:
         raise SystemExit(f"no rppd corner in {header}")
     return found.group(1)
@@ -61,7 +61,10 @@ def hold_scale():
     header = os.environ.get("SIGNOFF_HEADER")
     if process is None or header is None:
         raise SystemExit("SIGNOFF_PROCESS or SIGNOFF_HEADER is not set")
-    return max(HOLD_SCALE.get(process, 1.0), HOLD_SCALE_PASSIVES.get(passives(header), 1.0))
+    corner = passives(header)
+    if corner not in HOLD_SCALE_PASSIVES:
+        raise SystemExit(f"no hold for rppd corner {corner} in {header}")
+    return max(HOLD_SCALE.get(process, 1.0), HOLD_SCALE_PASSIVES[corner])
 
 
 def report_ibias(currents):

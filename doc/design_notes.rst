@@ -980,4 +980,9 @@ near 0.77 us against a hold of 1.37 us, and six holds saw a single edge.
 The holds now take the longer of the process's and the passives' scale,
 which leaves the three corners of the sign-off as they were. In ``make
 crossings`` on commit 5693ff2 the range bench then gave every figure at all
-four passive crossings (``doc/crossings.rst``).
+four passive crossings (``doc/crossings.rst``). The first version read the
+passives' corner from the model section's name, which mismatch runs call
+``res_bcs_mismatch``, and gave every mismatch sample the slow corner's
+holds. The CI run of commit 5f8253f showed it: every range run simulated
+48.6 us against 42.9 us. The corner name now stops at its letters, and an
+unknown corner fails the bench.
