@@ -179,7 +179,7 @@ through 2 kohm with 1 ns edges, and loads CLK with a kit buffer and 20 fF.
 
 The table below gives each figure against the specification's limit, with
 the worst case over the corners, samples and conditions of its row, from
-the CI run of commit 8816071 (``.ci/run`` on a clean clone, 8 cores). The
+the CI run of commit 00235ab (``.ci/run`` on a clean clone, 8 cores). The
 source column says whether a figure comes from the extracted core, the
 schematic or the model. Where the extracted core is named, the resistor
 and the bench's kit buffer are their schematics.
@@ -196,77 +196,85 @@ and the bench's kit buffer are their schematics.
    * - Frequency error after the trim search, typical
      - typical, controller in the loop (d_cosim)
      - at most 3.5%
-     - 0.227% (code 14)
+     - 1.328% (code 15)
      - extracted core
    * - Frequency error after the trim search
      - every corner
      - at most 3.5%
-     - 0.862% (fast, code 6)
+     - 1.328% (typical, code 15)
      - extracted core
    * - Frequency at code 1
      - every corner and sample, 1.2 V, 27 C
      - at most 2.00 MHz
-     - 1.8785 MHz (fast)
+     - 1.865 MHz (fast)
      - extracted core
    * - Frequency at code 30
      - every corner and sample, 1.2 V, 27 C
      - at least 2.00 MHz
-     - 2.1022 MHz (slow)
+     - 2.0692 MHz (slow)
      - extracted core
    * - Largest step between adjacent codes
      - every corner and sample, 1.2 V, 27 C
      - at most 2.5%
-     - 2.248% (slow)
+     - 2.261% (slow)
      - extracted core
    * - Drift with the code frozen, codes 0, 16, 31
      - every corner, 1.1 to 1.32 V, -40 to 85 C
      - at most 8% (stretch 4%)
-     - 2.390% (typical, 1.32 V, 85 C)
+     - 2.461% (typical, 1.32 V, 85 C)
      - extracted core
    * - First rising CLK edge after EN
      - every corner, EN steps and drops (supply ramps: settling and bias
        state only, as CLK can run before the supply reaches 1.1 V)
      - at most 1.0 us
-     - 0.809 us (slow)
+     - 0.778 us (slow)
      - extracted core
    * - Worst period from the third on
      - every corner
      - at most 2% of steady state
-     - 1.544% (fast)
+     - 1.735% (fast)
      - extracted core
    * - Bias state after supply ramps and EN drops
      - every corner
      - at most 1% (the project's own row)
-     - 0.039% (slow)
+     - 0.094% (slow)
+     - extracted core
+   * - Boost pulses after the first release
+     - every corner, every start-up case, IBIAS at 0.7 times and 2 us late
+     - 0 (the project's own row)
+     - 0
      - extracted core
    * - Enabled supply current
      - typical, code 31
      - at most 8 uA (stretch 4.5 uA)
-     - 5.641 uA
+     - 5.495 uA
      - extracted core
    * - Disabled supply current
      - fast, 1.32 V, 85 C
      - at most 50 nA
-     - 29.075 nA
+     - 22.95 nA
      - extracted core
    * - Frequency shift for a 30% move of IBIAS
      - every corner
      - at most 1% (stretch)
-     - 7.554% (fast)
+     - 7.708% (fast)
      - extracted core
    * - Model frequency against the transistors
      - every corner, codes 0, 16 and 31
      - at most 2%
-     - 1.163% (slow, code 31)
+     - 1.236% (slow, code 31)
      - model against extracted core
 
 The stretch limits of the drift (4%) and of the supply current (4.5 uA)
 gate nothing. The drift meets its stretch limit, and the supply current
 and the reference shift miss theirs (section 10). The trim search ended at
 done 225.0 us after reset at every corner, and the drawn core's own
-configuration gave the same first edge, 0.809 us at slow, with DRC clean
-and LVS matched (139 devices, 11 pins). The disabled current splits into
-14.9 nA in the DAC, 13.6 nA in the latch and 0.35 nA in each comparator.
+configuration gave the same first edge, 0.778 us at slow, with DRC clean
+and LVS matched (159 devices, 11 pins). The disabled current splits into
+8.8 nA in the DAC, 13.6 nA in the latch and 0.35 nA in each comparator.
+The start-up figures hold at 32 crossings of the process, supply,
+temperature and passive ranges as well (``doc/crossings.rst``, ``make
+crossings`` on commit 5693ff2).
 
 3.3 Trim controller
 -------------------
@@ -306,7 +314,7 @@ its reset test saw no unknown output bit.
 =========================
 
 The curves below come from the run folders of the CI run of
-commit 8816071 and were drawn by ``make plots`` (``doc/plots.py``).
+commit 00235ab and were drawn by ``make plots`` (``doc/plots.py``).
 Frequency against code is the range bench's own reading at every corner
 and sample on the extracted core.
 
@@ -405,7 +413,7 @@ sources are listed below.
 The same bench runs the whole macro with the extracted core at codes 0, 16
 and 31, each from its own EN step, and the model in Icarus Verilog at the
 same codes, and prints the worst of the three errors (``model.error_pct``).
-The table below gives the CI run of commit 8816071.
+The table below gives the CI run of commit 00235ab.
 
 .. list-table::
    :header-rows: 1
@@ -417,24 +425,24 @@ The table below gives the CI run of commit 8816071.
      - Code 31
      - Worst error
    * - typical
-     - 1.5433 / 1.5325 MHz
-     - 2.0711 / 2.0584 MHz
-     - 2.5313 / 2.5202 MHz
-     - 0.702%
+     - 1.5440 / 1.5324 MHz
+     - 2.0728 / 2.0578 MHz
+     - 2.5347 / 2.5184 MHz
+     - 0.759%
    * - slow
-     - 1.3243 / 1.3167 MHz
-     - 1.7702 / 1.7604 MHz
-     - 2.1636 / 2.1387 MHz
-     - 1.163%
+     - 1.3251 / 1.3173 MHz
+     - 1.7720 / 1.7619 MHz
+     - 2.1674 / 2.1410 MHz
+     - 1.236%
    * - fast
-     - 1.8015 / 1.7887 MHz
-     - 2.3885 / 2.3770 MHz
-     - 2.8886 / 2.8807 MHz
-     - 0.711%
+     - 1.8019 / 1.7871 MHz
+     - 2.3897 / 2.3732 MHz
+     - 2.8906 / 2.8757 MHz
+     - 0.830%
 
 At typical the parameters were I_base 0.718 uA, VREF 0.402 V, C_1 489.1 fF
-and C_2 493.0 fF, and the model's first edge at code 16 came 0.666 us after
-EN, against 0.686 us as the worst first edge of the startup bench at
+and C_2 493.0 fF, and the model's first edge at code 16 came 0.657 us after
+EN, against 0.672 us as the worst first edge of the startup bench at
 typical.
 
 5.4 What the model leaves out
@@ -588,12 +596,12 @@ matching plan are in ``doc/layout.rst``. The resistor is not drawn.
 ======================
 
 Every binding row of the specification is met in the CI run of commit
-8816071, on the extracted core where the row judges transistors. Two
+00235ab, on the extracted core where the row judges transistors. Two
 stretch rows, which gate nothing, are missed and stay printed in
-``signoff/pending``. The enabled current of 5.641 uA misses the 4.5 uA
+``signoff/pending``. The enabled current of 5.495 uA misses the 4.5 uA
 budget, because the reference, its copy into the resistor and the charging
 current alone take 3.26 uA at code 31 and the latch 1.39 uA (design note
-4.6). The frequency moves by 7.554% at fast for a 30% move of the
+4.6). The frequency moves by 7.708% at fast for a 30% move of the
 reference current against 1%, because the comparator and latch delays are
 biased from IBIAS (design note 4.7). Three recorded attempts for each
 showed them out of reach in this architecture.

@@ -59,41 +59,42 @@ The core measures 212.6 by 270.9 um (57,597 um², the `tansy_core.area_um2` figu
 
 ## 3 Results
 
-Every transistor figure below comes from the extracted core, none from the schematic. They are the tables that `signoff run signoff/tansy.toml` and `signoff run signoff/tansy_core.toml` wrote in a run of `.ci/run` on a clean clone of commit 8816071 with an empty HOME on 8 cores, which ended with SIGNOFF PASS on both after 25.0 minutes. In both configurations `tansy_core` is simulated from the netlist of `make layout` (the `extracted` key), and the resistor and the kit buffer from their SPICE netlists. Signoff's own table marks the rows of `signoff/tansy.toml` 'met on the schematic', because the resistor and the buffer in the same benches have no layout. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner, the trim search, start-up, drift and model rows at each corner, and drift at 1.1 and 1.32 V and -40 and 85 C. The model row compares the model with the extracted core, and the controller's rows come from its own bench, reset test and flow, each run once.
+Every transistor figure below comes from the extracted core, none from the schematic. They are the tables that `signoff run signoff/tansy.toml` and `signoff run signoff/tansy_core.toml` wrote in a run of `.ci/run` on a clean clone of commit 00235ab with an empty HOME on 8 cores, which ended with SIGNOFF PASS on both after 32.2 minutes. In both configurations `tansy_core` is simulated from the netlist of `make layout` (the `extracted` key), and the resistor and the kit buffer from their SPICE netlists. Signoff's own table marks the rows of `signoff/tansy.toml` 'met on the schematic', because the resistor and the buffer in the same benches have no layout. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner, the trim search, start-up, drift and model rows at each corner, and drift at 1.1 and 1.32 V and -40 and 85 C. The model row compares the model with the extracted core, and the controller's rows come from its own bench, reset test and flow, each run once.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Frequency error after the trim search, typical | at most 3.5 % | 0.227 % | typical | met |
-| Frequency error after the trim search, every corner | at most 3.5 % | 0.862 % | fast | met |
-| Frequency at code 1 (one step to spare below 2.00 MHz) | at most 2 MHz | 1.8785 MHz | fast sample 1 | met |
-| Frequency at code 30 (one step to spare above 2.00 MHz) | at least 2 MHz | 2.1022 MHz | slow sample 3 | met |
-| Largest frequency step between adjacent codes | at most 2.5 % | 2.248 % | slow sample 5 | met |
-| Frequency drift with the code frozen, 1.1 to 1.32 V, -40 to 85 C | at most 8 % | 2.39 % | typical 1.32 V, 85 C | met |
-| Frequency drift with the code frozen (stretch) | at most 4 % | 2.39 % | typical 1.32 V, 85 C | met (stretch) |
-| First rising CLK edge after EN | at most 1 us | 0.809 us | slow | met |
-| Worst period from the third on, against steady state | at most 2 % | 1.544 % | fast | met |
-| Enabled supply current | at most 8 uA | 5.641 uA | typical | met |
-| Enabled supply current against the 4.5 uA budget (stretch) | at most 4.5 uA | 5.641 uA | typical | missed (stretch) |
-| Disabled supply current | at most 50 nA | 29.075 nA | fast | met |
-| Frequency shift for a 30% move of the bench reference (stretch) | at most 1 % | 7.554 % | fast | missed (stretch) |
-| Model frequency against the transistors (model against the extracted core) | at most 2 % | 1.163 % | slow | met |
+| Frequency error after the trim search, typical | at most 3.5 % | 1.328 % | typical | met |
+| Frequency error after the trim search, every corner | at most 3.5 % | 1.328 % | typical | met |
+| Frequency at code 1 (one step to spare below 2.00 MHz) | at most 2 MHz | 1.865 MHz | fast sample 1 | met |
+| Frequency at code 30 (one step to spare above 2.00 MHz) | at least 2 MHz | 2.0692 MHz | slow sample 5 | met |
+| Largest frequency step between adjacent codes | at most 2.5 % | 2.261 % | slow sample 5 | met |
+| Frequency drift with the code frozen, 1.1 to 1.32 V, -40 to 85 C | at most 8 % | 2.461 % | typical 1.32 V, 85 C | met |
+| Frequency drift with the code frozen (stretch) | at most 4 % | 2.461 % | typical 1.32 V, 85 C | met (stretch) |
+| First rising CLK edge after EN | at most 1 us | 0.778 us | slow | met |
+| Worst period from the third on, against steady state | at most 2 % | 1.735 % | fast | met |
+| Enabled supply current | at most 8 uA | 5.495 uA | typical | met |
+| Enabled supply current against the 4.5 uA budget (stretch) | at most 4.5 uA | 5.495 uA | typical | missed (stretch) |
+| Disabled supply current | at most 50 nA | 22.95 nA | fast | met |
+| Frequency shift for a 30% move of the bench reference (stretch) | at most 1 % | 7.708 % | fast | missed (stretch) |
+| Model frequency against the transistors (model against the extracted core) | at most 2 % | 1.236 % | slow | met |
 | Failed checks of the self-checking bench around the model | at most 0 | 0 | one run | met |
 | Unknown output bits after reset in Icarus | at most 0 | 0 | one run | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 283.58 ns | one run | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1234 ns | one run | met |
 | Violations after detailed routing | at most 0 | 0 | one run | met |
-| VREF, VBP and VBPC after supply ramps and EN drops, against the EN step | at most 1 % | 0.039 % | slow | met |
-| First rising CLK edge after EN, drawn and extracted core | at most 1 us | 0.809 us | slow | met |
+| VREF, VBP and VBPC after supply ramps and EN drops, against the EN step | at most 1 % | 0.094 % | slow | met |
+| Boost pulses after the first release, every start-up case | at most 0 | 0 | every corner | met |
+| First rising CLK edge after EN, drawn and extracted core | at most 1 us | 0.778 us | slow | met |
 
-In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck and LVS matched 139 devices and 11 ports. The two stretch rows that are missed stand in `signoff/pending` with their best figures: the analysis and three recorded attempts of design notes 4.6 and 4.7 show them out of reach in this architecture. In the same run the trim search found code 14 at typical, 25 at slow and 6 at fast, done 225.0 us after reset in each, with no stall in any of the 44 simulated runs. The disabled current of 29.075 nA splits into DAC 14.9 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.99% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.44% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3). All four planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.194% at typical, 2.230% at slow and 2.147% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5d49ef8). The figures behind each change of the drawn core are in design notes 3.1 to 3.6.
+In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck and LVS matched 159 devices and 11 ports. The two stretch rows that are missed stand in `signoff/pending` with their best figures: the analysis and three recorded attempts of design notes 4.6 and 4.7 show them out of reach in this architecture. In the same run the trim search found code 15 at typical, 26 at slow and 6 at fast, done 225.0 us after reset in each, with no stall in any of the 44 simulated runs. At typical code 14 would have been nearer (1.9949 against 2.0265 MHz without mismatch), and the search kept code 15 within the count's resolution. The boost fired once in every start-up case at every corner. The disabled current of 22.95 nA splits into DAC 8.8 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.97% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.28% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3), and fell to 5.50 uA with the one-shot boost, which draws nothing once it has released, where the earlier detector drew a standing current. All four planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.196% at typical, 2.220% at slow and 2.150% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5693ff2). The figures behind each change of the drawn core are in design notes 3.1 to 3.6 and 5.1 to 5.8.
 
 The model bench's comparison in the same run is given below, model against extracted core. The model's parameters come from the bench's block runs of the leaf schematics at the same corner and from the extracted core's wiring, never from a fit to the core.
 
 | Corner | Code 0, model / core (MHz) | Code 16 | Code 31 | Worst error |
 |---|---|---|---|---|
-| typical | 1.5433 / 1.5325 | 2.0711 / 2.0584 | 2.5313 / 2.5202 | 0.702 % |
-| slow | 1.3243 / 1.3167 | 1.7702 / 1.7604 | 2.1636 / 2.1387 | 1.163 % |
-| fast | 1.8015 / 1.7887 | 2.3885 / 2.3770 | 2.8886 / 2.8807 | 0.711 % |
+| typical | 1.5440 / 1.5324 | 2.0728 / 2.0578 | 2.5347 / 2.5184 | 0.759 % |
+| slow | 1.3251 / 1.3173 | 1.7720 / 1.7619 | 2.1674 / 2.1410 | 1.236 % |
+| fast | 1.8019 / 1.7871 | 2.3897 / 2.3732 | 2.8906 / 2.8757 | 0.830 % |
 
 The controller's bench ran 48 cases with 181 checks and no failure, and 28 of its 39 searches ended on the nearest code, the rest within one count step of it. The routed controller has 396 standard cells (6,314 um² of cells, 18,942 um² of core, 1,145 fillers) with 283.58 ns of setup slack and 0.123 ns of hold slack at the worse of the slow and fast corners, with a 5% derate. The Monte Carlo of the trim search over 1,000 parts of the model (`doc/montecarlo.rst`) gave a worst trim error of 1.546% and a worst step of 2.280%.
 
@@ -107,26 +108,26 @@ The plots are made by `make plots` (doc/plots.py) from the run folders of the CI
 
 The shortest benches ran once at 32 crossings of the specification's process, supply, temperature and passive ranges on the extracted core (`make crossings` on commit 5693ff2): the twelve crossings of the MOS corners with supply and temperature, ss, ff and tt against the other passives at both ends of the supply and temperature ranges, and four passive crossings at 1.2 V and 27 C for the range. All 172 figures with a limit were met. The first edge came at most 0.778 us after EN, the worst later period was 1.680% and the bias state within 0.153%, no case fired the boost after its first release, and the disabled current was at most 22.95 nA. At the passive crossings f(1) was at most 1.8671 MHz, f(30) at least 2.1002 MHz and the largest step 2.238% without mismatch. At ss with bcs passives, -40 C and 1.1 V, where the earlier boost fired every 0.29 us, the boost fired once in each case and the worst later period was 0.939%. The table is `doc/crossings.rst`.
 
-Three more `.ci/run`s on clean clones repeated every figure of both tables with SIGNOFF PASS on both configurations: on commit 7d4d519 (documents and the pending list's text only since 8816071), on commit 01d8fe7 (documents and the headings of `doc/cost.py` only) and, the final one, on commit d712067, whose drift and model benches now fail when a transient ends before their last window. The sign-off's cost below comes from the final run. The whole `.ci/run` took 30.5 minutes on 8 cores, and the machine's own count of busy CPU time (`/proc/stat`, every process) over it, the build and tests included, was 212 CPU-minutes. The `signoff run`s, which ran at once, took 30.2 and 4.3 minutes and 199.1 and 8.6 CPU-minutes of user time on `signoff/tansy.toml`, faults included, and `signoff/tansy_core.toml`. That misses the aims of 30 minutes and 200 CPU-minutes, and the miss stands in `signoff/pending`. The run on 7d4d519, with the same benches and circuits, took 23.4 minutes and 156 busy CPU-minutes (148.3 and 6.5 of `signoff run`), and the one on 01d8fe7 30.3 minutes and 204. The machine ran the benches up to 46% slower a simulated microsecond in the final run than on 7d4d519, so the same work varies by about a third or more here, and only the fastest run held the aims, with margin.
+Two `.ci/run`s on clean clones were made for the one-shot boost. The first, on commit 5f8253f, ended with SIGNOFF PASS on both configurations, but its range runs held every code as long as the slow corner's holds, because the bench read the passives' corner of a mismatch sample wrongly (design note 5.8), and simulated 48.6 us each against 42.9 us. Its other figures were those of the final run above. The final run, on commit 00235ab, gives the figures above and the sign-off's cost below. The whole `.ci/run` took 32.2 minutes on 8 cores, and the machine's own count of busy CPU time (`/proc/stat`, every process) over it, the build and tests included, was 220 CPU-minutes. The `signoff run`s, which ran at once, took 31.8 and 4.6 minutes and 208.3 and 9.2 CPU-minutes of user time on `signoff/tansy.toml`, faults included, and `signoff/tansy_core.toml`. That misses the aims of 30 minutes and 200 CPU-minutes, and the miss stands in `signoff/pending`. Against the final run before the one-shot boost (commit d712067, 30.5 minutes and 212 busy CPU-minutes), the start-up bench's two new cases add 16 us a corner, about 3.3 transient minutes over the three corners.
 
 The table below counts each bench from the final run by `doc/cost.py`: the simulated microseconds, the transient times that ngspice printed for them (stalled attempts included) and their product, and the CPU time of the benches that simulate no circuit. The transient times add up to more than the machine's busy time, so they include time spent waiting for a core while the runs of both configurations shared the eight cores, and the table is an upper bound on each bench's share.
 
 | Bench | Runs | Simulated us a run | Transient s a simulated us | Transient minutes |
 |---|---|---|---|---|
-| `drift` | 12 | 13.5 | 5.63 | 15.2 |
-| `iref` | 3 | 16.5 | 5.11 | 4.2 |
-| `leakage` | 1 | 3.0 | 2.00 | 0.1 |
-| `model` | 3 | 26.0 | 3.30 | 4.3 |
-| `range` | 18 | 42.9 | 6.82 | 87.8 |
-| `startup` | 3 | 57.5 | 3.83 | 11.0 |
-| `supply` | 1 | 12.0 | 6.25 | 1.2 |
-| `trim` | 3 | 230.0 | 6.68 | 76.8 |
-| all simulations of `signoff/tansy.toml` | 44 | 1940 in all | 6.21 | 200.7 |
-| `flow` (no circuit simulation) | 1 | | | 2.0 |
+| `drift` | 12 | 13.5 | 5.35 | 14.5 |
+| `iref` | 3 | 16.5 | 5.63 | 4.6 |
+| `leakage` | 1 | 3.0 | 1.80 | 0.1 |
+| `model` | 3 | 26.0 | 3.70 | 4.8 |
+| `range` | 18 | 42.9 | 6.85 | 88.2 |
+| `startup` | 3 | 73.5 | 4.15 | 15.2 |
+| `supply` | 1 | 12.0 | 6.58 | 1.3 |
+| `trim` | 3 | 230.0 | 6.74 | 77.5 |
+| all simulations of `signoff/tansy.toml` | 44 | 1988 in all | 6.23 | 206.3 |
+| `flow` (no circuit simulation) | 1 | | | 2.3 |
 | `logic` (no circuit simulation) | 1 | | | 0.1 |
-| `startup` of `tansy_core.toml` (EN steps and drops) | 3 | 27.4 | 7.91 | 10.9 |
+| `startup` of `tansy_core.toml` (EN steps and drops) | 3 | 27.4 | 8.38 | 11.5 |
 
-The planted faults' runs printed 4.5 more transient minutes. The trim search, three runs of 230 us, sets the wall time, and with range it takes four fifths of the work. In the run of 7d4d519 the same table came to 4.51 transient seconds a simulated microsecond against 6.21 here, in the run of commit 8816071 to 4.93, and in the first CI run with the model and controller (commit 48f1641), before the trim search moved to a 2 ns step (design note 4.8), to 6.27.
+The planted faults' runs printed 5.4 more transient minutes. The trim search, three runs of 230 us, sets the wall time, and with range it takes four fifths of the work. In the run of 7d4d519 the same table came to 4.51 transient seconds a simulated microsecond against 6.23 here, in the run of d712067 to 6.21, in the run of commit 8816071 to 4.93, and in the first CI run with the model and controller (commit 48f1641), before the trim search moved to a 2 ns step (design note 4.8), to 6.27.
 
 The integration settings were chosen by accuracy first. `make accuracy` on the tree of commit e618b0c, on the schematic of the first circuit before the core was drawn, compared each with a reference (second-order Gear, reltol 1e-4, largest step 0.25 ns) at typical over 10 us, as the table below shows. It was not run again on the drawn core.
 
