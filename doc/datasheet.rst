@@ -32,7 +32,7 @@ where the reference current and the supply cancel from the first term. The
 delay td, from a ramp's crossing to the steering edge, carries most of the
 remaining dependence on supply, temperature and reference current. A
 one-shot start-up boost on the bias node brings the first CLK edge within
-1 us of EN. It ends when the mirror current reaches a third of the
+1 us of EN. It ends when the mirror current reaches about 0.45 of the
 reference, and it does not fire again until EN falls.
 
 The trim controller counts the oscillator's rising edges over 32 periods
@@ -464,8 +464,10 @@ among them the Monte Carlo of section 8.
 With EN low, IBIAS is cut, both capacitors are shorted, VREF is held at VSS
 and CLK is low. When EN rises, IBIAS flows into a small start diode, and a
 copy of it sets a boost current of four times IBIAS that pulls VBP down.
-The boost ends when half of the mirror current passes a sixth of IBIAS,
-that is at a third of the reference, and a latch holds it off until EN
+The boost ends when half of the mirror current passes a copy of IBIAS,
+with the mirror at 0.42 to 0.49 of the reference over the corners (a slow
+sweep of VBP with the boost held on, extracted core, section 7 of the
+design review), and a latch holds it off until EN
 falls again. IBIAS then flows into the input diode, capacitor 1 ramps
 first, and CLK rises when it crosses VREF. The first edge and the settling
 of the periods after it are in section 3.2. EN may drop for as short as

@@ -885,7 +885,7 @@ again whenever IBIAS fell below a trip current that the NMOS threshold set,
 from 0.16 to 1.03 uA over the crossings (RV-8), and its re-firing was also
 what pulled the bias out of its second stable state (RV-1). The new boost
 has a start diode that takes IBIAS while the boost runs, a boost current
-of four times a copy of IBIAS, a trip at one third of IBIAS, a latch that
+of four times a copy of IBIAS, a trip near half of IBIAS, a latch that
 holds the trip until EN falls, and a guard that pulls VBPC to VSS whenever
 it rises above VBP. The failures below were met while it was designed, in
 probe decks of the whole macro on the extracted core with the new devices

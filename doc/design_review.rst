@@ -447,7 +447,7 @@ RV-22 and RV-23) are not fixed yet and are not in this table. Design notes
      - serious
      - One-shot boost (design note 5). A start diode takes IBIAS while the
        boost runs, the boost is four times a copy of IBIAS, the detector
-       trips when half the mirror current passes a sixth of IBIAS, and a
+       trips when half the mirror current passes a copy of IBIAS, and a
        latch holds the trip until EN falls. A guard pulls VBPC to VSS
        whenever it rises above VBP, so the bias has one stable state
        without the boost. The scheme's review is section 7.

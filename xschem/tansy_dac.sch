@@ -363,7 +363,7 @@ C {lab_pin.sym} 4720 990 0 1 {name=l625 sig_type=std_logic lab=det}
 C {lab_pin.sym} 4680 1020 0 0 {name=l626 sig_type=std_logic lab=copy}
 C {lab_pin.sym} 4720 1050 0 1 {name=l627 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4720 1020 0 1 {name=l628 sig_type=std_logic lab=vss}
-T {one unit, IBIAS/6, trips at 1/3 of the mirror} 4770 1050 0 0 0.18 0.18 {}
+T {one unit against the copy diode's three} 4770 1050 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1190 0 0 {name=Mboost l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4720 1160 0 1 {name=l629 sig_type=std_logic lab=boost_x}
 C {lab_pin.sym} 4680 1190 0 0 {name=l630 sig_type=std_logic lab=copy}
