@@ -495,20 +495,21 @@ RV-22 and RV-23) are not fixed yet and are not in this table. Design notes
 7 Review of the One-Shot Boost
 ==============================
 
-Before the one-shot boost was drawn, the scheme was reviewed apart from the
-design work, with only the specification, the architecture, the findings
-of section 6 and the proposal to go on. The proposal came with an
+The one-shot boost was reviewed apart from the design work, with only the
+specification, the architecture, the findings of section 6 and the
+proposal to go on. The proposal came with an
 extracted core into which the new devices had been edited, with estimated
 wire loads. The review worked EN steps at the three corners, 42 crossings of
 the MOS and passive corners at the supply and temperature ends, supply
 ramps of 1, 20 and 100 us with EN tied to the supply, EN drops of 10 ns to
 1 us, IBIAS at 0.7 times, IBIAS arriving 2 us after EN, IBIAS and supply
 dips while running, the disabled and enabled currents and a start from the
-second bias state at fast, in ngspice runs of the whole macro. The layout
-was drawn while the review ran, and the changes of design notes 5.3, 5.6
-and 5.7 were made in that time for causes of their own. The table gives the
-review's four findings, the fix of each and the run that covers it, on the
-drawn core.
+second bias state at fast, in ngspice runs of the whole macro. The
+schematic and the layout were drawn and committed while the review ran, so
+the boost was built before its review had ended, and the changes of design
+notes 5.3, 5.6 and 5.7 were made in that time for causes of their own. The
+table gives the review's four findings, the fix of each and the run that
+covers it, on the drawn core.
 
 .. list-table::
    :header-rows: 1
