@@ -478,8 +478,8 @@ start-up runs from its arrival. A sag of IBIAS or of the supply while the
 clock runs does not fire the boost again. Under a supply ramp with EN tied
 to the supply, the boost fires once when the supply is high enough for it
 to act. A guard pulls the cascode gate VBPC to VSS whenever it rises above
-VBP, so the bias cannot rest in the state in which VBPC starves the
-cascodes of the input diode and the VREF branch.
+VBP, so the bias leaves the state in which VBPC starves the cascodes of
+the input diode and the VREF branch.
 
 6.2 TRIM change while CLK runs
 ------------------------------

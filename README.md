@@ -31,7 +31,7 @@ The design points that set TANSY apart are listed below.
 - Steering sits above one cascode per capacitor, so each ramp sees a cascode drain directly and keeps its headroom at 1.1 V.
 - Each DAC bit steers its current either into the sum node or to VSS, so its units never leave saturation and a code change settles within a period.
 - The comparators are two-stage amplifiers with PMOS input pairs whose n-wells are tied to their common source. Each latch input passes a delay set by a current from VBP into a small MIM, which does not follow the ramp slope and keeps every trim step below 2.3% without mismatch.
-- A one-shot start-up boost fires once for each EN rise or supply ramp. While it runs, IBIAS flows into a small start diode at the input diode's current density, whose copy sets a boost current of four times IBIAS and a trip current. The boost pulls VBP down until half of the mirror current passes a copy of IBIAS from the same start diode, which happens with the mirror at 0.42 to 0.49 of the reference over the corners, and a latch then holds it off until EN falls. Without IBIAS the boost current is zero, and a dip of IBIAS or of the supply while running cannot fire it again. An NMOS holds the cascode gate VBPC at VSS while the boost runs, and a small guard pulls VBPC to VSS whenever it rises above VBP, so the bias has one stable state without help from the boost. VREF is held at VSS and the latch is cleared while EN is low, so the boost fires again after a drop as short as 50 ns.
+- A one-shot start-up boost fires once for each EN rise or supply ramp. While it runs, IBIAS flows into a small start diode at the input diode's current density, whose copy sets a boost current of four times IBIAS and a trip current. The boost pulls VBP down until half of the mirror current passes a copy of IBIAS from the same start diode, which happens with the mirror at 0.42 to 0.49 of the reference over the corners, and a latch then holds it off until EN falls. Without IBIAS the boost current is zero, and a dip of IBIAS or of the supply while running cannot fire it again. An NMOS holds the cascode gate VBPC at VSS while the boost runs, and a small guard pulls VBPC to VSS whenever it rises above VBP, so the bias leaves the state in which VBPC starves the cascodes without help from the boost (design note 5.5). VREF is held at VSS and the latch is cleared while EN is low, so the boost fires again after a drop as short as 50 ns.
 
 The blocks and their files are listed below.
 
