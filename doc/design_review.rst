@@ -449,7 +449,7 @@ RV-22 and RV-23) are not fixed yet and are not in this table. Design notes
        boost runs, the boost is four times a copy of IBIAS, the detector
        trips when half the mirror current passes a copy of IBIAS, and a
        latch holds the trip until EN falls. A guard pulls VBPC to VSS
-       whenever it rises above VBP, so the bias has one stable state
+       whenever it rises above VBP, so the bias leaves its second state
        without the boost. The scheme's review is section 7.
      - ``startup`` at every corner prints ``boost_refires``, which the
        project's row ``startup_boost_refires`` holds at 0, with the cases
