@@ -605,11 +605,12 @@ budget, because the reference, its copy into the resistor and the charging
 current alone take 3.26 uA at code 31 and the latch 1.39 uA (design note
 4.6). The frequency moves by 7.708% at fast for a 30% move of the
 reference current against 1%, because the comparator and latch delays are
-biased from IBIAS (design note 4.7). Three recorded attempts for each
-showed them out of reach in this architecture.
+biased from IBIAS (design note 4.7). Three attempts for each, given in
+those notes as figures only with no patch, command or log kept, showed
+them out of reach in this architecture.
 
-The specification's crossings of its ranges ran once on the first
-circuit's schematic (``make crossings``, ``doc/crossings.rst``) and were not
-run again on the drawn core. The controller's routed block was not taken
+The specification's crossings of its ranges ran once on the extracted
+core, 32 crossings with every figure met (``make crossings`` on commit
+5693ff2, ``doc/crossings.rst``). The controller's routed block was not taken
 through the kit's DRC or LVS, and the resistor has no layout. The model
 leaves out the effects listed in section 5.4.

@@ -86,7 +86,7 @@ Every transistor figure below comes from the extracted core, none from the schem
 | Boost pulses after the first release, every start-up case | at most 0 | 0 | every corner | met |
 | First rising CLK edge after EN, drawn and extracted core | at most 1 us | 0.778 us | slow | met |
 
-In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck and LVS matched 159 devices and 11 ports. The two stretch rows that are missed stand in `signoff/pending` with their best figures: the analysis and three recorded attempts of design notes 4.6 and 4.7 show them out of reach in this architecture. In the same run the trim search found code 15 at typical, 26 at slow and 6 at fast, done 225.0 us after reset in each, with no stall in any of the 44 simulated runs. At typical code 14 would have been nearer (1.9949 against 2.0265 MHz without mismatch), and the search kept code 15 within the count's resolution. The boost fired once in every start-up case at every corner. The disabled current of 22.95 nA splits into DAC 8.8 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.97% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.28% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3), and fell to 5.50 uA with the one-shot boost, which draws nothing once it has released, where the earlier detector drew a standing current. All four planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.196% at typical, 2.220% at slow and 2.150% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5693ff2). The figures behind each change of the drawn core are in design notes 3.1 to 3.6 and 5.1 to 5.8.
+In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck and LVS matched 159 devices and 11 ports. The two stretch rows that are missed stand in `signoff/pending` with their best figures: the analysis and three attempts of design notes 4.6 and 4.7 show them out of reach in this architecture, though those notes give the attempts as figures only, with no patch, command or log kept. In the same run the trim search found code 15 at typical, 26 at slow and 6 at fast, done 225.0 us after reset in each, with no stall in any of the 44 simulated runs. At typical code 14 would have been nearer (1.9949 against 2.0265 MHz without mismatch), and the search kept code 15 within the count's resolution. The boost fired once in every start-up case at every corner. The disabled current of 22.95 nA splits into DAC 8.8 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.97% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.28% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3), and fell to 5.50 uA with the one-shot boost, which draws nothing once it has released, where the earlier detector drew a standing current. All four planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.196% at typical, 2.220% at slow and 2.150% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5693ff2). The figures behind each change of the drawn core are in design notes 3.1 to 3.6 and 5.1 to 5.8.
 
 The model bench's comparison in the same run is given below, model against extracted core. The model's parameters come from the bench's block runs of the leaf schematics at the same corner and from the extracted core's wiring, never from a fit to the core.
 
