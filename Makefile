@@ -106,6 +106,8 @@ wires: build/layout/tansy_core.spice
 	$(PYTHON) layout/wires.py $<
 
 signoff: all
+	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo "with local changes"; } \
+	    | paste -sd' ' > build/signoff.commit
 	signoff run signoff/tansy.toml
 
 # search on the model, then the extracted core at the code found

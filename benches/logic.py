@@ -16,10 +16,12 @@ RUN_SECONDS     = 300
 
 LOGIC_SUMMARY = re.compile(r"^logic summary: checks = (\d+), failures = (\d+), cases = (\d+), "
                            r"searches = (\d+), nearest = (\d+)$")
+BOARD_SUMMARY = re.compile(r"^logic scoreboard: windows = (\d+), near_target = (\d+), upper_picks = (\d+), "
+                           r"zero_windows = (\d+), zero_upper = (\d+), tie_windows = (\d+)$")
 RESET_SUMMARY = re.compile(r"^reset summary: scenarios = (\d+), samples = (\d+), unknowns = (\d+)$")
 
 # Every line that a testbench may print. Anything else fails the bench.
-LOGIC_LINES = [re.compile(r"^(PASS|FAIL)  \S.*$"), LOGIC_SUMMARY]
+LOGIC_LINES = [re.compile(r"^(PASS|FAIL)  \S.*$"), LOGIC_SUMMARY, BOARD_SUMMARY]
 RESET_LINES = [re.compile(r"^reset \S.*: \d+ unknown output bits in \d+ samples .*$"), RESET_SUMMARY]
 
 
@@ -80,6 +82,10 @@ for tool in ("iverilog", "vvp"):
 
 logic = run_testbench(folder, "tansy_logic_tb", LOGIC_LINES)
 checks, failures, cases, searches, nearest = summary(logic, LOGIC_SUMMARY, "tansy_logic_tb")
+windows, near_target, upper_picks, zero_windows, zero_upper, tie_windows = summary(logic, BOARD_SUMMARY,
+                                                                                  "tansy_logic_tb")
+if min(checks, cases, searches) == 0:
+    raise SystemExit(f"tansy_logic_tb: {checks} checks, {cases} cases and {searches} searches; none may be 0")
 misses = [line for line in logic if line.startswith("FAIL  ")]
 if len(misses) != failures:
     raise SystemExit(f"tansy_logic_tb: {len(misses)} FAIL lines against a summary of {failures} failures")
@@ -104,6 +110,11 @@ figure("checks", checks)
 figure("cases", cases)
 figure("searches", searches)
 figure("nearest", nearest)
+figure("board_windows", windows)
+figure("board_near_target", near_target)
+figure("board_upper_picks", upper_picks)
+figure("board_zero_windows", zero_windows)
+figure("board_tie_windows", tie_windows)
 figure("reset_unknowns", unknowns)
 figure("reset_scenarios", scenarios)
 figure("reset_samples", samples)

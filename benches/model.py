@@ -377,7 +377,7 @@ def main():
         ratios = [run["delays"][(16, side)][1] / base["delays"][(16, side)][1] for side in (0, 1)]
         return sum(ratios) / 2
 
-    params = [("vdd0", vdd), ("temp0", temp), ("i_base", current[0])]
+    params = [("i_base", current[0])]
     params += [(f"i_bit{index}", current[bit] - current[0]) for index, bit in enumerate(BITS)]
     params += [("vref", base["threshold"]), ("c_ramp1", capacitance[0]), ("c_ramp2", capacitance[1]),
                ("td_fixed1", delay[0][0]), ("td_fixed2", delay[1][0]),

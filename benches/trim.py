@@ -10,12 +10,14 @@ from run_deck import environment, simulate
 TARGET    = 2.0e6
 ENABLE    = 0.2e-6
 RELEASE   = 1.0e-6
-AFTER     = 3            # whole periods needed after done
-STOP      = 230e-6
+AFTER     = 3            # whole periods measured after the final code
+SETTLED   = 1            # periods skipped after the last TRIM change
+DONE_RUN  = 3e-6         # run on after done
+STOP      = 240e-6       # longest search, six windows, and DONE_RUN
 
 # The search runs with the 2 ns largest step of the other decks and their
 # reruns after a stall.
-RERUNS    = (("reltol=0.9e-4", "2n"), ("", "1n"), ("reltol=0.8e-4", "1n"))
+RERUNS    = (("reltol=0.9e-4", 1.0), ("", 0.5), ("reltol=0.8e-4", 0.5))
 
 DECK = """* trim search, controller through d_cosim
 .include $ROOT/spice/tansy.spice
@@ -51,7 +53,14 @@ adac   [trim4 trim3 trim2 trim1 trim0 done no_clock]
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+stop when v(done_a) > {half}
 tran 2n {stop} 0 2n
+let t_end = time[length(time)-1] + {done_run}
+if t_end < {stop}
+  delete all
+  stop when time > $&t_end
+  resume
+end
 rusage trantime
 wrdata trim.txt v(clk) v(done_a) v(no_clock_a) v(trim4_drive) v(trim3_drive) v(trim2_drive) v(trim1_drive) v(trim0_drive)
 .endc
@@ -68,7 +77,8 @@ if not os.path.isfile(library):
     raise SystemExit(f"no controller library at {library}; run make cosim")
 
 deck = DECK.format(vdd=vdd, half=vdd / 2, iref=environment("SIGNOFF_IREF"), enable=ENABLE, enable_end=ENABLE + 1e-9,
-                   release=RELEASE, release_end=RELEASE + 1e-9, library=library, stop=STOP)
+                   release=RELEASE, release_end=RELEASE + 1e-9, library=library, stop=STOP,
+                   done_run=DONE_RUN)
 title, _, body = deck.replace("$ROOT", ROOT).partition("\n")
 includes = f".include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n"
 simulate("trim.sp", f"{title}\n{includes}", body, stem="trim", reruns=RERUNS)
@@ -83,15 +93,21 @@ if measure.value_at(time, stopped, time[-1]) > vdd / 2:
     raise SystemExit("the search ended with no_clock")
 code = sum(16 >> index for index, bit in enumerate(bits) if measure.value_at(time, bit, time[-1]) > vdd / 2)
 
-# frequency after done, over whole periods
-edges = measure.rising_edges(time, clk, vdd / 2, start=done_edges[0])
-if len(edges) < AFTER + 1:
-    raise SystemExit(f"{len(edges) - 1} whole periods after done, {AFTER} needed")
-frequency = measure.frequency(time, clk, vdd / 2, start=done_edges[0], min_periods=AFTER)
+# frequency after the final code, over whole periods
+# The period in which TRIM last moved is skipped, because the ramp in
+# progress then charged at two currents.
+changes = [edge for bit in bits for edge in measure.crossings(time, bit, vdd / 2, "rise")
+           + measure.crossings(time, bit, vdd / 2, "fall")]
+final = max([done_edges[0]] + changes)
+edges = measure.rising_edges(time, clk, vdd / 2, start=final)
+if len(edges) < SETTLED + AFTER + 1:
+    raise SystemExit(f"{len(edges) - 1} whole periods after the final code, {SETTLED + AFTER} needed")
+frequency = measure.frequency(time, clk, vdd / 2, start=edges[SETTLED], min_periods=AFTER)
 
 report("code", code, 0)
 report("done_us", done_edges[0] * 1e6, 3)
-report("periods_after_done", len(edges) - 1, 0)
+report("final_code_us", final * 1e6, 3)
+report("periods_after_final", len(edges) - 1 - SETTLED, 0)
 report("f_mhz", frequency / 1e6, 4)
 report("error_pct", abs(frequency / TARGET - 1) * 100, 3)
 report_cost("trim.log")

@@ -35,10 +35,11 @@ one-shot start-up boost on the bias node brings the first CLK edge within
 1 us of EN. It ends when the mirror current reaches about 0.45 of the
 reference, and it does not fire again until EN falls.
 
-The trim controller counts the oscillator's rising edges over 32 periods
-of a 1 MHz tester clock and finds the code by successive approximation,
-then measures the neighbouring code and keeps the nearer one. The code is
-read on fuse pins and stored outside the macro.
+The trim controller counts the oscillator's rising and falling edges over
+32 periods of a 1 MHz tester clock and finds the code by successive
+approximation. From the counts of its trials it then keeps whichever of
+the last code and the next one up lies nearer 2.00 MHz. The code is read
+on fuse pins and stored outside the macro.
 
 The block diagram below shows the macro, its resistor and the controller.
 
@@ -411,8 +412,8 @@ sources are listed below.
 ----------------------------------
 
 The same bench runs the whole macro with the extracted core at codes 0, 16
-and 31, each from its own EN step, and the model in Icarus Verilog at the
-same codes, and prints the worst of the three errors (``model.error_pct``).
+and 31 in one transient, with code 0 from the EN step and TRIM then
+stepped to 16 and to 31, and the model in Icarus Verilog at the same codes, and prints the worst of the three errors (``model.error_pct``).
 The table below gives the CI run of commit 00235ab.
 
 .. list-table::
@@ -499,22 +500,28 @@ transient.
 
 With test_mode high, the controller starts a search two tclk periods after
 reset is released. Each window waits two tclk periods for the code to
-settle, opens the gate on a rising clk_osc edge, counts rising edges for 32
-tclk periods and closes on a rising edge, so the count of both edges is
-twice the rising count and 128 means 2.00 MHz. The window result comes back
-within four tclk periods. Bits 4 to 0 are tried in turn, each kept when the
-count is at most 128, and the neighbour of the last code is then measured
-and the nearer of the two kept. A search takes six windows, five when it
-ends at code 31, and done rises at most 229 tclk periods after the search
-starts (about 225 us at 1 MHz). Because the count moves in steps of two
-edges (1.56%), the search ends within 2.8% of 2.00 MHz.
+settle and then opens a gate for 32 tclk periods. The gate is synchronised
+into clk_osc twice, on rising and on falling edges, and each copy counts
+the edges of its own polarity, so the sum counts every edge between the
+two tclk edges. A count of 128 means 2.00 MHz, and one count is 0.78%. Both
+closed gates come back within four tclk periods. Bits 4 to 0 are tried in
+turn, each kept when the count is at most 128.
 
-If a window counts no edge, or the gate does not come back within four
+The search ends at the code of the last kept trial, and the last dropped
+trial ran at the next code up, so the controller picks the nearer of the
+two from their counts, the upper one when the sum is below 256. A sixth
+window runs only when no bit was kept, to count code 0, or when the two
+counts lie equally far from 128, to count the upper code again. A window
+takes at most 38 tclk periods, so done rises within 193 tclk periods of
+the reset release after five windows and within 231 after six. Each count
+lies within one edge of its frequency, so a wrong pick needs the two codes
+within two counts of each other, and the search ends within half of the
+code step plus one count of 2.00 MHz, (2.29% + 1.56%) / 2 = 1.93% at the
+largest step of section 8.
+
+If a window counts no edge, or either gate does not come back within four
 tclk periods (clk_osc stopped high, low or in mid-window), the search ends
-with code 0, no_clock and done. The controller's bench stopped the oscillator
-in nine ways and saw done and no_clock within 3.9 to 27.7 tclk periods of
-the stop, and its searches ended 187.1 to 227.3 us after the start (logic
-bench of the CI run of commit 8816071).
+with code 0, no_clock and done. LOGIC_STOP_SENTENCE
 
 7 Tester Procedure
 ==================
@@ -530,8 +537,8 @@ temperature, and stored in fuses outside the macro. The steps are:
 4. Raise test_mode, so that trim follows the search's code.
 5. Run a 1 MHz tester clock on tclk, 50% duty cycle.
 6. Release rst_n. The search starts two tclk periods later.
-7. Wait for done. It rises within 231 tclk periods of the release (229 for
-   the search and two for the synchroniser). Fail the part if done has not
+7. Wait for done. It rises within 193 tclk periods of the release, or 231
+   when the search takes a sixth window. Fail the part if done has not
    risen after 240 periods.
 8. If no_clock is high, the oscillator did not run. Fail the part.
 9. Read fuse_out[4:0]. This is the code.

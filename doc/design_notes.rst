@@ -986,3 +986,44 @@ passives' corner from the model section's name, which mismatch runs call
 holds. The CI run of commit 5f8253f showed it: every range run simulated
 48.6 us against 42.9 us. The corner name now stops at its letters, and an
 unknown corner fails the bench.
+
+6 Trim Controller
+=================
+
+6.1 Half of the edges counted
+-----------------------------
+
+The first controller opened and closed its window on rising clk_osc edges
+and doubled the rising count, so one count was 1.56%, wider than a code
+step above code 16. A falling-edge counter under the same window gains
+nothing, because the window then holds as many falling edges as rising
+ones. Each polarity now has its own synchroniser, counter and return path,
+so each counts its own edges between the same two tclk edges, and the sum
+moves in steps of 0.78%. At 2.016 MHz the logic bench read 129 at all 48
+phases of its source, where twice the rising count read 128 at 24 of them.
+
+6.2 Final pick without a sixth window
+-------------------------------------
+
+The sixth window counted a code whose count the search already had. The
+search ends at the code of its last kept trial, and the last dropped trial
+ran at the next code up, so the controller holds the last kept and last
+dropped counts and picks between them when the fifth window returns. Only
+a search that keeps no bit lacks a count, that of code 0, and counts it in
+a sixth window. The counts taken from the trials are biased, because a kept
+count is at most 128 and a dropped one at least 129, so a tie picked the
+lower code more often than a fresh count would (section 8 of the design
+review, CR-1). On a tie the upper code is now counted again. In ``make
+montecarlo`` the controller ended at the nearest code on 875 of 1,000
+parts, the pair without the second count on 822 and the search code alone
+on 724, and the sixth window ran on 301 parts.
+
+6.3 Size of the pair logic
+--------------------------
+
+The first version of the pick muxed both counts of the pair into a 10-bit
+adder for each case and synthesised to 622 cells, against 319 for the
+rising-edge controller (Yosys with ABC on the typical Liberty, no flow).
+Because the pair's sum is symmetric, one operand is always the window just
+counted and the other is one of the two held counts, which one mux picks,
+and the controller fell to 538 cells.

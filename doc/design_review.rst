@@ -111,15 +111,16 @@ otherwise.
      - The bits steer their current to VSS when off (design note 2.4), so a
        code change settles within one period. Each code is held 2.2 periods
        of the slowest code of its group of eight at slow (1.8, 1.5, 1.3 and
-       1.15 us), after a 1.5 us lead-in, and the last whole period of each
-       hold is measured.
+       1.15 us), after a lead of 2.3 us from EN, and the last whole period
+       of each hold is measured.
      - ``range``. Its script fails when a code has no whole period.
    * - DR-11
      - The trim run ended near done.
      - minor
-     - The run lasts 230 us, about 5 us after done.
-     - ``trim`` prints ``done_us`` and ``periods_after_done`` and fails
-       with fewer than three whole periods after done.
+     - The run stops 3 us after done (RV-18).
+     - ``trim`` prints ``done_us``, ``final_code_us`` and
+       ``periods_after_final`` and fails with fewer than four whole periods
+       after the last TRIM change.
    * - DR-12
      - A 2 um wide rppd puts the VREF time constant near 100 ns.
      - minor
@@ -321,9 +322,10 @@ its five findings, the fix of each and the run that covers it.
        device of the whole width with ng set to their count, dummies are
        dropped and every wire capacitor of Magic is kept. The core has 134
        MOS and 5 MIMs, as in the schematic.
-     - ``pex`` of both configurations, which holds the netlist to the
-       schematic and to Magic's capacitance. The counted CPU table of the
-       README.
+     - ``pex`` of ``signoff/tansy_core.toml``, which holds the netlist to
+       the schematic and to Magic's capacitance. ``signoff/tansy.toml``
+       runs no ``pex`` and simulates the same merged netlist. The counted
+       CPU table of the README.
    * - FR-4
      - A reset or phase track beside a ramp track for 75 um couples about
        11 fF, which moves the start of a ramp by 6% of VREF.
@@ -424,10 +426,11 @@ and ran no simulation. Its five findings are listed below.
 The landed design with the drawn core was read again as at a design
 review, with short runs of the extracted macro, and each finding below was
 seen in a run. The table gives the findings on the start-up bias, the
-crossings and the layout scripts, with their fixes and the runs that now
-cover them. The other findings of that review (RV-9, RV-12, RV-14 to RV-20,
-RV-22 and RV-23) are not fixed yet and are not in this table. Design notes
-5.1 to 5.7 give the runs behind the new boost.
+crossings, the layout scripts, the controller, the bench runner and the
+flow, with their fixes and the runs that now cover them. The other
+findings of that review (RV-9, RV-12, RV-16, RV-19 and RV-23) are not fixed
+yet and are not in this table. Design notes 5.1 to 5.7 give the runs behind
+the new boost and design note 6 those behind the controller.
 
 .. list-table::
    :header-rows: 1
@@ -483,6 +486,86 @@ RV-22 and RV-23) are not fixed yet and are not in this table. Design notes
        summed by net. The branch is given as 3/28 of the diode current.
      - ``tests/test_merge.py``. The merged netlist of the present layout
        is unchanged by the fix.
+   * - RV-14
+     - With the last window's choice forced to the lower code, or with a
+       target of 126 in place of 128, every check of the logic bench and
+       of ``tests/trim`` still passed. None of the bench's 37 final picks
+       took the upper code.
+     - serious
+     - The logic bench has a scoreboard. It counts the clk_osc edges that
+       find the controller's gate high, predicts every trial code, the
+       further window and the final code from its own counts and its own
+       target, and compares them and the controller's count in every
+       window. Count cases against a source of the bench's own, whose
+       frequency follows TRIM from a table of exact counts, force an upper
+       pick, an upper pick after code 0, a tie and a count of 128. The
+       bench fails unless windows reading 127 or 128, upper picks, an
+       upper pick after code 0 and a window after a tie have all occurred.
+     - ``logic``, with the planted faults ``final_pick_lower.patch`` and
+       ``target_126.patch`` beside ``sar_keep_too_fast.patch``, each of
+       which ``logic_bench`` must catch.
+   * - RV-15
+     - The window opened and closed on rising clk_osc edges and the count
+       was twice the rising count, so one count was 1.56%. The Monte Carlo
+       ended off the nearest code on 210 of 1,000 parts.
+     - minor
+     - A second window opens and closes on falling edges, with its own
+       synchroniser, counter and return path, and the two counts are read
+       after both windows have come back, each within four tclk periods,
+       so one count is 0.78%. The sixth window is gone: the pair's counts
+       come from the trials (design note 6.2), and a further window runs
+       only when the search ends at code 0 or the pair ties.
+     - ``logic`` (a 2.016 MHz source at 48 phases must read 129 or 130,
+       and stops with only one chain opened or closed must end within six
+       tclk periods), ``make montecarlo`` (``doc/montecarlo.rst``).
+   * - RV-17
+     - ``flow/config.mk`` replaced the platform's routing tracks and its
+       global-routing adjustment to save run time, while the README called
+       the flow stock.
+     - minor
+     - The flow runs with the platform's own tracks and adjustment. The
+       overrides had taken 115 s of CPU against 251 s for the stock run of
+       the same tree. The routed GDS is not run through the kit's KLayout
+       DRC or an LVS.
+     - ``flow``.
+   * - RV-18
+     - The trim bench stopped at 230 us where a search could take 231 tclk
+       after a release at 1 us, trim was selected by the unsynchronised
+       test_mode, the model loaded vdd0 and temp0 and never used them, and
+       the README and datasheet said that the model bench ran each code
+       from its own EN step.
+     - minor
+     - The trim bench stops 3 us after done, with a limit of 240 us that a
+       six-window search meets. trim takes the search's code only when
+       test_mode and its synchronised copy are both high, and fuse_in at
+       once when test_mode is low, which needs no tclk. vdd0 and temp0 are
+       gone. The documents say that the model bench steps TRIM after one
+       EN step.
+     - ``trim`` at every corner, ``logic``.
+   * - RV-20
+     - ``benches/run_deck.py`` reran a stalled deck at a largest step of
+       2 ns, coarser than the 1 ns of ``model_blocks.sp``.
+     - serious
+     - Each rerun scales every transient's own steps, by 1, 0.5 and 0.5
+       with reltol at 0.9e-4, the configured value and 0.8e-4, and a deck
+       whose transient lines cannot be read fails before its first run.
+     - ``tests/test_run_deck.py``, over every deck in ``benches/`` and
+       ``records/`` and the trim deck, with a stall in the last attempt
+       that must fail the bench.
+   * - RV-22
+     - ``benches/logic.py`` passed a bench that ran no check. The trim
+       bench took the frequency from the first edge after done, where
+       the final pick can still move TRIM. FR-3 named a ``pex`` check that
+       ``signoff/tansy.toml`` does not run and DR-10 a lead of 1.5 us where
+       ``range.sp`` leads by 2.3 us from EN. ``doc/plots.py`` stamped the
+       checked-out commit, not the run's.
+     - minor
+     - ``logic.py`` fails on zero checks, cases or searches. The trim
+       bench measures three whole periods from the second rising edge
+       after the last TRIM change. FR-3 and DR-10 are corrected.
+       ``.ci/run`` and ``make signoff`` write the run's commit beside the
+       run folders, and ``doc/plots.py`` stamps that and fails without it.
+     - ``logic``, ``trim`` at every corner, ``make plots``.
    * - RV-21
      - The supply-ramp cases timed a first edge from VDD reaching 1.1 V,
        where CLK already runs, and the datasheet listed ramps under the
@@ -580,3 +663,89 @@ in supply dips and in the disabled current (22.9 nA for the core). It did
 not reach the second bias state at tt and ss, where its operating point
 did not converge, did not map EN drops between 50 and 200 ns, ran no mismatch
 transients and no code between 0 and 31.
+
+8 Review of the Controller Change
+=================================
+
+Counting both edges and dropping the sixth window changed the controller's
+plan, so the change was reviewed before the controller was written. The
+review had the specification, the architecture, the findings RV-14, RV-15
+and RV-18 and a written proposal, and worked through it with a script over
+every outcome of the five trials, a behavioural Monte Carlo of 20,000
+parts with the logic bench's formula and the Monte Carlo record's
+spreads, Icarus runs of a prototype of its own with planted slips, the
+project's reset test on that prototype and one synthesis probe. It did not
+run the flow, STA or any transistor bench. The table gives its six
+findings and what was done with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - The counts of the pair that come from the trials are biased, the
+       kept one at most 128 and the dropped one at least 129. Counts 117,
+       133, 125, 129 and 127 end at code 21 on a tie that picks 21
+       (0.855%), where a fresh count of code 22 reads 128 and picks the
+       nearest code, 22 (0.618%). In the behavioural parts the proposal
+       ended off the nearest code on 13.7% against 11.5% with six windows
+       always.
+     - minor
+     - On a tie the upper code is counted again in a sixth window, which
+       the review measured at 9.8% off the nearest code with a sixth
+       window in 27% of searches. The Monte Carlo record compares the
+       controller with the same pair keeping the lower code on a tie and
+       with the search code alone, from the same windows.
+     - ``make montecarlo`` (``doc/montecarlo.rst``).
+   * - CR-2
+     - The timing constraints named only the rising chain's cells, so the
+       flow's crossing check would stop on the falling chain. The kit has
+       no falling-edge flop, so each becomes an inverter on the clock of a
+       rising-edge flop.
+     - minor
+     - ``flow/constraint.sdc`` bounds the gate into both synchronisers,
+       both returned gates and both count buses.
+     - ``flow``, whose timing script fails on a crossing path without an
+       exception.
+   * - CR-3
+     - Two cases of the logic bench waited for a sixth window that their
+       sets never run.
+     - minor
+     - They use sets that end at code 0, and a stop in the fifth window
+       was added.
+     - ``logic``.
+   * - CR-4
+     - A controller that checked only the rising chain's opening passed
+       every stop case, yet ended 36 tclk periods after a stop that left
+       only the other chain open.
+     - minor
+     - Four stops with one chain opened or closed, each of which must end
+       within six tclk periods.
+     - ``logic``.
+   * - CR-5
+     - Whether a slip of the pick or the target is seen depends on the
+       phase, not on what a set aims at, so a bench can pass a slip by
+       chance.
+     - minor
+     - The scoreboard uses its own target and count and compares the
+       controller's count in every window, count cases force each kind of
+       pick at every phase, and the bench fails unless each kind has
+       occurred. The 2.016 MHz source has a 50% duty, inside the 48.8% to
+       51.2% for which 128 cannot occur.
+     - ``logic``, the planted faults of RV-14.
+   * - CR-6
+     - The proposal's wording: the old search took five windows when it
+       ended at code 31, f(31) lies below the target plus one count rather
+       than below the target, and a search ending at code 0 still takes
+       six windows, so the trim bench may stop earlier only where it fails
+       without done.
+     - minor
+     - The datasheet gives the search as five windows and a sixth after a
+       tie or at code 0. The trim bench stops 3 us after done, fails
+       without done, and its limit of 240 us meets six windows.
+     - ``trim`` at every corner.

@@ -7,13 +7,11 @@
 # build/signoff/tansy/spec. The range curve is the range bench's own printed
 # figures, f_code0_mhz to f_code31_mhz, and the drift plot the drift bench's
 # and the model bench's, not a second measurement. Each plot names the
-# commit checked out in this tree, which must be the one that made the run
-# folders.
+# commit that .ci/run or make signoff wrote beside the run folders.
 
 import glob
 import os
 import re
-import subprocess
 import sys
 
 import matplotlib
@@ -26,8 +24,12 @@ sys.path.insert(0, os.path.join(ROOT, "measure"))
 import tansy_measure as measure  # noqa: E402
 
 SPEC = os.path.join(ROOT, "build", "signoff", "tansy", "spec")
-COMMIT = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                        text=True, check=True).stdout.strip()
+RECORD = os.path.join(ROOT, "build", "signoff.commit")
+if not os.path.isfile(RECORD):
+    raise SystemExit(f"no {RECORD}, so the run's commit is unknown")
+COMMIT = open(RECORD).read().strip()
+if not COMMIT:
+    raise SystemExit(f"{RECORD} is empty")
 SOURCE = f"made by doc/plots.py from signoff run of commit {COMMIT}"
 
 

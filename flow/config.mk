@@ -38,7 +38,6 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60
-export MAKE_TRACKS       = $(TANSY_FLOW)/make_tracks.tcl
 
 # -----------------------------------------------------------------------------
 # Clock tree
@@ -52,7 +51,10 @@ export CTS_BUF_DISTANCE = 100
 # Routing and fill
 # -----------------------------------------------------------------------------
 
-export FASTROUTE_TCL = $(TANSY_FLOW)/fastroute.tcl
+# The platform's own tracks and global-routing adjustment are kept, so the
+# flow stays stock. Tracks on the cell grid with a 0.3 adjustment ran the
+# whole flow in 115 s of CPU instead of 251 s on the tree of commit a55772b,
+# with no violation either way.
 
 # filler cells only, no decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

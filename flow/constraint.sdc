@@ -41,25 +41,31 @@ set_output_delay $io_delay -clock tclk $outputs
 # instead of a clock group, and the timing script stops on a crossing path
 # that none of them covers.
 
-# The gate into the oscillator synchroniser. Its opening must come back
+# The gate into both oscillator synchronisers. Each opening must come back
 # within four tclk periods, so the wire is held to one clk_osc period.
-set_max_delay $osc_period -ignore_clock_latency \
-    -from [get_cells {gate$*}] -to [get_pins {gate_meta$*/D}]
-set_false_path -hold -from [get_cells {gate$*}] -to [get_pins {gate_meta$*/D}]
+foreach sync {gate_meta gate_meta_fall} {
+    set_max_delay $osc_period -ignore_clock_latency \
+        -from [get_cells {gate$*}] -to [get_pins "$sync\$*/D"]
+    set_false_path -hold -from [get_cells {gate$*}] -to [get_pins "$sync\$*/D"]
+}
 
-# The returned gate into the tclk synchroniser, bounded for the same round
-# trip.
-set_max_delay $osc_period -ignore_clock_latency \
-    -from [get_cells {gate_osc$*}] -to [get_pins {back_meta$*/D}]
-set_false_path -hold -from [get_cells {gate_osc$*}] -to [get_pins {back_meta$*/D}]
+# The returned gates into the tclk synchronisers, bounded for the same
+# round trip.
+foreach {source sync} {gate_osc back_meta gate_osc_fall back_meta_fall} {
+    set_max_delay $osc_period -ignore_clock_latency \
+        -from [get_cells "$source\$*"] -to [get_pins "$sync\$*/D"]
+    set_false_path -hold -from [get_cells "$source\$*"] -to [get_pins "$sync\$*/D"]
+}
 
-# The count bus goes straight into count_held, which the search reads only
-# after gate_back has taken the closed gate, which left on the same
-# oscillator edge as the last count. A bound of one tclk period leaves the
-# other period to the synchroniser.
-set_max_delay $tclk_period -ignore_clock_latency \
-    -from [get_cells {rise_count*}] -to [get_clocks tclk]
-set_false_path -hold -from [get_cells {rise_count*}] -to [get_clocks tclk]
+# The count buses go straight into rise_held and fall_held, which the
+# search reads only after both closed gates have come back, each of which
+# left on the same oscillator edge as its counter's last change. A bound of
+# one tclk period leaves the other period to the synchronisers.
+foreach count {rise_count fall_count} {
+    set_max_delay $tclk_period -ignore_clock_latency \
+        -from [get_cells "$count*"] -to [get_clocks tclk]
+    set_false_path -hold -from [get_cells "$count*"] -to [get_clocks tclk]
+}
 
 # -----------------------------------------------------------------------------
 # Asynchronous inputs

@@ -66,14 +66,19 @@ def summary(values):
         raise ValueError("a summary needs two values or more")
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    return {"mean": mean, "sigma": sigma, "percentile": percentile(values, PERCENTILE), "worst": max(values)}
+    return {"mean": mean, "sigma": sigma, "three_sigma": mean + 3 * sigma,
+            "percentile": percentile(values, PERCENTILE), "worst": max(values)}
 
 
 # -----------------------------------------------------------------------------
 # Search log
 # -----------------------------------------------------------------------------
 
-PART_LINE = re.compile(r"part (\d+) done ([01]) no_clock ([01]) code (\d+) periods (\d+) f((?: \S+){%d})" % CODES)
+PART_LINE = re.compile(r"part (\d+) done ([01]) no_clock ([01]) code (\d+) periods (\d+) "
+                       r"windows (\d+)((?: \d+:\d+)*) f((?: \S+){%d})" % CODES)
+
+TARGET_COUNT = 128         # edges of both kinds in 32 tester periods at 2.00 MHz
+TRIALS       = 5
 
 
 def read_search(text, count):
@@ -86,19 +91,24 @@ def read_search(text, count):
         if found:
             if closing is not None:
                 raise ValueError(f"line {number}: a part after the closing line")
-            part, done, no_clock, code, periods = (int(value) for value in found.groups()[:5])
+            part, done, no_clock, code, periods, count_windows = (int(value) for value in found.groups()[:6])
             if part != len(parts):
                 raise ValueError(f"line {number}: part {part} where part {len(parts)} was due")
             if code >= CODES:
                 raise ValueError(f"line {number}: code {code}")
+            windows = [tuple(int(value) for value in pair.split(":")) for pair in found.group(7).split()]
+            if len(windows) != count_windows:
+                raise ValueError(f"line {number}: {len(windows)} windows listed, {count_windows} counted")
+            if any(window_code >= CODES for window_code, _ in windows):
+                raise ValueError(f"line {number}: a window at a code above {CODES - 1}")
             try:
-                frequencies = [float(value) for value in found.group(6).split()]
+                frequencies = [float(value) for value in found.group(8).split()]
             except ValueError:
                 raise ValueError(f"line {number}: a frequency is not a number")
             if any(not (math.isfinite(value) and value > 0) for value in frequencies):
                 raise ValueError(f"line {number}: a frequency is not positive")
             parts.append({"done": bool(done), "no_clock": bool(no_clock), "code": code,
-                          "periods": periods, "frequencies": frequencies})
+                          "periods": periods, "windows": windows, "frequencies": frequencies})
             continue
         closed = re.fullmatch(r"parts (\d+)", line)
         if closed and closing is None:
@@ -112,13 +122,75 @@ def read_search(text, count):
     return parts
 
 
+def nearer_upper(lower, upper):
+    """True when the upper code's count lies nearer the target than the lower code's."""
+    return abs(upper - TARGET_COUNT) < abs(lower - TARGET_COUNT)
+
+
+def choices(windows):
+    """The codes that three rules would pick from one search's windows.
+
+    windows lists (code, count) in order. 'search' is the code of the five
+    trials alone, 'pair' the nearer of it and the next code up from their
+    counts in the trials with the lower code on a tie, and 'controller' the
+    same with the upper code counted again on a tie. Code 0 is never tried,
+    so a search that ends there counts it in a sixth window for both rules.
+    """
+    if len(windows) < TRIALS:
+        raise ValueError(f"{len(windows)} windows, at least {TRIALS} expected")
+    code, mask, counts = 16, 16, {}
+    for trial, (window_code, count) in enumerate(windows[:TRIALS]):
+        if window_code != code:
+            raise ValueError(f"trial {trial + 1} at code {window_code}, {code} expected from the counts")
+        counts[code] = count
+        if count > TARGET_COUNT:
+            code &= ~mask
+        mask >>= 1
+        code |= mask
+    further = windows[TRIALS:]
+    if len(further) > 1:
+        raise ValueError(f"{len(windows)} windows, at most {TRIALS + 1} expected")
+
+    result = {"search": code}
+    if code == CODES - 1:
+        wanted = None
+        result["pair"] = result["controller"] = code
+    elif code == 0:
+        wanted = 0
+        if further and further[0][0] == 0:
+            upper = nearer_upper(further[0][1], counts[1])
+            result["pair"] = result["controller"] = int(upper)
+    else:
+        lower, upper = counts[code], counts[code + 1]
+        tie = abs(upper - TARGET_COUNT) == abs(lower - TARGET_COUNT)
+        wanted = code + 1 if tie else None
+        result["pair"] = code + int(nearer_upper(lower, upper))
+        if tie and further and further[0][0] == code + 1:
+            result["controller"] = code + int(nearer_upper(lower, further[0][1]))
+        elif not tie:
+            result["controller"] = result["pair"]
+    if [window_code for window_code, _ in further] != ([] if wanted is None else [wanted]):
+        raise ValueError(f"further windows at {[window_code for window_code, _ in further]}, "
+                         f"{'none' if wanted is None else wanted} expected")
+    result["further"] = "none" if wanted is None else "zero" if wanted == 0 else "tie"
+    return result
+
+
 def judge(part):
     """Figures of one part."""
     frequencies = part["frequencies"]
     best = closest_code(frequencies)
+    picked = choices(part["windows"])
+    if picked["controller"] != part["code"]:
+        raise ValueError(f"the windows give code {picked['controller']}, the controller ended at {part['code']}")
     return {"error": trim_error_pct(frequencies, part["code"]), "step": largest_step_pct(frequencies),
             "closest": best == part["code"],
-            "bracket": frequencies[0] < TARGET_HZ < frequencies[-1]}
+            "bracket": frequencies[0] < TARGET_HZ < frequencies[-1],
+            "search_error": trim_error_pct(frequencies, picked["search"]),
+            "search_closest": best == picked["search"],
+            "pair_error": trim_error_pct(frequencies, picked["pair"]),
+            "pair_closest": best == picked["pair"],
+            "further": picked["further"], "windows": len(part["windows"])}
 
 
 # -----------------------------------------------------------------------------
@@ -354,7 +426,6 @@ def write_record(path, context, kit, dac, area_part, capacitors, figures, result
     stopped = sum(result["no_clock"] for result in results)
     unbracketed = sum(not figure["bracket"] for figure in figures)
     elsewhere = sum(not figure["closest"] for figure in figures)
-    error_stats, step_stats = summary(errors), summary(steps)
     width, length = capacitors[0]
     dac_figures = dac["figures"]
 
@@ -375,14 +446,24 @@ def write_record(path, context, kit, dac, area_part, capacitors, figures, result
         ("MIM mismatch", percent(kit["mim_unit"] / math.sqrt(width * length)), "c_ramp1 and c_ramp2 each",
          f"kit, cap_carea_mm of cap_cmim, {kit['mim_unit'] * 100:g} % over the root of the area in um2"),
     ]
-    result_rows = [
-        ("Trim error", f"{error_stats['mean']:.3f}", f"{error_stats['sigma']:.3f}",
-         f"{error_stats['percentile']:.3f}", f"{error_stats['worst']:.3f}", f"{TRIM_LIMIT_PCT}",
-         str(sum(error > TRIM_LIMIT_PCT for error in errors))),
-        ("Largest step", f"{step_stats['mean']:.3f}", f"{step_stats['sigma']:.3f}",
-         f"{step_stats['percentile']:.3f}", f"{step_stats['worst']:.3f}", f"{STEP_LIMIT_PCT}",
-         str(sum(step > STEP_LIMIT_PCT for step in steps))),
+    def row(name, values, limit):
+        stats = summary(values)
+        return (name, f"{stats['mean']:.3f}", f"{stats['sigma']:.3f}", f"{stats['three_sigma']:.3f}",
+                f"{stats['percentile']:.3f}", f"{stats['worst']:.3f}", f"{limit}",
+                str(sum(value > limit for value in values)))
+
+    result_rows = [row("Trim error", errors, TRIM_LIMIT_PCT), row("Largest step", steps, STEP_LIMIT_PCT)]
+    rule_rows = [
+        ("Controller, as built", *row("", errors, TRIM_LIMIT_PCT)[1:4], str(count - elsewhere)),
+        ("Pair, lower code on a tie", *row("", [figure["pair_error"] for figure in figures], TRIM_LIMIT_PCT)[1:4],
+         str(sum(figure["pair_closest"] for figure in figures))),
+        ("Search code without a pick", *row("", [figure["search_error"] for figure in figures],
+                                            TRIM_LIMIT_PCT)[1:4],
+         str(sum(figure["search_closest"] for figure in figures))),
     ]
+    further_zero = sum(figure["further"] == "zero" for figure in figures)
+    further_tie = sum(figure["further"] == "tie" for figure in figures)
+    periods = [result["periods"] for result in results]
     libraries = ", ".join(dac["libraries"])
 
     method = (
@@ -407,7 +488,15 @@ def write_record(path, context, kit, dac, area_part, capacitors, figures, result
         f"The search did not end within 300 tester periods on {unfinished} parts and set no_clock on "
         f"{stopped}. On {unbracketed} parts codes 0 and 31 did not bracket 2.00 MHz, and on {elsewhere} "
         "parts the search ended on another code than the one closest to 2.00 MHz. The codes found range "
-        f"from {min(codes)} to {max(codes)}.")
+        f"from {min(codes)} to {max(codes)}. A sixth window ran on {further_tie} parts after a tie and on "
+        f"{further_zero} at code 0, and done came {min(periods)} to {max(periods)} tester periods after "
+        "the reset release.")
+    rules = (
+        "The same windows give the codes that two simpler rules would have picked, shown below in percent "
+        "beside the controller's. The search code is the code of the five trials alone, and the pair "
+        "takes the nearer of it and the next code up from their counts in the trials, keeping the lower "
+        "code on a tie where the controller counts the upper code again. The trim error at three sigma "
+        "is the mean plus three sample sigmas.")
 
     def fill(paragraph):
         return textwrap.fill(paragraph, width=100, break_on_hyphens=False)
@@ -444,10 +533,14 @@ def write_record(path, context, kit, dac, area_part, capacitors, figures, result
         fill(f"The distributions over the {count} parts are given below in percent. The {PERCENTILE}th "
              "percentile is the nearest-rank value, and the limits are the specification's."),
         "",
-        table(("Figure", "Mean", "Sigma", f"{PERCENTILE}th percentile", "Worst", "Limit", "Parts above"),
-              result_rows),
+        table(("Figure", "Mean", "Sigma", "Mean + 3 sigma", f"{PERCENTILE}th percentile", "Worst", "Limit",
+               "Parts above"), result_rows),
         "",
         fill(others),
+        "",
+        fill(rules),
+        "",
+        table(("Rule", "Mean", "Sigma", "Mean + 3 sigma", "Parts at the nearest code"), rule_rows),
         "",
         ".. image:: montecarlo.png",
         "   :alt: Histograms of the trim error and of the largest step over the parts",
@@ -517,9 +610,9 @@ def main():
     # searches
     try:
         results = read_search(run_search(folder, parts_folder, args.parts), args.parts)
+        figures = [judge(result) for result in results]
     except ValueError as problem:
         raise SystemExit(f"search log: {problem}")
-    figures = [judge(result) for result in results]
 
     with open(os.path.join(folder, "parts.csv"), "w") as handle:
         handle.write("part,code,done,no_clock,error_pct,step_pct,closest,bracket\n")
@@ -544,6 +637,7 @@ def main():
         stats = summary(values)
         print(f"{name}_mean_pct = {stats['mean']:.4f}")
         print(f"{name}_sigma_pct = {stats['sigma']:.4f}")
+        print(f"{name}_three_sigma_pct = {stats['three_sigma']:.4f}")
         print(f"{name}_p{PERCENTILE}_pct = {stats['percentile']:.4f}")
         print(f"{name}_worst_pct = {stats['worst']:.4f}")
         print(f"{name}_above_limit = {sum(value > limit for value in values)}")

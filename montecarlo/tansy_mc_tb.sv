@@ -59,6 +59,20 @@ module tansy_mc_tb;
     string folder;
     int    count;
 
+    // code and count of every window of the search
+    logic [4:0] window_code;
+    string      windows;
+    int         window_count;
+
+    always @(posedge controller.gate)
+        window_code = trim;
+
+    always @(posedge tclk)
+        if (controller.state == 3'd3 && controller.returned) begin
+            windows = {windows, $sformatf(" %0d:%0d", window_code, controller.edges)};
+            window_count++;
+        end
+
     // The controller is held in reset and the model disabled while a part's
     // file is loaded, so no ramp runs across two parts.
     task automatic search(input int part);
@@ -74,6 +88,8 @@ module tansy_mc_tb;
         model.load(path);
         en = 1'b1;
         repeat (RESET_HOLD) @(posedge tclk);
+        windows      = "";
+        window_count = 0;
         #137 rst_n = 1'b1;
 
         seen    = 1'b0;
@@ -84,8 +100,8 @@ module tansy_mc_tb;
             periods++;
         end
 
-        line = $sformatf("part %0d done %0d no_clock %0d code %0d periods %0d f",
-                         part, seen, no_clock, fuse_out, periods);
+        line = $sformatf("part %0d done %0d no_clock %0d code %0d periods %0d windows %0d%s f",
+                         part, seen, no_clock, fuse_out, periods, window_count, windows);
         for (int code = 0; code < 32; code++)
             line = {line, $sformatf(" %.9e", model.frequency(code[4:0]))};
         $display("%s", line);

@@ -22,9 +22,15 @@ def ladder(start, ratios):
     return values
 
 
-def search_line(part, code, frequencies, done=1, no_clock=0):
+# bit 4 and 3 dropped, 2 and 1 kept, 0 dropped: search code 6, pair 6 and 7
+WINDOWS = [(16, 140), (8, 130), (4, 120), (6, 125), (7, 129)]
+
+
+def search_line(part, code, frequencies, done=1, no_clock=0, windows=WINDOWS):
     text = " ".join(f"{value:.9e}" for value in frequencies)
-    return f"part {part} done {done} no_clock {no_clock} code {code} periods 226 f {text}"
+    listed = "".join(f" {window_code}:{count}" for window_code, count in windows)
+    return (f"part {part} done {done} no_clock {no_clock} code {code} periods 188 windows {len(windows)}{listed} "
+            f"f {text}")
 
 
 FLAT = ladder(1.5e6, [1.02] * 31)
@@ -101,8 +107,16 @@ def test_search_log_read():
     assert parts[0]["frequencies"][31] == pytest.approx(FLAT[31])
 
 
+def test_search_log_windows_read():
+    parts = montecarlo.read_search("\n".join([search_line(0, 7, FLAT), "parts 1"]), 1)
+    assert parts[0]["windows"] == WINDOWS
+
+
 @pytest.mark.parametrize("text", [
     search_line(0, 14, FLAT),                                                    # no closing line
+    "\n".join([search_line(0, 14, FLAT).replace("windows 5", "windows 6"), "parts 1"]),  # a window short
+    "\n".join([search_line(0, 14, FLAT).replace("16:140", "16-140"), "parts 1"]),       # garbled window
+    "\n".join([search_line(0, 14, FLAT).replace("16:140", "32:140"), "parts 1"]),       # no such code
     "\n".join([search_line(0, 14, FLAT), "parts 2"]),                            # a part missing
     "\n".join([search_line(1, 14, FLAT), search_line(0, 14, FLAT), "parts 2"]),  # out of order
     "\n".join([search_line(0, 14, FLAT[:31]), "parts 1"]),                       # 31 codes
@@ -113,6 +127,59 @@ def test_search_log_read():
 def test_search_log_rejected(text):
     with pytest.raises(ValueError):
         montecarlo.read_search(text, 2 if "parts 2" in text else 1)
+
+
+# -----------------------------------------------------------------------------
+# Picks from the windows
+# -----------------------------------------------------------------------------
+
+def test_choices_upper_nearer():
+    picked = montecarlo.choices(WINDOWS)
+    assert (picked["search"], picked["pair"], picked["controller"], picked["further"]) == (6, 7, 7, "none")
+
+
+def test_choices_lower_nearer():
+    windows = WINDOWS[:3] + [(6, 127), (7, 131)]
+    picked = montecarlo.choices(windows)
+    assert (picked["search"], picked["pair"], picked["controller"]) == (6, 6, 6)
+
+
+def test_choices_tie_counted_again():
+    windows = WINDOWS[:3] + [(6, 127), (7, 129), (7, 128)]
+    picked = montecarlo.choices(windows)
+    assert (picked["search"], picked["pair"], picked["controller"], picked["further"]) == (6, 6, 7, "tie")
+
+
+def test_choices_code_zero():
+    windows = [(16, 200), (8, 170), (4, 150), (2, 140), (1, 130), (0, 125)]
+    picked = montecarlo.choices(windows)
+    assert (picked["search"], picked["pair"], picked["controller"], picked["further"]) == (0, 1, 1, "zero")
+    windows[-1] = (0, 127)
+    assert montecarlo.choices(windows)["controller"] == 0
+
+
+def test_choices_every_bit_kept():
+    picked = montecarlo.choices([(16, 90), (24, 100), (28, 110), (30, 120), (31, 128)])
+    assert (picked["search"], picked["controller"], picked["further"]) == (31, 31, "none")
+
+
+@pytest.mark.parametrize("windows", [
+    WINDOWS[:4],                                                   # four windows
+    [(16, 140), (4, 130)] + WINDOWS[2:],                           # trial at the wrong code
+    WINDOWS + [(7, 129)],                                          # sixth window without a tie
+    WINDOWS[:3] + [(6, 127), (7, 129)],                            # tie without its window
+    [(16, 200), (8, 170), (4, 150), (2, 140), (1, 130)],           # code 0 never counted
+    [(16, 200), (8, 170), (4, 150), (2, 140), (1, 130), (1, 129)],  # sixth window at the wrong code
+])
+def test_choices_rejected(windows):
+    with pytest.raises(ValueError):
+        montecarlo.choices(windows)
+
+
+def test_judge_controller_must_agree():
+    part = montecarlo.read_search("\n".join([search_line(0, 6, FLAT), "parts 1"]), 1)[0]
+    with pytest.raises(ValueError):
+        montecarlo.judge(part)
 
 
 # -----------------------------------------------------------------------------

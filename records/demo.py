@@ -36,7 +36,8 @@ def main():
     run(["iverilog", "-g2012", "-o", image, "montecarlo/tansy_mc_tb.sv", "rtl/tansy_model.sv", "rtl/tansy_trim.sv"],
         "iverilog.log")
     text = run(["vvp", "-n", image, f"+parts={os.path.join(FOLDER, 'parts')}", "+count=1"], "search.log")
-    found = re.search(r"^part 0 done (\d) no_clock (\d) code (\d+) periods (\d+) f((?: \S+){32})$", text, re.M)
+    found = re.search(r"^part 0 done (\d) no_clock (\d) code (\d+) periods (\d+) windows \d+(?: \d+:\d+)* "
+                      r"f((?: \S+){32})$", text, re.M)
     if not found or found.group(1) != "1" or found.group(2) != "0":
         raise SystemExit(f"the search on the model gave no code; see {os.path.join(FOLDER, 'search.log')}")
     code, periods = int(found.group(3)), int(found.group(4))

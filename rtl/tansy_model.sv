@@ -18,11 +18,10 @@ module tansy_model #(
     // Parameters
     // -------------------------------------------------------------------------
 
-    // Values at the reference point (vdd0, temp0), then the relative value
-    // of each group at three supplies and three temperatures. All of them
-    // come from load(), from a file that benches/model.py writes from its
+    // Values at the corner's own supply and temperature, then the relative
+    // value of each group at three supplies and three temperatures. All of
+    // them come from load(), from a file that benches/model.py writes from its
     // block runs, or from a bench's own set.
-    real vdd0, temp0;
     real i_base;                            // DAC base units, A
     real i_bit [5];                         // bits 0 to 4, A
     real vref;                              // threshold, V
@@ -38,7 +37,7 @@ module tansy_model #(
 
     int  loaded = 0;
 
-    localparam int NAMES = 24;
+    localparam int NAMES = 22;
 
     // -------------------------------------------------------------------------
     // Parameter file
@@ -68,33 +67,31 @@ module tansy_model #(
             index = name_index(name);
             if (index < 0)
                 $fatal(1, "tansy_model: unknown parameter %s in %s", name, path);
-            need(name, count, index < 16 ? 2 : 4);
+            need(name, count, index < 14 ? 2 : 4);
 
             case (index)
-                 0: vdd0      = a;
-                 1: temp0     = a;
-                 2: i_base    = a;
-                 3: i_bit[0]  = a;
-                 4: i_bit[1]  = a;
-                 5: i_bit[2]  = a;
-                 6: i_bit[3]  = a;
-                 7: i_bit[4]  = a;
-                 8: vref      = a;
-                 9: c_ramp[0] = a;
-                10: c_ramp[1] = a;
-                11: td_fixed[0] = a;
-                12: td_fixed[1] = a;
-                13: td_ramp[0]  = a;
-                14: td_ramp[1]  = a;
-                15: t_start   = a;
-                16: vdd_at    = '{a, b, c};
-                17: temp_at   = '{a, b, c};
-                18: ich_vdd   = '{a, b, c};
-                19: ich_temp  = '{a, b, c};
-                20: vref_vdd  = '{a, b, c};
-                21: vref_temp = '{a, b, c};
-                22: td_vdd    = '{a, b, c};
-                23: td_temp   = '{a, b, c};
+                 0: i_base    = a;
+                 1: i_bit[0]  = a;
+                 2: i_bit[1]  = a;
+                 3: i_bit[2]  = a;
+                 4: i_bit[3]  = a;
+                 5: i_bit[4]  = a;
+                 6: vref      = a;
+                 7: c_ramp[0] = a;
+                 8: c_ramp[1] = a;
+                 9: td_fixed[0] = a;
+                10: td_fixed[1] = a;
+                11: td_ramp[0]  = a;
+                12: td_ramp[1]  = a;
+                13: t_start   = a;
+                14: vdd_at    = '{a, b, c};
+                15: temp_at   = '{a, b, c};
+                16: ich_vdd   = '{a, b, c};
+                17: ich_temp  = '{a, b, c};
+                18: vref_vdd  = '{a, b, c};
+                19: vref_temp = '{a, b, c};
+                20: td_vdd    = '{a, b, c};
+                21: td_temp   = '{a, b, c};
             endcase
             seen[index] = 1'b1;
         end
@@ -105,30 +102,28 @@ module tansy_model #(
     endtask
 
     function automatic int name_index(input string name);
-        if (name == "vdd0")      return  0;
-        if (name == "temp0")     return  1;
-        if (name == "i_base")    return  2;
-        if (name == "i_bit0")    return  3;
-        if (name == "i_bit1")    return  4;
-        if (name == "i_bit2")    return  5;
-        if (name == "i_bit3")    return  6;
-        if (name == "i_bit4")    return  7;
-        if (name == "vref")      return  8;
-        if (name == "c_ramp1")   return  9;
-        if (name == "c_ramp2")   return 10;
-        if (name == "td_fixed1") return 11;
-        if (name == "td_fixed2") return 12;
-        if (name == "td_ramp1")  return 13;
-        if (name == "td_ramp2")  return 14;
-        if (name == "t_start")   return 15;
-        if (name == "vdd_at")    return 16;
-        if (name == "temp_at")   return 17;
-        if (name == "ich_vdd")   return 18;
-        if (name == "ich_temp")  return 19;
-        if (name == "vref_vdd")  return 20;
-        if (name == "vref_temp") return 21;
-        if (name == "td_vdd")    return 22;
-        if (name == "td_temp")   return 23;
+        if (name == "i_base")    return  0;
+        if (name == "i_bit0")    return  1;
+        if (name == "i_bit1")    return  2;
+        if (name == "i_bit2")    return  3;
+        if (name == "i_bit3")    return  4;
+        if (name == "i_bit4")    return  5;
+        if (name == "vref")      return  6;
+        if (name == "c_ramp1")   return  7;
+        if (name == "c_ramp2")   return  8;
+        if (name == "td_fixed1") return  9;
+        if (name == "td_fixed2") return 10;
+        if (name == "td_ramp1")  return 11;
+        if (name == "td_ramp2")  return 12;
+        if (name == "t_start")   return 13;
+        if (name == "vdd_at")    return 14;
+        if (name == "temp_at")   return 15;
+        if (name == "ich_vdd")   return 16;
+        if (name == "ich_temp")  return 17;
+        if (name == "vref_vdd")  return 18;
+        if (name == "vref_temp") return 19;
+        if (name == "td_vdd")    return 20;
+        if (name == "td_temp")   return 21;
         return -1;
     endfunction
 

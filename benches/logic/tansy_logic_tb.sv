@@ -12,11 +12,15 @@ module tansy_logic_tb;
 
     localparam real TCLK_NS      = 1000.0;
     localparam real TARGET_HZ    = 2.0e6;
-    localparam real STEP_PCT     = 100.0 / 64.0;   // two edges in 128
+    localparam real WINDOW_NS    = 32000.0;
+    localparam int  TARGET_COUNT = 128;            // edges of both kinds in 32 us
+    localparam real COUNT_PCT    = 100.0 / 128.0;
     localparam real LIMIT_PCT    = 2.8;
     localparam int  SEARCH_LIMIT = 300;            // tclk periods
     localparam int  STOP_LIMIT   = 40;             // tclk periods
-    localparam int  RUN_LIMIT    = 20000;          // tclk periods, whole bench
+    localparam int  SPLIT_LIMIT  = 6;              // tclk periods
+    localparam int  PHASES       = 48;
+    localparam int  RUN_LIMIT    = 40000;          // tclk periods, whole bench
 
     localparam logic [2:0] SETTLE = 3'd1;
     localparam logic [2:0] WINDOW = 3'd2;
@@ -78,7 +82,28 @@ module tansy_logic_tb;
     logic hold       = 1'b0;
     logic hold_level = 1'b0;
 
-    assign clk_osc = hold ? hold_level : osc_clk;
+    // The count cases replace the model by a source of the bench's own whose
+    // frequency follows TRIM through a table. Its edges are placed at
+    // absolute times with a 50% duty, so 32 us at N / 64 us holds exactly N
+    // edges of both kinds at every phase.
+    logic    source_on = 1'b0;
+    logic    source_clk = 1'b0;
+    real     source_hz [32];
+    realtime source_next;
+
+    always begin
+        wait (source_on);
+        while (source_on) begin
+            #(source_next - $realtime);
+            if (source_on) begin
+                source_clk  = ~source_clk;
+                source_next = source_next + 0.5e9 / source_hz[trim];
+            end
+        end
+        source_clk = 1'b0;
+    end
+
+    assign clk_osc = source_on ? source_clk : hold ? hold_level : osc_clk;
 
     tansy_trim dut (
         .clk_osc   (clk_osc),
@@ -124,6 +149,189 @@ module tansy_logic_tb;
     function automatic bit outputs_known();
         return (^{trim, fuse_out, done, no_clock}) !== 1'bx;
     endfunction
+
+    // -------------------------------------------------------------------------
+    // Scoreboard
+    // -------------------------------------------------------------------------
+
+    // The bench counts the clk_osc edges of both kinds that find the
+    // controller's gate high, which is what the two synchronised windows
+    // count. From its own counts and its own target it predicts each trial
+    // code, whether a further window runs and the final code, and compares
+    // the controller's count, trim at every opening and the result.
+    localparam int TRIALS  = 0;
+    localparam int FURTHER = 1;
+    localparam int ENDED   = 2;
+
+    int    own_rise    = 0;
+    int    own_fall    = 0;
+    bit    board_on    = 1'b0;
+    int    board_step;
+    int    board_code;
+    int    board_mask;
+    int    board_lower;
+    int    board_final;
+    int    board_windows;
+    bit    board_upper;
+    int    board_errors;
+    string board_first;
+    int    count_at [32];
+    int    last_count;
+    int    last_rise;
+
+    // bench totals
+    int    compared     = 0;
+    int    near_target  = 0;    // windows reading 127 or 128
+    int    upper_picks  = 0;
+    int    zero_upper   = 0;    // upper picks after counting code 0
+    int    tie_windows  = 0;    // further windows after a tie
+    int    zero_windows = 0;    // further windows at code 0
+
+    always @(posedge dut.gate) begin
+        own_rise = 0;
+        own_fall = 0;
+        if (board_on) begin
+            board_windows++;
+            if (board_step == ENDED)
+                board_error($sformatf("window %0d opened after the predicted end", board_windows));
+            else if (trim !== 5'(board_code))
+                board_error($sformatf("window %0d at code %0d, predicted %0d", board_windows, trim, board_code));
+        end
+    end
+
+    always @(posedge clk_osc)
+        if (dut.gate === 1'b1)
+            own_rise++;
+
+    always @(negedge clk_osc)
+        if (dut.gate === 1'b1)
+            own_fall++;
+
+    // the controller takes a window's count
+    always @(posedge tclk)
+        if (dut.state == DRAIN && dut.returned) begin
+            last_count = own_rise + own_fall;
+            last_rise  = own_rise;
+            if (board_on) begin
+                compared++;
+                if (dut.edges !== 9'(last_count))
+                    board_error($sformatf("window %0d counted %0d, the bench %0d", board_windows, dut.edges,
+                                          last_count));
+                board_result(last_count);
+            end
+        end
+
+    task automatic board_error(input string text);
+        if (board_errors == 0)
+            board_first = text;
+        board_errors++;
+    endtask
+
+    task automatic board_start();
+        board_on      = 1'b1;
+        board_step    = TRIALS;
+        board_code    = 16;
+        board_mask    = 16;
+        board_final   = -1;
+        board_windows = 0;
+        board_upper   = 1'b0;
+        board_lower   = -1;
+        board_errors  = 0;
+        board_first   = "";
+        foreach (count_at[code])
+            count_at[code] = -1;
+    endtask
+
+    function automatic int distance(input int count);
+        return count > TARGET_COUNT ? count - TARGET_COUNT : TARGET_COUNT - count;
+    endfunction
+
+    // The code nearer 128 of lower and lower + 1, from the last counts at
+    // each. Both must have been counted in this search.
+    task automatic board_pick(input int lower, input bit tie_again, output bit tied);
+        int below, above;
+
+        below = count_at[lower];
+        above = count_at[lower + 1];
+        tied  = 1'b0;
+        if (below < 0 || above < 0) begin
+            board_error($sformatf("no count at code %0d or %0d for the final pick", lower, lower + 1));
+            board_final = lower;
+        end else if (distance(above) < distance(below)) begin
+            board_final = lower + 1;
+            board_upper = 1'b1;
+        end else if (distance(above) > distance(below) || !tie_again) begin
+            board_final = lower;
+        end else begin
+            tied = 1'b1;
+        end
+    endtask
+
+    task automatic board_result(input int count);
+        bit tied;
+
+        count_at[board_code] = count;
+        if (count == TARGET_COUNT - 1 || count == TARGET_COUNT)
+            near_target++;
+
+        if (board_step == FURTHER) begin
+            board_pick(board_lower, 1'b0, tied);
+            board_step = ENDED;
+        end else if (board_step == ENDED) begin
+            board_error("a window result after the predicted end");
+        end else begin
+            if (count > TARGET_COUNT)
+                board_code = board_code & ~board_mask;
+            if (board_mask > 1) begin
+                board_mask = board_mask >> 1;
+                board_code = board_code | board_mask;
+            end else if (board_code == 31) begin
+                board_final = 31;
+                board_step  = ENDED;
+            end else if (board_code == 0) begin
+                // code 0 was never counted
+                board_lower = 0;
+                board_step  = FURTHER;
+            end else begin
+                board_lower = board_code;
+                board_pick(board_lower, 1'b1, tied);
+                if (tied) begin
+                    board_code = board_lower + 1;
+                    board_step = FURTHER;
+                end else begin
+                    board_step = ENDED;
+                end
+            end
+        end
+    endtask
+
+    // Judges the controller's result against the prediction, and adds the
+    // search to the bench totals.
+    task automatic board_judge(input string name);
+        int further;
+
+        board_on = 1'b0;
+        if (board_step != ENDED)
+            board_error("the search ended before the predicted end");
+        else if (fuse_out !== 5'(board_final))
+            board_error($sformatf("result %0d, predicted %0d", fuse_out, board_final));
+        further = board_windows - 5;
+        name = $sformatf("%s: scoreboard, %0d windows, predicted code %0d", name, board_windows, board_final);
+        if (board_errors != 0)
+            name = {name, ", first difference: ", board_first};
+        check(board_errors == 0, name);
+        if (board_errors == 0 && board_step == ENDED) begin
+            if (board_upper)
+                upper_picks++;
+            if (further > 0 && board_lower == 0) begin
+                zero_windows++;
+                if (board_final == 1)
+                    zero_upper++;
+            end else if (further > 0) begin
+                tie_windows++;
+            end
+        end
+    endtask
 
     // -------------------------------------------------------------------------
     // Set arithmetic
@@ -182,8 +390,6 @@ module tansy_logic_tb;
         if (file == 0)
             $fatal(1, "cannot write %s", path);
         $fdisplay(file, "# generated by tansy_logic_tb.sv, a synthetic set for the controller bench");
-        $fdisplay(file, "vdd0       1.2");
-        $fdisplay(file, "temp0      27");
         $fdisplay(file, "i_base     %.9e", I_BASE);
         for (int b = 0; b < 5; b++)
             $fdisplay(file, "i_bit%0d     %.9e", b, I_UNIT * (1 << b));
@@ -260,6 +466,7 @@ module tansy_logic_tb;
         #(phase) en = 1'b1;
         repeat (3) @(posedge tclk);
         windows = 0;
+        board_start();
         #(offset) rst_n = 1'b1;
     endtask
 
@@ -292,10 +499,10 @@ module tansy_logic_tb;
             check(1'b0, $sformatf("%s: trial %0d never reached state %0d", name, trial, state));
     endtask
 
-    // Judges a finished search against the loaded set. An end case must
-    // find its end code. Elsewhere the rising-edge window can tip the
-    // choice between two neighbours, so the error may exceed the nearest
-    // code's by one count step, up to 2.8%.
+    // Judges a finished search against the loaded set and the scoreboard.
+    // An end case must find its end code. Elsewhere each count of the pair
+    // can lie up to one edge from its frequency, so the error may exceed the
+    // nearest code's by two counts (1.56%), and 2.8% in all.
     task automatic judge_search(input string name, input int expected_end);
         bit  seen;
         real took;
@@ -312,13 +519,14 @@ module tansy_logic_tb;
         else if (expected_end >= 0)
             good = fuse_out == expected_end;
         else
-            good = error_pct(fuse_out) <= error_pct(best) + STEP_PCT && error_pct(fuse_out) <= LIMIT_PCT;
+            good = error_pct(fuse_out) <= error_pct(best) + 2.0 * COUNT_PCT && error_pct(fuse_out) <= LIMIT_PCT;
 
         name = $sformatf("%s: code %0d at %.3f%% (nearest %0d at %.3f%%), done after %.1f us",
                          name, fuse_out, error_pct(fuse_out), best, error_pct(best), took);
         check(seen && no_clock === 1'b0, {name, ", done without no_clock"});
         check(good, {name, ", result"});
         check(trim === fuse_out, {name, ", trim equals fuse_out"});
+        board_judge(name);
     endtask
 
     task automatic stop_oscillator(input int how, output realtime stopped_at);
@@ -341,15 +549,15 @@ module tansy_logic_tb;
         stopped_at = $realtime;
     endtask
 
-    task automatic judge_stop(input string name, input realtime stopped_at);
+    task automatic judge_stop(input string name, input realtime stopped_at, input int limit);
         real after;
 
-        while (done !== 1'b1 && $realtime < stopped_at + STOP_LIMIT * TCLK_NS)
+        while (done !== 1'b1 && $realtime < stopped_at + limit * TCLK_NS)
             #10;
         after = ($realtime - stopped_at) / TCLK_NS;
         #1;
         check(done === 1'b1 && no_clock === 1'b1,
-              $sformatf("%s: done and no_clock %.1f tclk after the stop", name, after));
+              $sformatf("%s: done and no_clock %.1f tclk after the stop, limit %0d", name, after, limit));
         check(outputs_known() && fuse_out === 5'd0 && trim === 5'd0,
               $sformatf("%s: trim and fuse_out at code 0", name));
     endtask
@@ -367,7 +575,7 @@ module tansy_logic_tb;
         repeat (delay_periods) @(posedge tclk);
         #(83.0);
         stop_oscillator(how, stopped_at);
-        judge_stop(name, stopped_at);
+        judge_stop(name, stopped_at, STOP_LIMIT);
     endtask
 
     task automatic reset_case(input string name, input int trial, input logic [2:0] state,
@@ -387,6 +595,7 @@ module tansy_logic_tb;
               {name, ": outputs at reset values"});
         repeat (3) @(posedge tclk);
         windows = 0;
+        board_start();
         #(release_offset) rst_n = 1'b1;
         judge_search({"search after ", name}, -1);
     endtask
@@ -419,8 +628,114 @@ module tansy_logic_tb;
         check(!raised, {name, ": no done, no_clock or fuse_out"});
         check(followed, {name, ": trim follows fuse_in"});
         windows   = 0;
+        board_start();
         test_mode = 1'b1;
         judge_search("search after test mode is raised again", -1);
+    endtask
+
+    // Stops clk_osc at its present level once exactly one of the two
+    // synchronised gates has opened, or closed, so that only the other
+    // chain's bound can end the search.
+    task automatic split_case(input string name, input int trial, input bit at_close);
+        realtime stopped_at;
+        bit      reached;
+
+        cases++;
+        start_search(233.0, 0.0);
+        reach(name, trial, WINDOW, reached);
+        if (!reached)
+            return;
+        if (at_close)
+            @(negedge dut.gate);
+        wait (dut.gate_osc !== dut.gate_osc_fall);
+        hold_level = clk_osc;
+        hold       = 1'b1;
+        stopped_at = $realtime;
+        judge_stop(name, stopped_at, SPLIT_LIMIT);
+    endtask
+
+    // Hands clk_osc to the bench's source, stopped and low, with the
+    // controller in reset.
+    task automatic source_start(input realtime phase);
+        rst_n     = 1'b0;
+        en        = 1'b0;
+        hold      = 1'b0;
+        test_mode = 1'b1;
+        source_on = 1'b0;
+        #(1000.0);
+        source_clk = 1'b0;
+        repeat (2) @(posedge tclk);
+        source_next = $realtime + phase;
+        source_on   = 1'b1;
+    endtask
+
+    // A search against the source with count(code) = at_lower + step *
+    // (code - lower), so the search ends at lower and the pair's counts are
+    // the same at every phase.
+    task automatic count_case(input string name, input int lower, input real at_lower, input real step,
+                              input int expected, input int expected_windows);
+        bit  seen;
+        real took;
+
+        cases++;
+        foreach (source_hz[code])
+            source_hz[code] = (at_lower + step * (code - lower)) / (2.0 * WINDOW_NS * 1.0e-9);
+        source_start(87.3);
+        repeat (3) @(posedge tclk);
+        windows = 0;
+        board_start();
+        rst_n = 1'b1;
+        wait_done(SEARCH_LIMIT, seen, took);
+        name = $sformatf("%s: count %.0f at code %0d, step %.0f: code %0d in %0d windows after %.1f us",
+                         name, at_lower, lower, step, fuse_out, windows, took);
+        check(seen && no_clock === 1'b0 && fuse_out === 5'(expected) && windows == expected_windows,
+              $sformatf("%s, wanted code %0d in %0d windows", name, expected, expected_windows));
+        board_judge(name);
+        source_on = 1'b0;
+    endtask
+
+    // The first window at 2.016 MHz, 64.512 periods in 32 us, at phases
+    // spread over one period. Both counts together must read 129 or 130,
+    // where twice the rising count reads 128 at about half of the phases.
+    task automatic phase_sweep();
+        real period;
+        int  reads [3];
+        int  doubled_128;
+        int  mismatches;
+        bit  dropped;
+
+        cases++;
+        foreach (source_hz[code])
+            source_hz[code] = 2.016e6;
+        period      = 1.0e9 / 2.016e6;
+        reads       = '{0, 0, 0};
+        doubled_128 = 0;
+        mismatches  = 0;
+        dropped     = 1'b1;
+        for (int index = 0; index < PHASES; index++) begin
+            source_start(3.1 + period * index / PHASES);
+            repeat (3) @(posedge tclk);
+            windows = 0;
+            board_start();
+            rst_n = 1'b1;
+            wait (windows == 1);
+            @(negedge dut.gate);
+            wait (dut.state == SETTLE);
+            #1;
+            if (last_count >= 128 && last_count <= 130)
+                reads[last_count - 128]++;
+            if (2 * last_rise == 128)
+                doubled_128++;
+            mismatches += board_errors;
+            dropped &= trim === 5'd8;
+            board_on = 1'b0;
+        end
+        source_on = 1'b0;
+        check(reads[1] + reads[2] == PHASES && mismatches == 0 && dropped,
+              $sformatf({"2.016 MHz over %0d phases: 129 at %0d, 130 at %0d, 128 at %0d, other %0d, ",
+                         "controller differs %0d times, bit 4 dropped every time %0d; twice the rising ",
+                         "count read 128 at %0d"}, PHASES, reads[1], reads[2], reads[0],
+                        PHASES - reads[0] - reads[1] - reads[2], mismatches, dropped, doubled_128));
     endtask
 
     // -------------------------------------------------------------------------
@@ -478,7 +793,7 @@ module tansy_logic_tb;
         hold  = 1'b0;
         repeat (3) @(posedge tclk);
         #(290.0) rst_n = 1'b1;
-        judge_stop("oscillator never started", $realtime);
+        judge_stop("oscillator never started", $realtime, STOP_LIMIT);
 
         stop_case("stopped high in settle",          2, SETTLE,  0, FREEZE_HIGH);
         stop_case("stopped low in settle by EN",     3, SETTLE,  1, EN_LOW);
@@ -487,12 +802,23 @@ module tansy_logic_tb;
         stop_case("stopped low by EN in mid-window", 5, WINDOW, 20, EN_LOW);
         stop_case("stopped high at window start",    2, WINDOW,  0, FREEZE_HIGH);
         stop_case("stopped low awaiting the gate",   5, DRAIN,   0, FREEZE_LOW);
-        stop_case("stopped high in the last window", 6, WINDOW,  8, FREEZE_HIGH);
+        stop_case("stopped high in the fifth window", 5, WINDOW,  8, FREEZE_HIGH);
+
+        split_case("stopped with one chain opened",  1, 1'b0);
+        split_case("stopped with one chain opened in the fourth window", 4, 1'b0);
+        split_case("stopped with one chain closed",  2, 1'b1);
+        split_case("stopped with one chain closed in the fifth window", 5, 1'b1);
+
+        // The further window runs only when the search ends at code 0 or on
+        // a tie, so these cases use a set that ends at code 0.
+        load_set("stop_zero", BELOW_RANGE, 0.0);
+        stop_case("stopped high in the further window", 6, WINDOW, 8, FREEZE_HIGH);
 
         // reset in mid-search
         load_set("reset", 21, 0.3);
         reset_case("reset in the third window", 3, WINDOW, 10, 313.0, 170.0);
-        reset_case("reset awaiting the neighbour window", 6, DRAIN, 0, 40.0, 650.0);
+        load_set("reset_zero", 0, 0.8);
+        reset_case("reset awaiting the further window", 6, DRAIN, 0, 40.0, 650.0);
 
         // test mode dropped in mid-search
         load_set("test_mode", 9, 0.6);
@@ -537,8 +863,39 @@ module tansy_logic_tb;
               "second search: reset clears the first result");
         judge_search("second search after reset, new set", -1);
 
+        // sets that want the upper code of the pair
+        // 2.00 MHz lies a tenth of the interval above the lower midpoint, so
+        // the code below is usually the search's lower code.
+        for (int code = 3; code < 31; code += 9) begin
+            name = $sformatf("upper%02d", code);
+            cases++;
+            load_set(name, code, 0.1);
+            start_search(53.0 * code, 29.0 * code);
+            judge_search($sformatf("search %s, share 0.10", name), -1);
+        end
+
+        // count cases against the bench's source
+        count_case("upper code of the pair",  13, 126.0, 3.0, 14, 5);
+        count_case("upper code after code 0",  0, 126.0, 3.0,  1, 6);
+        count_case("lower code of the pair",  13, 128.0, 2.0, 13, 5);
+        count_case("a tie counted again",     20, 127.0, 2.0, 20, 6);
+        count_case("every bit kept",          31, 120.0, 2.0, 31, 5);
+        phase_sweep();
+
+        // scoreboard coverage
+        // A planted slip of the pick or the target shows only in windows and
+        // picks of these kinds, so each must have occurred.
+        check(compared > 0, $sformatf("scoreboard compared %0d windows", compared));
+        check(near_target > 0, $sformatf("%0d windows read 127 or 128", near_target));
+        check(upper_picks > 0, $sformatf("%0d searches took the upper code of the pair", upper_picks));
+        check(zero_upper > 0, $sformatf("%0d of %0d further windows at code 0 led to code 1", zero_upper,
+                                        zero_windows));
+        check(tie_windows > 0, $sformatf("%0d further windows after a tie", tie_windows));
+
         $display("logic summary: checks = %0d, failures = %0d, cases = %0d, searches = %0d, nearest = %0d",
                  checks, failures, cases, searches, nearest);
+        $display("logic scoreboard: windows = %0d, near_target = %0d, upper_picks = %0d, zero_windows = %0d, zero_upper = %0d, tie_windows = %0d",
+                 compared, near_target, upper_picks, zero_windows, zero_upper, tie_windows);
         $finish(0);
     end
 

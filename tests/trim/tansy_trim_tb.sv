@@ -12,7 +12,7 @@ module tansy_trim_tb;
 
     localparam real TCLK_NS       = 1000.0;
     localparam real TARGET_HZ     = 2.0e6;
-    localparam real RESOLUTION_HZ = TARGET_HZ / 64.0;   // 2 edges in 128
+    localparam real RESOLUTION_HZ = TARGET_HZ / 64.0;   // 2 counts in 128
     localparam int  SEARCH_LIMIT  = 300;                // tclk periods
     localparam int  STOP_LIMIT    = 40;                 // tclk periods
 
@@ -134,7 +134,8 @@ module tansy_trim_tb;
     // -------------------------------------------------------------------------
 
     // Each window result is read as the controller takes it, to show that a
-    // 2.005 MHz clock reads 128 or 130 and never an odd count.
+    // 2.005 MHz clock (128.32 edges) reads 128 or 129 and never twice a
+    // rising count of 65.
     bit watch_counts = 1'b0;
     int counts_seen  = 0;
     int counts_wrong = 0;
@@ -142,7 +143,7 @@ module tansy_trim_tb;
     always @(posedge tclk) begin
         if (watch_counts && dut.state == 3'd3 && dut.returned) begin
             counts_seen++;
-            if (dut.edges != 9'd128 && dut.edges != 9'd130) begin
+            if (dut.edges != 9'd128 && dut.edges != 9'd129) begin
                 counts_wrong++;
                 $display("window count %0d at 2.005 MHz", dut.edges);
             end
@@ -314,7 +315,7 @@ module tansy_trim_tb;
         wait_done(SEARCH_LIMIT, seen);
         watch_counts = 1'b0;
         check(seen && counts_seen >= 5 && counts_wrong == 0,
-              $sformatf("2.005 MHz: %0d windows, each read 128 or 130", counts_seen));
+              $sformatf("2.005 MHz: %0d windows, each read 128 or 129", counts_seen));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);

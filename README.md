@@ -169,11 +169,11 @@ Every row of the specification has one bench in `benches/`, named as its figure 
 
 Two configurations sign the design off. `signoff/tansy.toml` (kind models) holds every row of the macro and simulates the extracted core (`layout` and `extracted` keys of `tansy_core`) with the resistor as its schematic. `signoff/tansy_core.toml` (kind analog) holds the drawn core to DRC and LVS and its own row `startup_drawn`, with the startup bench loading VREF with the resistor's schematic as the core's next stage. The range bench runs all 32 codes in one transient, each held about 2.2 periods of its group's slowest code (the slow corner's holds, scaled for typical and fast), and checks the code at the middle of every hold. The leakage bench splits the disabled current by block with the leaf schematics on supplies of their own beside the whole macro. The leaf schematics carry wire loads on every net, from `spice/wires/`, which `layout/wires.py` sets to each net's wiring in the extracted core. The build inserts them into copies of the netlists under `build/sim/`, so the netlists of the cells stay free of them for LVS.
 
-The model bench (`benches/model.py`) gives the real-number model its parameters at each corner from block runs of the leaf schematics, wired as in the core with both ramps forced by sources, and from the ramp and core wiring of the extracted netlist. It then runs the whole macro on the extracted core at codes 0, 16 and 31, each from its own EN step, and the model in Icarus Verilog at the same codes, and prints the worst difference (`model.error_pct`). The leaf schematics carry the couplings of the extracted core inside each leaf, which the delays need (design note 4.1). The logic bench (`benches/logic.py`) runs the controller in Icarus Verilog against the model on synthetic parameter sets that put 2.00 MHz nearest each code and beyond both ends, with the oscillator stopped high, low and in mid-window, resets and test-mode drops in mid-search, and a reset test that starts every flop at X. The flow bench (`flow/run.py`) takes the controller through the kit's stock OpenROAD flow and times the routed design at the slow and fast corners with a 5% derate.
+The model bench (`benches/model.py`) gives the real-number model its parameters at each corner from block runs of the leaf schematics, wired as in the core with both ramps forced by sources, and from the ramp and core wiring of the extracted netlist. It then runs the whole macro on the extracted core at codes 0, 16 and 31 in one transient, code 0 from the EN step and then TRIM stepped to 16 and to 31, and the model in Icarus Verilog at the same codes, and prints the worst difference (`model.error_pct`). The leaf schematics carry the couplings of the extracted core inside each leaf, which the delays need (design note 4.1). The logic bench (`benches/logic.py`) runs the controller in Icarus Verilog against the model on synthetic parameter sets that put 2.00 MHz nearest each code, beside the lower midpoint of four codes and beyond both ends, with the oscillator stopped high, low, in mid-window and with only one of the two synchronised gates opened or closed, resets and test-mode drops in mid-search, and a reset test that starts every flop at X. Its scoreboard counts the clk_osc edges that find the controller's gate high, predicts each trial code, the sixth window and the final code from its own counts and target, and fails on any difference from the controller, or when no window read 127 or 128, no search took the upper code of the pair or no sixth window ran at code 0 and after a tie. Count cases replace the model by a clock source of the bench's own whose frequency follows TRIM from a table of exact counts, which forces each kind of pick, and a 2.016 MHz source at 48 phases must read 129 or 130 in every window. The flow bench (`flow/run.py`) takes the controller through the kit's stock OpenROAD flow and times the routed design at the slow and fast corners with a 5% derate.
 
-Four planted faults are `[[fault]]` entries, each a patch whose first lines say that it is a deliberate test bug. In `signoff/tansy_core.toml`, the eight L20 fingers of bit 3 are wired to the bit 4 drain track in the layout, which LVS must refuse. In `signoff/tansy.toml`, both IBIAS switch gates are tied to VDD in the schematic and the layout alike, which the disabled current (`supply_off`) must catch. Both comparators are biased from VBPC in place of VBP in the core's netlist and its layout, a slip that no block run of the leaf cells sees, which `model_match` must catch. The successive approximation keeps a bit on the wrong side of the target in `rtl/tansy_trim.sv`, which `logic_bench` must catch.
+Six planted faults are `[[fault]]` entries, each a patch whose first lines say that it is a deliberate test bug. In `signoff/tansy_core.toml`, the eight L20 fingers of bit 3 are wired to the bit 4 drain track in the layout, which LVS must refuse. In `signoff/tansy.toml`, both IBIAS switch gates are tied to VDD in the schematic and the layout alike, which the disabled current (`supply_off`) must catch. Both comparators are biased from VBPC in place of VBP in the core's netlist and its layout, a slip that no block run of the leaf cells sees, which `model_match` must catch. Three slips in `rtl/tansy_trim.sv` must each be caught by `logic_bench`: the successive approximation keeps a bit on the wrong side of the target, the final pick always keeps the lower code of the pair, and the target count is 126 in place of 128.
 
-The benches run second-order Gear at reltol = 1e-4 with trtol = 1, a 2 ns largest step and KLU, settings that `make accuracy` holds within 0.2% of a 0.25 ns reference (section 3). ngspice can still stop with 'timestep too small' when a fast edge drives a Newton solution into NaN, because the kit's PSP model has no voltage limiting. Two inverters before each latch input removed the stalls at the latch, but a long step through any slow edge into a gain stage can still give one. As no setting is proved free of them, each deck runs through `benches/run_deck.py`, which runs the deck as it is and, only after a stall, runs it again with reltol = 0.9e-4, then with a largest step of 1 ns, then with both 1 ns and reltol = 0.8e-4. The trim bench takes the same steps, and reruns its whole search. Each bench prints `stall_reruns`, and it fails when the last attempt stalls too. Design notes 2.6, 2.7 and 2.14 give the history.
+The benches run second-order Gear at reltol = 1e-4 with trtol = 1, a 2 ns largest step and KLU, settings that `make accuracy` holds within 0.2% of a 0.25 ns reference (section 3). ngspice can still stop with 'timestep too small' when a fast edge drives a Newton solution into NaN, because the kit's PSP model has no voltage limiting. Two inverters before each latch input removed the stalls at the latch, but a long step through any slow edge into a gain stage can still give one. As no setting is proved free of them, each deck runs through `benches/run_deck.py`, which runs the deck as it is and, only after a stall, runs it again with reltol = 0.9e-4 at the deck's own steps, then with every transient's steps halved, then halved with reltol = 0.8e-4, so that no rerun is coarser than the deck (1 ns for the 2 ns decks, 0.5 ns for the model bench's block runs at 1 ns). A deck whose transient lines the runner cannot read fails before its first run, and `tests/test_run_deck.py` checks every deck against the ladder. The trim bench takes the same steps, and reruns its whole search. Each bench prints `stall_reruns`, and it fails when the last attempt stalls too. Design notes 2.6, 2.7 and 2.14 give the history.
 
 The review findings DR-1 to DR-12, RV-1 to RV-7, those of the start-up scheme's own review, FR-1 to FR-5 of the floorplan's review, PR-1 to PR-5 of the review of the plan for the model, controller and flow, RV-8, RV-10, RV-11, RV-13 and RV-21 of the review of the drawn core and BR-1 to BR-4 of the one-shot boost's review, each with the run that covers it, are in `doc/design_review.rst`. The other findings of the review of the drawn core (RV-9, RV-12, RV-14 to RV-20, RV-22 and RV-23) are not fixed yet. Design failures met on the way are in `doc/design_notes.rst`. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in `doc/crossings.rst`.
 
