@@ -555,39 +555,47 @@ model over 1,000 virtual parts. Each part draws its DAC currents from a DC
 mismatch run of the DAC on transistors (``make dac-montecarlo``), and the
 resistor and capacitor from the kit's statistical spreads, with fixed
 seeds. The table below gives the distributions from the record, which
-``make montecarlo`` made on commit e50d9f3 from the model bench's
+``make montecarlo`` made on commit ec90ec6 from the model bench's
 parameters at typical. Every figure in it comes from the model, and the
 limits are the specification's. The record, with every spread and its
 source, is ``doc/montecarlo.rst``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 18 13 21
+   :widths: 22 11 11 14 14 11 17
 
    * - Figure (1,000 parts)
      - Mean
      - Sigma
+     - Mean + 3 sigma
      - 99th percentile
      - Worst
      - Parts above the limit
    * - Trim error
-     - 0.513%
-     - 0.364%
-     - 1.420%
-     - 1.546%
+     - 0.435%
+     - 0.288%
+     - 1.300%
+     - 1.128%
+     - 1.488%
      - 0 (3.5%)
    * - Largest step, all 32 codes
-     - 2.212%
-     - 0.020%
-     - 2.258%
-     - 2.280%
+     - 2.221%
+     - 0.021%
+     - 2.283%
+     - 2.268%
+     - 2.289%
      - 0 (2.5%)
 
 Every search ended with done and without no_clock, and codes 0 and 31
-bracketed 2.00 MHz on every part. On 210 parts the search kept the
+bracketed 2.00 MHz on every part. On 125 parts the search kept a
 neighbour of the nearest code, which the count's resolution allows
-(section 6.3). The record leaves out process spread of the MOS devices,
-comparator offset, delay mismatch and the start-up time.
+(section 6.3). A sixth window ran on 301 parts, each after a tie, and the
+searches took 188 to 228 tclk periods. The same windows show what the
+pick gains. With the lower code kept on a tie the trim error at three
+sigma would be 1.470% (822 parts at the nearest code), and the search's
+code without a pick gives 1.727% (724 parts). The record leaves out
+process spread of the MOS devices, comparator offset, delay mismatch and
+the start-up time.
 
 .. image:: montecarlo.png
    :alt: Trim error and largest step over the virtual parts

@@ -175,7 +175,7 @@ Six planted faults are `[[fault]]` entries, each a patch whose first lines say t
 
 The benches run second-order Gear at reltol = 1e-4 with trtol = 1, a 2 ns largest step and KLU, settings that `make accuracy` holds within 0.2% of a 0.25 ns reference (section 3). ngspice can still stop with 'timestep too small' when a fast edge drives a Newton solution into NaN, because the kit's PSP model has no voltage limiting. Two inverters before each latch input removed the stalls at the latch, but a long step through any slow edge into a gain stage can still give one. As no setting is proved free of them, each deck runs through `benches/run_deck.py`, which runs the deck as it is and, only after a stall, runs it again with reltol = 0.9e-4 at the deck's own steps, then with every transient's steps halved, then halved with reltol = 0.8e-4, so that no rerun is coarser than the deck (1 ns for the 2 ns decks, 0.5 ns for the model bench's block runs at 1 ns). A deck whose transient lines the runner cannot read fails before its first run, and `tests/test_run_deck.py` checks every deck against the ladder. The trim bench takes the same steps, and reruns its whole search. Each bench prints `stall_reruns`, and it fails when the last attempt stalls too. Design notes 2.6, 2.7 and 2.14 give the history.
 
-The review findings DR-1 to DR-12, RV-1 to RV-7, those of the start-up scheme's own review, FR-1 to FR-5 of the floorplan's review, PR-1 to PR-5 of the review of the plan for the model, controller and flow, RV-8, RV-10, RV-11, RV-13 and RV-21 of the review of the drawn core and BR-1 to BR-4 of the one-shot boost's review, each with the run that covers it, are in `doc/design_review.rst`. The other findings of the review of the drawn core (RV-9, RV-12, RV-14 to RV-20, RV-22 and RV-23) are not fixed yet. Design failures met on the way are in `doc/design_notes.rst`. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in `doc/crossings.rst`.
+The review findings DR-1 to DR-12, RV-1 to RV-7, those of the start-up scheme's own review, FR-1 to FR-5 of the floorplan's review, PR-1 to PR-5 of the review of the plan for the model, controller and flow, RV-8, RV-10, RV-11, RV-13 to RV-15, RV-17, RV-18 and RV-20 to RV-22 of the review of the drawn core, BR-1 to BR-4 of the one-shot boost's review and CR-1 to CR-6 of the review of the controller change, each with the run that covers it, are in `doc/design_review.rst`. The other findings of the review of the drawn core (RV-9, RV-12, RV-16, RV-19 and RV-23) are not fixed yet. Design failures met on the way are in `doc/design_notes.rst`. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in `doc/crossings.rst`.
 
 ## 6 Use
 
