@@ -1027,3 +1027,26 @@ rising-edge controller (Yosys with ABC on the typical Liberty, no flow).
 Because the pair's sum is symmetric, one operand is always the window just
 counted and the other is one of the two held counts, which one mux picks,
 and the controller fell to 538 cells.
+
+6.4 Sign-off over its time budget
+---------------------------------
+
+The first ``.ci/run`` of the new controller (commit ccf4876, 8 cores) ended
+with SIGNOFF PASS on both configurations, but took 35.0 minutes and 206.6
+CPU-minutes of signoff time against the aims of 30 and 200. The search
+tied at slow and ran six windows, the flow on the platform's own tracks
+took 5.6 minutes and started last, and each simulated microsecond cost
+6.00 s against 5.29 s in the run of commit a55772b on the same machine. The
+time points of the benches are set by the truncation-error control at
+trtol = 1, not by the 2 ns largest step (note 2.6), so the tolerance sets
+the cost. ``make accuracy`` on the schematic at typical gave, for code 16,
+20,025 time points at reltol 1e-4, 16,596 at 2e-4 and 14,855 at 3e-4, and
+5.08, 4.05 and 3.39 CPU seconds a simulated microsecond over the three
+codes, with the worst error against the 0.25 ns reference at 0.039%,
+0.051% and 0.064%, inside the 0.2% that the target allows. The benches now
+run at reltol 3e-4. At typical the range bench's six samples then moved by
+at most 0.04% in frequency and 0.019% in the largest step, and the start-up
+bench at fast by at most 0.037% in settling (``signoff sim`` on the tree of
+commit ccf4876 with the new setting, two benches at a time). Their CPU was
+41% and 25% below that of the same runs in the CI run, which ran eight
+benches at a time, so part of that gain is the quieter machine.

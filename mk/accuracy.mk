@@ -91,6 +91,14 @@ options_gear2_1e4_t1_2n_klu := method=gear maxord=2 reltol=1e-4 trtol=1 klu
 step_gear2_1e4_t1_2n_klu    := 2n
 max_gear2_1e4_t1_2n_klu     := 2n
 
+options_gear2_2e4_t1_2n_klu := method=gear maxord=2 reltol=2e-4 trtol=1 klu
+step_gear2_2e4_t1_2n_klu    := 2n
+max_gear2_2e4_t1_2n_klu     := 2n
+
+options_gear2_3e4_t1_2n_klu := method=gear maxord=2 reltol=3e-4 trtol=1 klu
+step_gear2_3e4_t1_2n_klu    := 2n
+max_gear2_3e4_t1_2n_klu     := 2n
+
 options_gear2_1e4_t1_1n_klu := method=gear maxord=2 reltol=1e-4 trtol=1 klu
 step_gear2_1e4_t1_1n_klu    := 1n
 max_gear2_1e4_t1_1n_klu     := 1n
@@ -108,10 +116,10 @@ ACCURACY_SWEEP    := euler_1e3_1n gear2_1e3_1n gear2_1e3_2n gear2_1e3_4n \
                      gear2_3e4_1n gear2_1e3_q17_4n gear2_1e3_q17_10n gear2_1e4_q16_4n \
                      gear2_1e4_s0p1_2n gear2_1e4_t1_2n gear2_1e4_t1_4n gear2_1e4_t1_8n \
                      gear2_3e4_t1_2n gear2_3e4_t1_4n gear2_1e4_t1_4n_klu \
-                     gear2_1e4_t1_2n_klu gear2_1e4_t1_1n_klu
+                     gear2_1e4_t1_2n_klu gear2_1e4_t1_1n_klu gear2_2e4_t1_2n_klu gear2_3e4_t1_2n_klu
 
-# the settings of the decks (2 ns) and of the trim search (1 ns)
-ACCURACY_SETTINGS ?= gear2_1e4_t1_2n_klu gear2_1e4_t1_1n_klu
+# the setting of the decks and of the trim search, and the one before it
+ACCURACY_SETTINGS ?= gear2_3e4_t1_2n_klu gear2_1e4_t1_2n_klu
 
 .PHONY: accuracy accuracy-runs FORCE
 
