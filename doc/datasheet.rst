@@ -180,7 +180,7 @@ through 2 kohm with 1 ns edges, and loads CLK with a kit buffer and 20 fF.
 
 The table below gives each figure against the specification's limit, with
 the worst case over the corners, samples and conditions of its row, from
-the CI run of commit 00235ab (``.ci/run`` on a clean clone, 8 cores). The
+the CI run of commit fc093d0 (``.ci/run`` on a clean clone, 8 cores). The
 source column says whether a figure comes from the extracted core, the
 schematic or the model. Where the extracted core is named, the resistor
 and the bench's kit buffer are their schematics.
@@ -197,32 +197,32 @@ and the bench's kit buffer are their schematics.
    * - Frequency error after the trim search, typical
      - typical, controller in the loop (d_cosim)
      - at most 3.5%
-     - 1.328% (code 15)
+     - 0.226% (code 14)
      - extracted core
    * - Frequency error after the trim search
      - every corner
      - at most 3.5%
-     - 1.328% (typical, code 15)
+     - 1.153% (fast, code 5)
      - extracted core
    * - Frequency at code 1
      - every corner and sample, 1.2 V, 27 C
      - at most 2.00 MHz
-     - 1.865 MHz (fast)
+     - 1.8646 MHz (fast)
      - extracted core
    * - Frequency at code 30
      - every corner and sample, 1.2 V, 27 C
      - at least 2.00 MHz
-     - 2.0692 MHz (slow)
+     - 2.0696 MHz (slow)
      - extracted core
    * - Largest step between adjacent codes
      - every corner and sample, 1.2 V, 27 C
      - at most 2.5%
-     - 2.261% (slow)
+     - 2.265% (slow)
      - extracted core
    * - Drift with the code frozen, codes 0, 16, 31
      - every corner, 1.1 to 1.32 V, -40 to 85 C
      - at most 8% (stretch 4%)
-     - 2.461% (typical, 1.32 V, 85 C)
+     - 2.501% (typical, 1.32 V, 85 C)
      - extracted core
    * - First rising CLK edge after EN
      - every corner, EN steps and drops (supply ramps: settling and bias
@@ -233,7 +233,7 @@ and the bench's kit buffer are their schematics.
    * - Worst period from the third on
      - every corner
      - at most 2% of steady state
-     - 1.735% (fast)
+     - 1.742% (fast)
      - extracted core
    * - Bias state after supply ramps and EN drops
      - every corner
@@ -248,7 +248,7 @@ and the bench's kit buffer are their schematics.
    * - Enabled supply current
      - typical, code 31
      - at most 8 uA (stretch 4.5 uA)
-     - 5.495 uA
+     - 5.496 uA
      - extracted core
    * - Disabled supply current
      - fast, 1.32 V, 85 C
@@ -258,18 +258,21 @@ and the bench's kit buffer are their schematics.
    * - Frequency shift for a 30% move of IBIAS
      - every corner
      - at most 1% (stretch)
-     - 7.708% (fast)
+     - 7.695% (fast)
      - extracted core
    * - Model frequency against the transistors
      - every corner, codes 0, 16 and 31
      - at most 2%
-     - 1.236% (slow, code 31)
+     - 1.224% (slow, code 31)
      - model against extracted core
 
 The stretch limits of the drift (4%) and of the supply current (4.5 uA)
 gate nothing. The drift meets its stretch limit, and the supply current
-and the reference shift miss theirs (section 10). The trim search ended at
-done 225.0 us after reset at every corner, and the drawn core's own
+and the reference shift miss theirs (section 10). The trim search found
+code 14 at typical, 25 at slow and 5 at fast. Done came 187.0 and 188.0 us
+after the reset release at typical and slow, and 224.0 us at fast, where
+the pair tied and a sixth window counted the upper code again. The drawn
+core's own
 configuration gave the same first edge, 0.778 us at slow, with DRC clean
 and LVS matched (159 devices, 11 pins). The disabled current splits into
 8.8 nA in the DAC, 13.6 nA in the latch and 0.35 nA in each comparator.
@@ -293,29 +296,31 @@ figures.
    * - Clocks
      - tclk 1000 ns, clk_osc 285.7 ns (3.5 MHz)
    * - Standard cells
-     - 396, with 1,145 fillers
+     - 712, with 1,836 fillers
    * - Cell area
-     - 6,314 um²
+     - 10,397 um²
    * - Core area, die area
-     - 18,942 um², 30,520 um²
+     - 30,464 um², 44,437 um²
    * - Setup slack, slow and fast corners, 5% derate
-     - 283.58 ns, 284.82 ns
+     - 283.01 ns, 284.58 ns
    * - Hold slack, slow and fast corners, 5% derate
-     - 0.290 ns, 0.123 ns
+     - 0.274 ns, 0.116 ns
    * - Violations after detailed routing
      - 0
 
 The clk_osc constraint covers the fastest oscillator seen, about 2.97 MHz at code
 31 at fast, 1.1 V and -40 C (drift bench). The crossings between the two clocks are bounded by
 ``set_max_delay`` exceptions, each with its reason in ``flow/constraint.sdc``.
-The controller's own bench ran 48 cases with 181 checks and no failure, and
-its reset test saw no unknown output bit.
+The flow runs on the platform's own routing tracks and global-routing
+setting, with ABC mapping for area. The controller's own bench ran 63
+cases with 268 checks and no failure, and its reset test saw no unknown
+output bit.
 
 4 Typical Characteristics
 =========================
 
 The curves below come from the run folders of the CI run of
-commit 00235ab and were drawn by ``make plots`` (``doc/plots.py``).
+commit fc093d0 and were drawn by ``make plots`` (``doc/plots.py``).
 Frequency against code is the range bench's own reading at every corner
 and sample on the extracted core.
 
@@ -335,7 +340,7 @@ CLK and VREF after EN at typical, codes 0 and 31, extracted core.
 .. image:: startup.png
    :alt: CLK and VREF after EN
 
-The drawn core, 210.5 by 250.2 um, is shown below (``make layout-png``).
+The drawn core, 212.6 by 270.9 um, is shown below (``make layout-png``).
 
 .. image:: layout.png
    :alt: Layout of tansy_core
@@ -413,8 +418,9 @@ sources are listed below.
 
 The same bench runs the whole macro with the extracted core at codes 0, 16
 and 31 in one transient, with code 0 from the EN step and TRIM then
-stepped to 16 and to 31, and the model in Icarus Verilog at the same codes, and prints the worst of the three errors (``model.error_pct``).
-The table below gives the CI run of commit 00235ab.
+stepped to 16 and to 31, and the model in Icarus Verilog at the same
+codes, and prints the worst of the three errors (``model.error_pct``).
+The table below gives the CI run of commit fc093d0.
 
 .. list-table::
    :header-rows: 1
@@ -426,23 +432,23 @@ The table below gives the CI run of commit 00235ab.
      - Code 31
      - Worst error
    * - typical
-     - 1.5440 / 1.5324 MHz
-     - 2.0728 / 2.0578 MHz
-     - 2.5347 / 2.5184 MHz
-     - 0.759%
+     - 1.5441 / 1.5327 MHz
+     - 2.0731 / 2.0583 MHz
+     - 2.5355 / 2.5191 MHz
+     - 0.743%
    * - slow
-     - 1.3251 / 1.3173 MHz
-     - 1.7720 / 1.7619 MHz
-     - 2.1674 / 2.1410 MHz
-     - 1.236%
+     - 1.3252 / 1.3175 MHz
+     - 1.7721 / 1.7621 MHz
+     - 2.1677 / 2.1415 MHz
+     - 1.224%
    * - fast
-     - 1.8019 / 1.7871 MHz
-     - 2.3897 / 2.3732 MHz
-     - 2.8906 / 2.8757 MHz
-     - 0.830%
+     - 1.8016 / 1.7868 MHz
+     - 2.3891 / 2.3723 MHz
+     - 2.8897 / 2.8741 MHz
+     - 0.828%
 
 At typical the parameters were I_base 0.718 uA, VREF 0.402 V, C_1 489.1 fF
-and C_2 493.0 fF, and the model's first edge at code 16 came 0.657 us after
+and C_2 493.0 fF, and the model's first edge at code 16 came 0.656 us after
 EN, against 0.672 us as the worst first edge of the startup bench at
 typical.
 
@@ -521,7 +527,12 @@ largest step of section 8.
 
 If a window counts no edge, or either gate does not come back within four
 tclk periods (clk_osc stopped high, low or in mid-window), the search ends
-with code 0, no_clock and done. LOGIC_STOP_SENTENCE
+with code 0, no_clock and done. The controller's bench
+stopped the oscillator in 14 cases, four of them with only one of the two
+synchronised gates opened or closed, and saw done and no_clock 3.3 to 27.9
+tclk periods after the stop, at most 3.5 where only one gate had moved.
+Its searches ended 187.0 to 225.5 us after the reset release (logic bench
+of the CI run of commit fc093d0).
 
 7 Tester Procedure
 ==================
@@ -603,7 +614,7 @@ the start-up time.
 9 Layout
 ========
 
-The core measures 210.5 by 250.2 um (52,676 um²). The DAC mirror is a
+The core measures 212.6 by 270.9 um (57,597 um²). The DAC mirror is a
 common-centroid array of unit fingers with dummies, the comparators are
 mirror images about the axis that the capacitors share, and the ramps and
 VREF are routed behind supply tracks, away from logic. The floorplan and
@@ -613,12 +624,12 @@ matching plan are in ``doc/layout.rst``. The resistor is not drawn.
 ======================
 
 Every binding row of the specification is met in the CI run of commit
-00235ab, on the extracted core where the row judges transistors. Two
+fc093d0, on the extracted core where the row judges transistors. Two
 stretch rows, which gate nothing, are missed and stay printed in
-``signoff/pending``. The enabled current of 5.495 uA misses the 4.5 uA
+``signoff/pending``. The enabled current of 5.496 uA misses the 4.5 uA
 budget, because the reference, its copy into the resistor and the charging
 current alone take 3.26 uA at code 31 and the latch 1.39 uA (design note
-4.6). The frequency moves by 7.708% at fast for a 30% move of the
+4.6). The frequency moves by 7.695% at fast for a 30% move of the
 reference current against 1%, because the comparator and latch delays are
 biased from IBIAS (design note 4.7). Three attempts for each, given in
 those notes as figures only with no patch, command or log kept, showed

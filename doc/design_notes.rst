@@ -1039,7 +1039,8 @@ took 5.6 minutes and started last, and each simulated microsecond cost
 6.00 s against 5.29 s in the run of commit a55772b on the same machine. The
 time points of the benches are set by the truncation-error control at
 trtol = 1, not by the 2 ns largest step (note 2.6), so the tolerance sets
-the cost. ``make accuracy`` on the schematic at typical gave, for code 16,
+the cost. ``make accuracy`` on the schematic at typical, on the tree of
+commit ccf4876 with the two new settings added, gave, for code 16,
 20,025 time points at reltol 1e-4, 16,596 at 2e-4 and 14,855 at 3e-4, and
 5.08, 4.05 and 3.39 CPU seconds a simulated microsecond over the three
 codes, with the worst error against the 0.25 ns reference at 0.039%,
@@ -1049,4 +1050,6 @@ at most 0.04% in frequency and 0.019% in the largest step, and the start-up
 bench at fast by at most 0.037% in settling (``signoff sim`` on the tree of
 commit ccf4876 with the new setting, two benches at a time). Their CPU was
 41% and 25% below that of the same runs in the CI run, which ran eight
-benches at a time, so part of that gain is the quieter machine.
+benches at a time, so part of that gain is the quieter machine. The
+``.ci/run`` of commit fc093d0 then took 24.8 minutes and 137.9 CPU-minutes
+of signoff time, with no stall in any run, and every row met as before.

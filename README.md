@@ -59,44 +59,44 @@ The core measures 212.6 by 270.9 um (57,597 um², the `tansy_core.area_um2` figu
 
 ## 3 Results
 
-Every transistor figure below comes from the extracted core, none from the schematic. They are the tables that `signoff run signoff/tansy.toml` and `signoff run signoff/tansy_core.toml` wrote in a run of `.ci/run` on a clean clone of commit 00235ab with an empty HOME on 8 cores, which ended with SIGNOFF PASS on both after 32.2 minutes. In both configurations `tansy_core` is simulated from the netlist of `make layout` (the `extracted` key), and the resistor and the kit buffer from their SPICE netlists. Signoff's own table marks the rows of `signoff/tansy.toml` 'met on the schematic', because the resistor and the buffer in the same benches have no layout. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner, the trim search, start-up, drift and model rows at each corner, and drift at 1.1 and 1.32 V and -40 and 85 C. The model row compares the model with the extracted core, and the controller's rows come from its own bench, reset test and flow, each run once.
+Every transistor figure below comes from the extracted core, none from the schematic. They are the tables that `signoff run signoff/tansy.toml` and `signoff run signoff/tansy_core.toml` wrote in a run of `.ci/run` on a clean clone of commit fc093d0 with an empty HOME on 8 cores, which ended with SIGNOFF PASS on both after 24.8 minutes. In both configurations `tansy_core` is simulated from the netlist of `make layout` (the `extracted` key), and the resistor and the kit buffer from their SPICE netlists. Signoff's own table marks the rows of `signoff/tansy.toml` 'met on the schematic', because the resistor and the buffer in the same benches have no layout. Range rows run at 1.2 V and 27 C with six fixed mismatch seeds at each corner, the trim search, start-up, drift and model rows at each corner, and drift at 1.1 and 1.32 V and -40 and 85 C. The model row compares the model with the extracted core, and the controller's rows come from its own bench, reset test and flow, each run once.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Frequency error after the trim search, typical | at most 3.5 % | 1.328 % | typical | met |
-| Frequency error after the trim search, every corner | at most 3.5 % | 1.328 % | typical | met |
-| Frequency at code 1 (one step to spare below 2.00 MHz) | at most 2 MHz | 1.865 MHz | fast sample 1 | met |
-| Frequency at code 30 (one step to spare above 2.00 MHz) | at least 2 MHz | 2.0692 MHz | slow sample 5 | met |
-| Largest frequency step between adjacent codes | at most 2.5 % | 2.261 % | slow sample 5 | met |
-| Frequency drift with the code frozen, 1.1 to 1.32 V, -40 to 85 C | at most 8 % | 2.461 % | typical 1.32 V, 85 C | met |
-| Frequency drift with the code frozen (stretch) | at most 4 % | 2.461 % | typical 1.32 V, 85 C | met (stretch) |
+| Frequency error after the trim search, typical | at most 3.5 % | 0.226 % | typical | met |
+| Frequency error after the trim search, every corner | at most 3.5 % | 1.153 % | fast | met |
+| Frequency at code 1 (one step to spare below 2.00 MHz) | at most 2 MHz | 1.8646 MHz | fast sample 1 | met |
+| Frequency at code 30 (one step to spare above 2.00 MHz) | at least 2 MHz | 2.0696 MHz | slow sample 5 | met |
+| Largest frequency step between adjacent codes | at most 2.5 % | 2.265 % | slow sample 5 | met |
+| Frequency drift with the code frozen, 1.1 to 1.32 V, -40 to 85 C | at most 8 % | 2.501 % | typical 1.32 V, 85 C | met |
+| Frequency drift with the code frozen (stretch) | at most 4 % | 2.501 % | typical 1.32 V, 85 C | met (stretch) |
 | First rising CLK edge after EN | at most 1 us | 0.778 us | slow | met |
-| Worst period from the third on, against steady state | at most 2 % | 1.735 % | fast | met |
-| Enabled supply current | at most 8 uA | 5.495 uA | typical | met |
-| Enabled supply current against the 4.5 uA budget (stretch) | at most 4.5 uA | 5.495 uA | typical | missed (stretch) |
+| Worst period from the third on, against steady state | at most 2 % | 1.742 % | fast | met |
+| Enabled supply current | at most 8 uA | 5.496 uA | typical | met |
+| Enabled supply current against the 4.5 uA budget (stretch) | at most 4.5 uA | 5.496 uA | typical | missed (stretch) |
 | Disabled supply current | at most 50 nA | 22.95 nA | fast | met |
-| Frequency shift for a 30% move of the bench reference (stretch) | at most 1 % | 7.708 % | fast | missed (stretch) |
-| Model frequency against the transistors (model against the extracted core) | at most 2 % | 1.236 % | slow | met |
+| Frequency shift for a 30% move of the bench reference (stretch) | at most 1 % | 7.695 % | fast | missed (stretch) |
+| Model frequency against the transistors (model against the extracted core) | at most 2 % | 1.224 % | slow | met |
 | Failed checks of the self-checking bench around the model | at most 0 | 0 | one run | met |
 | Unknown output bits after reset in Icarus | at most 0 | 0 | one run | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 283.58 ns | one run | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1234 ns | one run | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 283.01 ns | one run | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1155 ns | one run | met |
 | Violations after detailed routing | at most 0 | 0 | one run | met |
 | VREF, VBP and VBPC after supply ramps and EN drops, against the EN step | at most 1 % | 0.094 % | slow | met |
 | Boost pulses after the first release, every start-up case | at most 0 | 0 | every corner | met |
 | First rising CLK edge after EN, drawn and extracted core | at most 1 us | 0.778 us | slow | met |
 
-In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck and LVS matched 159 devices and 11 ports. The two stretch rows that are missed stand in `signoff/pending` with their best figures: the analysis and three attempts of design notes 4.6 and 4.7 show them out of reach in this architecture, though those notes give the attempts as figures only, with no patch, command or log kept. In the same run the trim search found code 15 at typical, 26 at slow and 6 at fast, done 225.0 us after reset in each, with no stall in any of the 44 simulated runs. At typical code 14 would have been nearer (1.9949 against 2.0265 MHz without mismatch), and the search kept code 15 within the count's resolution. The boost fired once in every start-up case at every corner. The disabled current of 22.95 nA splits into DAC 8.8 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.97% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.28% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3), and fell to 5.50 uA with the one-shot boost, which draws nothing once it has released, where the earlier detector drew a standing current. All four planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.196% at typical, 2.220% at slow and 2.150% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5693ff2). The figures behind each change of the drawn core are in design notes 3.1 to 3.6 and 5.1 to 5.8.
+In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck and LVS matched 159 devices and 11 ports. The two stretch rows that are missed stand in `signoff/pending` with their best figures: the analysis and three attempts of design notes 4.6 and 4.7 show them out of reach in this architecture, though those notes give the attempts as figures only, with no patch, command or log kept. In the same run the trim search found code 14 at typical, 25 at slow and 5 at fast, with done 187.0, 188.0 and 224.0 us after the reset release, and no stall in any of the 44 simulated runs. At fast the pair 5 and 6 tied, a sixth window counted code 6 again, and code 5 was kept at 1.153% low, inside the 1.93% bound of datasheet section 6.3. The boost fired once in every start-up case at every corner. The disabled current of 22.95 nA splits into DAC 8.8 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.74% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.39% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3), and fell to 5.50 uA with the one-shot boost, which draws nothing once it has released, where the earlier detector drew a standing current. All six planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.196% at typical, 2.220% at slow and 2.150% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5693ff2). The figures behind each change of the drawn core are in design notes 3.1 to 3.6 and 5.1 to 5.8.
 
 The model bench's comparison in the same run is given below, model against extracted core. The model's parameters come from the bench's block runs of the leaf schematics at the same corner and from the extracted core's wiring, never from a fit to the core.
 
 | Corner | Code 0, model / core (MHz) | Code 16 | Code 31 | Worst error |
 |---|---|---|---|---|
-| typical | 1.5440 / 1.5324 | 2.0728 / 2.0578 | 2.5347 / 2.5184 | 0.759 % |
-| slow | 1.3251 / 1.3173 | 1.7720 / 1.7619 | 2.1674 / 2.1410 | 1.236 % |
-| fast | 1.8019 / 1.7871 | 2.3897 / 2.3732 | 2.8906 / 2.8757 | 0.830 % |
+| typical | 1.5441 / 1.5327 | 2.0731 / 2.0583 | 2.5355 / 2.5191 | 0.743 % |
+| slow | 1.3252 / 1.3175 | 1.7721 / 1.7621 | 2.1677 / 2.1415 | 1.224 % |
+| fast | 1.8016 / 1.7868 | 2.3891 / 2.3723 | 2.8897 / 2.8741 | 0.828 % |
 
-The controller's bench ran 48 cases with 181 checks and no failure, and 28 of its 39 searches ended on the nearest code, the rest within one count step of it. The routed controller has 396 standard cells (6,314 um² of cells, 18,942 um² of core, 1,145 fillers) with 283.58 ns of setup slack and 0.123 ns of hold slack at the worse of the slow and fast corners, with a 5% derate. The Monte Carlo of the trim search over 1,000 parts of the model (`doc/montecarlo.rst`) gave a worst trim error of 1.546% and a worst step of 2.280%.
+The controller's bench ran 63 cases with 268 checks and no failure, and 37 of its 43 searches on the model ended on the nearest code, the rest within two counts of it. Its scoreboard compared 343 windows, 53 of which read 127 or 128, and saw 5 picks of the upper code, 4 sixth windows at code 0 (one of which led to code 1) and 11 after a tie. A 2.016 MHz source read 129 at all 48 phases, where twice the rising count would have read 128 at 24. The routed controller has 712 standard cells (10,397 um² of cells, 30,464 um² of core, 1,836 fillers) with 283.01 ns of setup slack and 0.116 ns of hold slack at the worse of the slow and fast corners, with a 5% derate. The Monte Carlo of the trim search over 1,000 parts of the model (`doc/montecarlo.rst`, commit ec90ec6, before the benches moved to reltol 3e-4) gave a trim error of 1.300% at three sigma and 1.488% at worst, and a worst step of 2.289%.
 
 ![Frequency against trim code at each corner and sample, extracted core](doc/range.png)
 
@@ -108,34 +108,34 @@ The plots are made by `make plots` (doc/plots.py) from the run folders of the CI
 
 The shortest benches ran once at 32 crossings of the specification's process, supply, temperature and passive ranges on the extracted core (`make crossings` on commit 5693ff2): the twelve crossings of the MOS corners with supply and temperature, ss, ff and tt against the other passives at both ends of the supply and temperature ranges, and four passive crossings at 1.2 V and 27 C for the range. All 172 figures with a limit were met. The first edge came at most 0.778 us after EN, the worst later period was 1.680% and the bias state within 0.153%, no case fired the boost after its first release, and the disabled current was at most 22.95 nA. At the passive crossings f(1) was at most 1.8671 MHz, f(30) at least 2.1002 MHz and the largest step 2.238% without mismatch. At ss with bcs passives, -40 C and 1.1 V, where the earlier boost fired every 0.29 us, the boost fired once in each case and the worst later period was 0.939%. The table is `doc/crossings.rst`.
 
-Two `.ci/run`s on clean clones were made for the one-shot boost. The first, on commit 5f8253f, ended with SIGNOFF PASS on both configurations, but its range runs held every code as long as the slow corner's holds, because the bench read the passives' corner of a mismatch sample wrongly (design note 5.8), and simulated 48.6 us each against 42.9 us. Its other figures were those of the final run above. The final run, on commit 00235ab, gives the figures above and the sign-off's cost below. The whole `.ci/run` took 32.2 minutes on 8 cores, and the machine's own count of busy CPU time (`/proc/stat`, every process) over it, the build and tests included, was 220 CPU-minutes. The `signoff run`s, which ran at once, took 31.8 and 4.6 minutes and 208.3 and 9.2 CPU-minutes of user time on `signoff/tansy.toml`, faults included, and `signoff/tansy_core.toml`. That misses the aims of 30 minutes and 200 CPU-minutes, and the miss stands in `signoff/pending`. Against the final run before the one-shot boost (commit d712067, 30.5 minutes and 212 busy CPU-minutes), the start-up bench's two new cases add 16 us a corner, about 3.3 transient minutes over the three corners.
+Two `.ci/run`s on clean clones were made for the present controller. The first, on commit ccf4876 with the benches at reltol 1e-4, ended with SIGNOFF PASS on both configurations but took 35.0 minutes and 206.6 CPU-minutes of signoff time (design note 6.4). The final run, on commit fc093d0 with the benches at reltol 3e-4, gives the figures above and the sign-off's cost below. The whole `.ci/run` took 24.8 minutes on 8 cores, and the machine's own count of busy CPU time (`/proc/stat`, every process) over it, the build and tests included, was 138.6 CPU-minutes. The `signoff run`s, which ran at once, took 24.5 and 2.5 minutes and 131.8 and 5.2 CPU-minutes of user time (0.9 and 0.05 of system time) on `signoff/tansy.toml`, faults included, and `signoff/tansy_core.toml`, inside the aims of 30 minutes and 200 CPU-minutes.
 
-The table below counts each bench from the final run by `doc/cost.py`: the simulated microseconds, the transient times that ngspice printed for them (stalled attempts included) and their product, and the CPU time of the benches that simulate no circuit. The transient times add up to more than the machine's busy time, so they include time spent waiting for a core while the runs of both configurations shared the eight cores, and the table is an upper bound on each bench's share.
+The table below counts each bench from the final run by `doc/cost.py`: the simulated microseconds, the transient times that ngspice printed for them (stalled attempts included) and their product, and the CPU time of the benches that simulate no circuit. The transient times include time spent waiting for a core while the runs of both configurations shared the eight cores, so the table is an upper bound on each bench's share.
 
 | Bench | Runs | Simulated us a run | Transient s a simulated us | Transient minutes |
 |---|---|---|---|---|
-| `drift` | 12 | 13.5 | 5.35 | 14.5 |
-| `iref` | 3 | 16.5 | 5.63 | 4.6 |
-| `leakage` | 1 | 3.0 | 1.80 | 0.1 |
-| `model` | 3 | 26.0 | 3.70 | 4.8 |
-| `range` | 18 | 42.9 | 6.85 | 88.2 |
-| `startup` | 3 | 73.5 | 4.15 | 15.2 |
-| `supply` | 1 | 12.0 | 6.58 | 1.3 |
-| `trim` | 3 | 230.0 | 6.74 | 77.5 |
-| all simulations of `signoff/tansy.toml` | 44 | 1988 in all | 6.23 | 206.3 |
-| `flow` (no circuit simulation) | 1 | | | 2.3 |
+| `drift` | 12 | 13.5 | 3.71 | 10.0 |
+| `iref` | 3 | 16.5 | 4.07 | 3.4 |
+| `leakage` | 1 | 3.0 | 1.70 | 0.1 |
+| `model` | 3 | 26.0 | 3.11 | 4.0 |
+| `range` | 18 | 42.9 | 4.07 | 52.4 |
+| `startup` | 3 | 73.5 | 2.99 | 11.0 |
+| `supply` | 1 | 12.0 | 4.03 | 0.8 |
+| `trim` | 3 | 203.7 | 4.23 | 43.0 |
+| all simulations of `signoff/tansy.toml` | 44 | 1909 in all | 3.92 | 124.8 |
+| `flow` (no circuit simulation) | 1 | | | 5.3 |
 | `logic` (no circuit simulation) | 1 | | | 0.1 |
-| `startup` of `tansy_core.toml` (EN steps and drops) | 3 | 27.4 | 8.38 | 11.5 |
+| `startup` of `tansy_core.toml` (EN steps and drops) | 3 | 27.4 | 4.51 | 6.2 |
 
-The planted faults' runs printed 5.4 more transient minutes. The trim search, three runs of 230 us, sets the wall time, and with range it takes four fifths of the work. In the run of 7d4d519 the same table came to 4.51 transient seconds a simulated microsecond against 6.23 here, in the run of d712067 to 6.21, in the run of commit 8816071 to 4.93, and in the first CI run with the model and controller (commit 48f1641), before the trim search moved to a 2 ns step (design note 4.8), to 6.27.
+The planted faults' runs printed 3.9 more transient minutes. The trim search, three runs of 191 to 228 us (the fast one took a sixth window), sets the wall time, and with range it takes three quarters of the work. In the run of ccf4876 the same table came to 6.00 transient seconds a simulated microsecond, and in the run of a55772b, the last before the present controller, to 5.29 with six windows in every search (230 us a run).
 
-The integration settings were chosen by accuracy first. `make accuracy` on the tree of commit e618b0c, on the schematic of the first circuit before the core was drawn, compared each with a reference (second-order Gear, reltol 1e-4, largest step 0.25 ns) at typical over 10 us, as the table below shows. It was not run again on the drawn core.
+The integration settings were chosen by accuracy first. `make accuracy` on a clean clone of commit fc093d0 compared each with a reference (second-order Gear, reltol 1e-4, largest step 0.25 ns) at typical over 10 us on the schematic of the whole macro, as the table below shows. The time points of code 16 are counted by ngspice and do not depend on the load of the machine, while the CPU seconds were taken with the demo running beside the comparison.
 
-| Setting | Code 0 | Code 16 | Code 31 | CPU s a simulated us |
-|---|---|---|---|---|
-| Decks: second-order Gear, reltol 1e-4, trtol 1, KLU, 2 ns | -0.011 % | -0.008 % | -0.008 % | 4.18 |
-| The same with 1 ns, the trim search's step before design note 4.8 | -0.011 % | -0.008 % | -0.009 % | 4.66 |
-| First circuit: backward Euler, reltol 1e-3, 1 ns (earlier circuit, design note 2.6) | +0.130 % | +0.199 % | +0.258 % | 3.28 |
+| Setting | Code 0 | Code 16 | Code 31 | Time points, code 16 | CPU s a simulated us |
+|---|---|---|---|---|---|
+| Decks: second-order Gear, reltol 3e-4, trtol 1, KLU, 2 ns | +0.035 % | +0.049 % | +0.064 % | 14,855 | 4.13 |
+| The same at reltol 2e-4 | +0.027 % | +0.038 % | +0.051 % | 16,596 | 4.54 |
+| The same at reltol 1e-4, the decks' setting before design note 6.4 | +0.019 % | +0.030 % | +0.039 % | 20,025 | 5.41 |
 
 ## 4 Ports
 
@@ -173,7 +173,7 @@ The model bench (`benches/model.py`) gives the real-number model its parameters 
 
 Six planted faults are `[[fault]]` entries, each a patch whose first lines say that it is a deliberate test bug. In `signoff/tansy_core.toml`, the eight L20 fingers of bit 3 are wired to the bit 4 drain track in the layout, which LVS must refuse. In `signoff/tansy.toml`, both IBIAS switch gates are tied to VDD in the schematic and the layout alike, which the disabled current (`supply_off`) must catch. Both comparators are biased from VBPC in place of VBP in the core's netlist and its layout, a slip that no block run of the leaf cells sees, which `model_match` must catch. Three slips in `rtl/tansy_trim.sv` must each be caught by `logic_bench`: the successive approximation keeps a bit on the wrong side of the target, the final pick always keeps the lower code of the pair, and the target count is 126 in place of 128.
 
-The benches run second-order Gear at reltol = 1e-4 with trtol = 1, a 2 ns largest step and KLU, settings that `make accuracy` holds within 0.2% of a 0.25 ns reference (section 3). ngspice can still stop with 'timestep too small' when a fast edge drives a Newton solution into NaN, because the kit's PSP model has no voltage limiting. Two inverters before each latch input removed the stalls at the latch, but a long step through any slow edge into a gain stage can still give one. As no setting is proved free of them, each deck runs through `benches/run_deck.py`, which runs the deck as it is and, only after a stall, runs it again with reltol = 0.9e-4 at the deck's own steps, then with every transient's steps halved, then halved with reltol = 0.8e-4, so that no rerun is coarser than the deck (1 ns for the 2 ns decks, 0.5 ns for the model bench's block runs at 1 ns). A deck whose transient lines the runner cannot read fails before its first run, and `tests/test_run_deck.py` checks every deck against the ladder. The trim bench takes the same steps, and reruns its whole search. Each bench prints `stall_reruns`, and it fails when the last attempt stalls too. Design notes 2.6, 2.7 and 2.14 give the history.
+The benches run second-order Gear at reltol = 3e-4 with trtol = 1, a 2 ns largest step and KLU, settings that `make accuracy` holds within 0.2% of a reference at reltol = 1e-4 and 0.25 ns (section 3). ngspice can still stop with 'timestep too small' when a fast edge drives a Newton solution into NaN, because the kit's PSP model has no voltage limiting. Two inverters before each latch input removed the stalls at the latch, but a long step through any slow edge into a gain stage can still give one. As no setting is proved free of them, each deck runs through `benches/run_deck.py`, which runs the deck as it is and, only after a stall, runs it again with reltol = 0.9e-4 at the deck's own steps, then with every transient's steps halved, then halved with reltol = 0.8e-4, so that no rerun is coarser than the deck (1 ns for the 2 ns decks, 0.5 ns for the model bench's block runs at 1 ns). A deck whose transient lines the runner cannot read fails before its first run, and `tests/test_run_deck.py` checks every deck against the ladder. The trim bench takes the same steps, and reruns its whole search. Each bench prints `stall_reruns`, and it fails when the last attempt stalls too. Design notes 2.6, 2.7 and 2.14 give the history.
 
 The review findings DR-1 to DR-12, RV-1 to RV-7, those of the start-up scheme's own review, FR-1 to FR-5 of the floorplan's review, PR-1 to PR-5 of the review of the plan for the model, controller and flow, RV-8, RV-10, RV-11, RV-13 to RV-15, RV-17, RV-18 and RV-20 to RV-22 of the review of the drawn core, BR-1 to BR-4 of the one-shot boost's review and CR-1 to CR-6 of the review of the controller change, each with the run that covers it, are in `doc/design_review.rst`. The other findings of the review of the drawn core (RV-9, RV-12, RV-16, RV-19 and RV-23) are not fixed yet. Design failures met on the way are in `doc/design_notes.rst`. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in `doc/crossings.rst`.
 
@@ -181,11 +181,11 @@ The review findings DR-1 to DR-12, RV-1 to RV-7, those of the start-up scheme's 
 
 A fresh machine needs the tools of the `chip` image (ngspice 45, xschem, Magic, Verilator, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-The first command below builds the leaf netlists and the core's layout, runs the model bench at typical for the model's parameters, runs the trim search of the controller against the model in Icarus Verilog, and then simulates the extracted core for 4.4 us at the code that the search found. It prints the code, the model's frequency and the core's. It took 2.0 minutes on one core on the tree of commit 8816071 with the netlists and layout already built, and printed code 14, 2.0068 MHz on the model and 1.9959 MHz on the extracted core.
+The first command below builds the leaf netlists and the core's layout, runs the model bench at typical for the model's parameters, runs the trim search of the controller against the model in Icarus Verilog, and then simulates the extracted core for 4.4 us at the code that the search found. It prints the code, the model's frequency and the core's. On a clean clone of commit fc093d0, with the netlists and layout built by its `.ci/run`, it printed code 14 after 188 tester periods, 2.0092 MHz on the model and 1.9957 MHz on the extracted core.
 
     make demo
 
-The full trim search on transistors, with the controller in the loop through d_cosim, is the command below. It simulates 230 us of the whole macro at typical and takes about 20 minutes on one core (1218 seconds of transient time at typical in the CI run of commit 8816071).
+The full trim search on transistors, with the controller in the loop through d_cosim, is the command below. It simulates about 191 us of the whole macro at typical, up to 240 us when the search takes a sixth window, and stops 3 us after done. At typical it took 792.5 seconds of transient time in the CI run of commit fc093d0, with other benches beside it.
 
     make trim
 
@@ -201,7 +201,7 @@ The tests (measurement code, the wiring report, the model bench's readings, the 
 
     make test
 
-The integration setting of the benches is checked against a reference with the command below. It simulates the schematic of the whole macro in the bench fixture at typical, 1.2 V and 27 C, at codes 0, 16 and 31 for 10 us, once with Gear 2 at reltol = 1e-4 and a largest step of 0.25 ns and once with each setting in `ACCURACY_SETTINGS` (default `gear2_1e4_t1_2n_klu`, the setting of every deck and of the trim search, and `gear2_1e4_t1_1n_klu`, the trim search's setting before design note 4.8; the sweep is `ACCURACY_SWEEP` in `mk/accuracy.mk`). It prints the mean frequency after 3 us of both runs, their difference in percent and the transient CPU seconds per simulated microsecond, and fails when a run stalls, a figure is missing or a setting is more than 0.2% off at any code.
+The integration setting of the benches is checked against a reference with the command below. It simulates the schematic of the whole macro in the bench fixture at typical, 1.2 V and 27 C, at codes 0, 16 and 31 for 10 us, once with Gear 2 at reltol = 1e-4 and a largest step of 0.25 ns and once with each setting in `ACCURACY_SETTINGS` (default `gear2_3e4_t1_2n_klu`, the setting of every deck and of the trim search, and `gear2_1e4_t1_2n_klu`, their setting before design note 6.4; the sweep is `ACCURACY_SWEEP` in `mk/accuracy.mk`). It prints the mean frequency after 3 us of both runs, their difference in percent and the transient CPU seconds per simulated microsecond, and fails when a run stalls, a figure is missing or a setting is more than 0.2% off at any code.
 
     make accuracy
 
