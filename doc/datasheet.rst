@@ -519,8 +519,9 @@ two from their counts, the upper one when the sum is below 256. A sixth
 window runs only when no bit was kept, to count code 0, or when the two
 counts lie equally far from 128, to count the upper code again. A window
 takes at most 38 tclk periods, so done rises within 193 tclk periods of
-the reset release after five windows and within 231 after six. Each count
-lies within one edge of its frequency, so a wrong pick needs the two codes
+the reset release after five windows and within 231 after six. At a duty
+cycle near 50% each count lies within one edge of its frequency times
+64 us, so a wrong pick needs the two codes
 within two counts of each other, and the search ends within half of the
 code step plus one count of 2.00 MHz, (2.29% + 1.56%) / 2 = 1.93% at the
 largest step of section 8.
