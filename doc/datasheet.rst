@@ -278,7 +278,8 @@ and LVS matched (159 devices, 11 pins). The disabled current splits into
 8.8 nA in the DAC, 13.6 nA in the latch and 0.35 nA in each comparator.
 The start-up figures hold at 32 crossings of the process, supply,
 temperature and passive ranges as well (``doc/crossings.rst``, ``make
-crossings`` on commit 5693ff2).
+crossings`` on commit 5693ff2, at the benches' earlier setting of reltol
+1e-4).
 
 3.3 Trim controller
 -------------------
@@ -524,7 +525,7 @@ cycle near 50% each count lies within one edge of its frequency times
 64 us, so a wrong pick needs the two codes
 within two counts of each other, and the search ends within half of the
 code step plus one count of 2.00 MHz, (2.29% + 1.56%) / 2 = 1.93% at the
-largest step of section 8.
+largest step of the model parts of section 8.
 
 If a window counts no edge, or either gate does not come back within four
 tclk periods (clk_osc stopped high, low or in mid-window), the search ends
@@ -533,7 +534,8 @@ stopped the oscillator in 14 cases, four of them with only one of the two
 synchronised gates opened or closed, and saw done and no_clock 3.3 to 27.9
 tclk periods after the stop, at most 3.5 where only one gate had moved.
 Its searches ended 187.0 to 225.5 us after the reset release (logic bench
-of the CI run of commit fc093d0).
+of the CI run of commit fc093d0, against the model and the bench's own
+clock source).
 
 7 Tester Procedure
 ==================
@@ -638,6 +640,6 @@ them out of reach in this architecture.
 
 The specification's crossings of its ranges ran once on the extracted
 core, 32 crossings with every figure met (``make crossings`` on commit
-5693ff2, ``doc/crossings.rst``). The controller's routed block was not taken
+5693ff2 at reltol 1e-4, ``doc/crossings.rst``). The controller's routed block was not taken
 through the kit's DRC or LVS, and the resistor has no layout. The model
 leaves out the effects listed in section 5.4.

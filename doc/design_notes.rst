@@ -1000,7 +1000,8 @@ nothing, because the window then holds as many falling edges as rising
 ones. Each polarity now has its own synchroniser, counter and return path,
 so each counts its own edges between the same two tclk edges, and the sum
 moves in steps of 0.78%. At 2.016 MHz the logic bench read 129 at all 48
-phases of its source, where twice the rising count read 128 at 24 of them.
+phases of its source, where twice the rising count read 128 at 24 of them
+(CI run of commit fc093d0).
 
 6.2 Final pick without a sixth window
 -------------------------------------
@@ -1014,7 +1015,7 @@ a sixth window. The counts taken from the trials are biased, because a kept
 count is at most 128 and a dropped one at least 129, so a tie picked the
 lower code more often than a fresh count would (section 8 of the design
 review, CR-1). On a tie the upper code is now counted again. In ``make
-montecarlo`` the controller ended at the nearest code on 875 of 1,000
+montecarlo`` on commit ec90ec6, on the model, the controller ended at the nearest code on 875 of 1,000
 parts, the pair without the second count on 822 and the search code alone
 on 724, and the sixth window ran on 301 parts.
 
@@ -1023,10 +1024,11 @@ on 724, and the sixth window ran on 301 parts.
 
 The first version of the pick muxed both counts of the pair into a 10-bit
 adder for each case and synthesised to 622 cells, against 319 for the
-rising-edge controller (Yosys with ABC on the typical Liberty, no flow).
+rising-edge controller of commit a55772b (Yosys's synth, dfflibmap and ABC
+on the typical Liberty, run by hand outside the flow, script not kept).
 Because the pair's sum is symmetric, one operand is always the window just
 counted and the other is one of the two held counts, which one mux picks,
-and the controller fell to 538 cells.
+and the controller of commit ec90ec6 fell to 538 cells in the same run.
 
 6.4 Sign-off over its time budget
 ---------------------------------

@@ -20,8 +20,8 @@ export SYNTH_HDL_FRONTEND = slang
 export ABC_CLOCK_PERIOD_IN_PS = 285700
 
 # Setup slack is near the whole oscillator period either way, so ABC maps
-# for area. It took the routed controller from 743 cells and 455 s of flow
-# CPU to 712 cells and 325 s.
+# for area. On the tree of commit ec90ec6 it took the routed controller from
+# 743 cells and 455 s of flow CPU to 712 cells and 325 s.
 export ABC_AREA = 1
 
 # -----------------------------------------------------------------------------

@@ -106,7 +106,7 @@ The controller's bench ran 63 cases with 268 checks and no failure, and 37 of it
 
 The plots are made by `make plots` (doc/plots.py) from the run folders of the CI run that each names. The datasheet, `doc/datasheet.rst`, collects these results with the model, the controller's operation and the tester procedure.
 
-The shortest benches ran once at 32 crossings of the specification's process, supply, temperature and passive ranges on the extracted core (`make crossings` on commit 5693ff2): the twelve crossings of the MOS corners with supply and temperature, ss, ff and tt against the other passives at both ends of the supply and temperature ranges, and four passive crossings at 1.2 V and 27 C for the range. All 172 figures with a limit were met. The first edge came at most 0.778 us after EN, the worst later period was 1.680% and the bias state within 0.153%, no case fired the boost after its first release, and the disabled current was at most 22.95 nA. At the passive crossings f(1) was at most 1.8671 MHz, f(30) at least 2.1002 MHz and the largest step 2.238% without mismatch. At ss with bcs passives, -40 C and 1.1 V, where the earlier boost fired every 0.29 us, the boost fired once in each case and the worst later period was 0.939%. The table is `doc/crossings.rst`.
+The shortest benches ran once at 32 crossings of the specification's process, supply, temperature and passive ranges on the extracted core (`make crossings` on commit 5693ff2, with the benches at their earlier setting of reltol 1e-4, design note 6.4): the twelve crossings of the MOS corners with supply and temperature, ss, ff and tt against the other passives at both ends of the supply and temperature ranges, and four passive crossings at 1.2 V and 27 C for the range. All 172 figures with a limit were met. The first edge came at most 0.778 us after EN, the worst later period was 1.680% and the bias state within 0.153%, no case fired the boost after its first release, and the disabled current was at most 22.95 nA. At the passive crossings f(1) was at most 1.8671 MHz, f(30) at least 2.1002 MHz and the largest step 2.238% without mismatch. At ss with bcs passives, -40 C and 1.1 V, where the earlier boost fired every 0.29 us, the boost fired once in each case and the worst later period was 0.939%. The table is `doc/crossings.rst`.
 
 Two `.ci/run`s on clean clones were made for the present controller. The first, on commit ccf4876 with the benches at reltol 1e-4, ended with SIGNOFF PASS on both configurations but took 35.0 minutes and 206.6 CPU-minutes of signoff time (design note 6.4). The final run, on commit fc093d0 with the benches at reltol 3e-4, gives the figures above and the sign-off's cost below. The whole `.ci/run` took 24.8 minutes on 8 cores, and the machine's own count of busy CPU time (`/proc/stat`, every process) over it, the build and tests included, was 138.6 CPU-minutes. The `signoff run`s, which ran at once, took 24.5 and 2.5 minutes and 131.8 and 5.2 CPU-minutes of user time (0.9 and 0.05 of system time) on `signoff/tansy.toml`, faults included, and `signoff/tansy_core.toml`, inside the aims of 30 minutes and 200 CPU-minutes.
 
