@@ -317,6 +317,130 @@ setting, with ABC mapping for area. The controller's own bench ran 63
 cases with 268 checks and no failure, and its reset test saw no unknown
 output bit.
 
+3.4 Field gaps and supply ripple
+--------------------------------
+
+In the tag the macro runs from the rectifier, whose supply and bias current
+sag in every field gap and overshoot after it. The ``field`` bench runs the
+extracted core at code 16 through one gap: the supply to 1.1 V and IBIAS
+to 0.7 times 1 uA over 1 us, held for 13.1 us, then 1.32 V and 1.1 times
+for 3 us, then back to the corner's values, followed by 50 mV of supply
+ripple (peak to peak) at 13.56 MHz and at 320 kHz, centred 25 mV inside
+the supply range where the corner sits at its end. The table below gives
+each figure against the steady frequency before the gap, from ``signoff
+sim signoff/tansy.toml field`` at each corner on the tree of commit
+9a38c75. The limits are the project's own rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Figure
+     - Limit
+     - typical
+     - slow
+     - fast
+     - Source
+   * - Mean frequency over the last 10 us of the gap
+     - at most 2.5%
+     - -5.950%
+     - -5.375%
+     - -6.636%
+     - extracted core
+   * - Mean frequency over the last 2 us of the overshoot
+     - at most 2.5%
+     - +0.594%
+     - +1.861%
+     - +1.699%
+     - extracted core
+   * - Worst single period under ripple
+     - at most 2.5%
+     - +0.329%
+     - -0.766%
+     - -0.942%
+     - extracted core
+   * - Worst single period through the whole run
+     - none
+     - +7.126%
+     - +6.202%
+     - +7.979%
+     - extracted core
+   * - Ideal core's bound for one period while IBIAS falls
+     - none
+     - 3.644%
+     - 4.256%
+     - 3.161%
+     - from the steady period
+   * - Boost pulses after the start-up
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+
+The clock runs 5.4 to 6.6% slow through a long gap, outside the 2.5% that
+the project holds, because the comparators and the latch delays take their
+bias from IBIAS (design notes 7.1 and 7.3). The row stands open in the
+pending list. The ripple alone moves a single period by less than 1%.
+Even an ideal core moves the periods while IBIAS moves, because the ramp
+integrates the current of the last half period while VREF follows the
+present one (design note 7.2). The worst single period of the run comes at
+the rise out of the gap and holds the gap's own shift as well.
+
+3.5 Period jitter
+-----------------
+
+The period jitter below is an estimate from ``.noise``, because ngspice's
+devices are silent in transient and it has no periodic noise analysis. The
+``noise`` bench holds each ramp node of the extracted core at its crossing
+with a noiseless source and takes the noise of VREF (the 400 kohm resistor
+and the mirror that feeds it) and each comparator's input-referred noise
+from ``.noise``. It integrates them from the oscillation frequency, below
+which noise moves both half periods alike and is wander rather than jitter,
+to 1/(2 td) with the comparator delay td, divides the rms voltage by the
+ramp slope at the crossing and adds the two crossings of a period in power.
+The figures come from ``signoff sim signoff/tansy.toml noise`` at each
+corner on the tree of commit ed87504, code 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Band (MHz)
+     - 2.06 to 17.7
+     - 1.76 to 17.0
+     - 2.37 to 19.3
+   * - VREF noise in the band (uV rms)
+     - 610.5
+     - 596.9
+     - 617.9
+   * - Comparator input noise in the band (uV rms)
+     - 482.9
+     - 371.9
+     - 608.7
+   * - Ramp slope at the crossing (mV/ns)
+     - 2.036
+     - 1.859
+     - 2.261
+   * - Period jitter, one period (ps rms, estimate)
+     - 541
+     - 535
+     - 543
+
+The jitter is about 0.05% of the period, rms. The mirror that copies IBIAS
+into VREF carries most of VREF's noise in the band, the resistor about 12%
+at typical. The estimate leaves out the charging current's noise on the
+capacitor (about 100 ps a half period above 2 MHz by a scratch run), the
+reset noise of each capacitor (about 45 ps) and the noise that the tag's
+IBIAS brings, and it counts the VREF noise that the charging current shares
+through the mirror, which would partly cancel. A band that ends at the
+comparator's unity-gain frequency instead, about 80 MHz, gives about
+940 ps at typical.
+
 4 Typical Characteristics
 =========================
 
@@ -566,10 +690,11 @@ temperature, and stored in fuses outside the macro. The steps are:
 
 ``make montecarlo`` runs the trim search with the controller against the
 model over 1,000 virtual parts. Each part draws its DAC currents from a DC
-mismatch run of the DAC on transistors (``make dac-montecarlo``), and the
+mismatch run of the DAC on transistors with one instance a drawn unit
+(``make dac-montecarlo``), and the
 resistor and capacitor from the kit's statistical spreads, with fixed
 seeds. The table below gives the distributions from the record, which
-``make montecarlo`` made on commit ec90ec6 from the model bench's
+``make montecarlo`` made on commit ed87504 from the model bench's
 parameters at typical. Every figure in it comes from the model, and the
 limits are the specification's. The record, with every spread and its
 source, is ``doc/montecarlo.rst``.
@@ -586,28 +711,28 @@ source, is ``doc/montecarlo.rst``.
      - Worst
      - Parts above the limit
    * - Trim error
-     - 0.435%
-     - 0.288%
-     - 1.300%
-     - 1.128%
-     - 1.488%
+     - 0.445%
+     - 0.297%
+     - 1.337%
+     - 1.167%
+     - 1.489%
      - 0 (3.5%)
    * - Largest step, all 32 codes
-     - 2.221%
-     - 0.021%
-     - 2.283%
-     - 2.268%
-     - 2.289%
+     - 2.224%
+     - 0.026%
+     - 2.303%
+     - 2.284%
+     - 2.312%
      - 0 (2.5%)
 
 Every search ended with done and without no_clock, and codes 0 and 31
-bracketed 2.00 MHz on every part. On 125 parts the search kept a
+bracketed 2.00 MHz on every part. On 145 parts the search kept a
 neighbour of the nearest code, which the count's resolution allows
-(section 6.3). A sixth window ran on 301 parts, each after a tie, and the
+(section 6.3). A sixth window ran on 309 parts, each after a tie, and the
 searches took 188 to 228 tclk periods. The same windows show what the
 pick gains. With the lower code kept on a tie the trim error at three
-sigma would be 1.470% (822 parts at the nearest code), and the search's
-code without a pick gives 1.727% (724 parts). The record leaves out
+sigma would be 1.449% (815 parts at the nearest code), and the search's
+code without a pick gives 1.741% (706 parts). The record leaves out
 process spread of the MOS devices, comparator offset, delay mismatch and
 the start-up time.
 
@@ -631,12 +756,14 @@ fc093d0, on the extracted core where the row judges transistors. Two
 stretch rows, which gate nothing, are missed and stay printed in
 ``signoff/pending``. The enabled current of 5.496 uA misses the 4.5 uA
 budget, because the reference, its copy into the resistor and the charging
-current alone take 3.26 uA at code 31 and the latch 1.39 uA (design note
-4.6). The frequency moves by 7.695% at fast for a 30% move of the
-reference current against 1%, because the comparator and latch delays are
-biased from IBIAS (design note 4.7). Three attempts for each, given in
-those notes as figures only with no patch, command or log kept, showed
-them out of reach in this architecture.
+current alone take 3.26 uA at code 31 (design note 4.6). The frequency
+moves by 7.695% at fast for a 30% move of the reference current against
+1%, because the comparator and latch delays are biased from IBIAS (design
+note 4.7). Three attempts for each, kept as patches with their commands
+and figures in ``records/attempts``, showed them out of reach in this
+architecture. The project's own row for the mean frequency through a field
+gap is missed at every corner for the same reason (section 3.4) and stands
+in ``signoff/pending`` as well.
 
 The specification's crossings of its ranges ran once on the extracted
 core, 32 crossings with every figure met (``make crossings`` on commit

@@ -732,21 +732,19 @@ timing is unchanged.
 4.6 Supply budget out of reach
 ------------------------------
 
-The enabled current is 5.641 uA at typical and code 31 against the stretch
-budget of 4.5 uA (CI run of commit 5d49ef8). A split of the same macro on
-its leaf schematics, each block on its own supply (code 31, typical, 3 to
-6 us, a deck written by hand from the leakage bench's block section and
-not kept), gave 3.53 uA in the DAC, 0.43 and 0.45 uA in the comparators and
-1.39 uA in the latch. Of the DAC's current, 1.00 uA is the reference that
-the tag sinks from IBIAS, 1.00 uA its copy into the 400 kohm resistor and
-1.26 uA the charging current, which the specification sets at
-I0 (0.72 + 0.018 code). These 3.26 uA leave 1.24 uA for the comparators,
-the latch, the cascode bias and the start-up circuit, and the latch alone,
-which charges its phase, reset and clock nets and passes the crowbar
-current of its delay inverters, draws 1.39 uA. Three attempts on the
-extracted core, each with the schematic and the layout changed alike,
-are listed below (``signoff sim`` supply at typical and range at slow,
-1.2 V, 27 C, no mismatch).
+The enabled current is 5.496 uA at typical and code 31 against the stretch
+budget of 4.5 uA (``signoff sim``, supply, typical, on the extracted core of
+commit 9a38c75). The reference that the tag sinks from IBIAS takes 1.00 uA,
+its copy into the 400 kohm resistor 1.00 uA and the charging current
+1.26 uA, which the specification sets at I0 (0.72 + 0.018 code). These
+3.26 uA leave 1.24 uA for the comparators, the latch, the cascode bias and
+the start-up circuit, and the latch charges its phase, reset and clock nets
+and passes the crowbar current of its delay inverters. Three attempts on
+the extracted core, each with the schematic and the layout changed alike,
+are listed below. Each is a patch against commit 9a38c75, clean in DRC and
+LVS, run with ``signoff sim`` supply at typical and range at slow at 1.2 V
+and 27 C without mismatch. The patches, the commands and the printed
+figures are kept in ``records/attempts/attempts.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -758,51 +756,60 @@ are listed below (``signoff sim`` supply at typical and range at slow,
      - f(30) slow (MHz)
      - Step slow (%)
    * - Comparator tail and second stage at half current (0.34 um)
-     - 5.269
-     - 1.2865
-     - 2.0312
-     - 2.191
+     - 5.128
+     - 1.2868
+     - 2.0322
+     - 2.180
    * - The same, and the latch delay sources at half current (1.3 um)
-     - 5.169
-     - 1.2354
-     - 1.9079
-     - 2.066
+     - 5.030
+     - 1.2358
+     - 1.9084
+     - 2.102
    * - Comparators at a quarter of their current (0.17 um)
-     - 5.036
-     - 1.2079
-     - 1.8449
-     - 2.051
-   * - As built (supply from the CI run of commit 5d49ef8)
-     - 5.641
-     - 1.3284
-     - 2.1219
-     - 2.230
+     - 4.906
+     - no result
+     - no result
+     - no result
+   * - As built (commit 9a38c75)
+     - 5.496
+     - 1.3287
+     - 2.1229
+     - 2.221
+
+With the comparators at a quarter of their current the range bench stopped
+at code 24, whose hold of 1.15 us then held a single rising edge and so no
+whole period. At the slow corner's own 1.1 V and -40 C the same attempt gave
+f(1) = 1.2263 MHz, f(30) = 1.8491 MHz and a largest step of 2.015 %.
 
 Every cut lengthens the comparator and latch delays, so f(30) at slow
 falls below 2.00 MHz, a binding row, before the supply comes near 4.5 uA.
-The first attempt keeps f(30) at 2.031 MHz without mismatch, and the six
+The first attempt keeps f(30) at 2.032 MHz without mismatch, and the six
 samples at slow of the CI run of commit cfeac17 lay from 0.020 MHz below to
 0.032 MHz above their nominal, so it would spend the margin of a binding
-row to save 0.37 uA and still draw 5.27 uA. The budget stays
+row to save 0.37 uA and still draw 5.13 uA. The budget stays
 printed and unmet. Meeting it needs a latch with less switched charge, a
 later architecture change with its own review.
 
 4.7 Reference-current shift out of reach
 ----------------------------------------
 
-A 30% move of the bench reference moves the frequency by 7.554% at fast
-against the stretch limit of 1% (CI run of commit 5d49ef8). The ramp term
-does not depend on Iref, but the comparator and latch delays are biased
+A 30% move of the bench reference moves the frequency by 7.695% at fast
+against the stretch limit of 1% (``signoff sim``, iref, fast, on the
+extracted core of commit 9a38c75). The ramp term does not depend on Iref,
+but the comparator and latch delays are biased
 from VBP, so they scale as 1/Iref. With a delay share a of the half period,
 Iref at 0.7 of nominal moves the frequency by about a (1/0.7 - 1) = 0.43 a,
 and a is about 18% (45 ns of 245 ns at code 16). The limit of 1% needs a
 below 2.3%, but the steps stay below 2.5% only with the compression that
 the delay gives (DR-4, at least 5%), which puts the shift at 2.1% or more
 with every bias taken from IBIAS. Three attempts on the extracted core,
-each with the schematic and the layout changed alike, are listed below
-(``signoff sim`` iref at fast, range at slow and fast, 1.2 V, 27 C, no
-mismatch). The latch's delay capacitors are already at the 2 um minimum of
-the kit's Magic generator, so the delay was cut by current only.
+each with the schematic and the layout changed alike, are listed below.
+Each is a patch against commit 9a38c75, clean in DRC and LVS, run with
+``signoff sim`` iref at fast (1.32 V, 85 C) and range at slow and fast
+(1.2 V, 27 C), without mismatch, and kept with its commands and figures in
+``records/attempts/attempts.toml``. The latch's delay capacitors are
+already at the 2 um minimum of the kit's Magic generator, so the delay was
+cut by current only.
 
 .. list-table::
    :header-rows: 1
@@ -814,30 +821,30 @@ the kit's Magic generator, so the delay was cut by current only.
      - f(30) slow (MHz)
      - Step slow (%)
    * - Comparator tail and second stage at twice their current (1.36 um)
-     - 6.782
-     - 1.8874
-     - 2.1800
-     - 2.257
+     - 6.880
+     - 1.8858
+     - 2.1806
+     - 2.247
    * - Latch delay sources at twice their current (5.2 um)
-     - 6.392
-     - 1.9127
-     - 2.1974
-     - 2.271
+     - 6.450
+     - 1.9110
+     - 2.1986
+     - 2.263
    * - Both
-     - 5.470
-     - 1.9632
-     - 2.2600
-     - 2.297
-   * - As built (shift from the CI run of commit 5d49ef8)
-     - 7.554
-     - 1.8435
-     - 2.1219
-     - 2.230
+     - 5.613
+     - 1.9615
+     - 2.2612
+     - 2.300
+   * - As built (commit 9a38c75)
+     - 7.695
+     - 1.8422
+     - 2.1229
+     - 2.221
 
-Doubling both bias currents cuts the shift only to 5.47%, because part of
+Doubling both bias currents cuts the shift only to 5.61%, because part of
 the delay is the latch's own logic, which does not follow IBIAS, and the
 doubling adds current against the supply budget of section 4.6. It also
-lifts f(1) at fast to 1.963 MHz without mismatch, where the six samples at
+lifts f(1) at fast to 1.962 MHz without mismatch, where the six samples at
 fast of the CI run of commit cfeac17 lay up to 0.035 MHz above their
 nominal, so the binding range_low would be at risk. The
 row stays printed and unmet (DR-9). A comparator and delay bias that does
@@ -1055,3 +1062,152 @@ commit ccf4876 with the new setting, two benches at a time). Their CPU was
 benches at a time, so part of that gain is the quieter machine. The
 ``.ci/run`` of commit fc093d0 then took 24.8 minutes and 137.9 CPU-minutes
 of signoff time, with no stall in any run, and every row met as before.
+
+7 Field Gaps and Unit Mismatch
+==============================
+
+7.1 Frequency through a field gap
+---------------------------------
+
+The ``field`` bench runs the extracted macro at code 16 through one field
+gap of the tag: the supply to 1.1 V and IBIAS to 0.7 times the reference
+over 1 us, held for 13.1 us, then 1.32 V and 1.1 times for 3 us, then back
+to the corner's values and 50 mV of ripple at 13.56 MHz and at 320 kHz.
+``signoff sim`` runs of the bench at each corner on the tree of commit
+9a38c75 gave the figures below, each against the steady frequency before
+the gap.
+
+==========  ==========  ==========  ==========  ============  ============
+Corner      Steady      Gap mean    Overshoot   Worst period  Worst period
+            (MHz)                   mean        under ripple  in all
+==========  ==========  ==========  ==========  ============  ============
+typical     2.0584      -5.950 %    +0.594 %    +0.329 %      +7.126 %
+slow        1.7624      -5.375 %    +1.861 %    -0.766 %      +6.202 %
+fast        2.3725      -6.636 %    +1.699 %    -0.942 %      +7.979 %
+==========  ==========  ==========  ==========  ============  ============
+
+The gap's mean misses the project's limit of 2.5% at every corner, while
+the overshoot and the ripple stay inside it and the boost did not fire
+again. The comparators and the latch delays take their bias from VBP, so
+their share of the half period grows as 1/IBIAS while the ramp does not
+(DR-9). A scratch run of the schematic at typical split the shift at 0.7
+times IBIAS and 1.2 V: the comparator delay grew from 28.1 to 37.6 ns and
+the latch delay from 13.4 to 20.4 ns, against a half period of 243 ns.
+With the comparators' and the delay sources' gates held at the nominal VBP
+by a source in the same deck, the shift fell from -6.75% to -2.13%. That
+remainder comes mainly from the comparator's slope dependence, because the
+ramp slope falls with IBIAS whatever biases the comparator.
+
+7.2 Single periods while IBIAS moves
+------------------------------------
+
+While IBIAS moves, a period moves even in an ideal core. The ramp integrates
+the current of the last half period, while VREF follows the present current
+with the time constant of the resistor and its node, which the start-up
+budget keeps under 50 ns (architecture section 5.5). A fall of 30% over
+1 us therefore moves a period by about (dI/dt)/I times (Tramp/2 - tauVREF),
+2 to 3% at typical. The bench prints the bound with
+Tramp/2 taken as a quarter of the steady period (3.64% at typical, 4.26% at
+slow and 3.16% at fast), beside the worst single period, which at each
+corner falls at the rise out of the gap and also holds the gap's own shift.
+The design does nothing about this term. A VREF that lagged by half a ramp
+would remove most of it, but would need about 250 fF on VREF and a time
+constant near 100 ns, which breaks that start-up budget. The project's rows hold the mean frequency
+through the gap and after it, not single periods.
+
+7.3 A bias that does not follow IBIAS
+-------------------------------------
+
+A weak-inversion beta multiplier was tried as the bias of both comparators
+and both latch delay sources, in scratch decks of the schematic with the
+benches' headers and fixture, 2 ns steps and code 16 unless noted. Its
+PMOS diode (0.15/4 um) and mirror sit over an NMOS diode (1/2 um) and a
+fourfold NMOS with 1.2 Mohm of rppd in its source, so it carries
+n Vt ln(4)/R, 43 nA a branch at typical, 28 nA at slow and 61 nA at fast.
+EN low holds its gates off, and while the DAC's boost is high a kick pulls
+the PMOS gate down until the NMOS gate has risen. The comparators and the
+latch sources (shrunk to 0.8/1 um, so that the bias node carries less gate
+capacitance and settles within the start-up) mirror it. The table below
+compares it with the built macro.
+
+==========================================  ==================  ==================
+Case                                        Built               Beta multiplier
+==========================================  ==================  ==================
+f(16) typical, slow, fast (MHz)             2.058 1.762 2.373   2.049 1.700 2.470
+Gap, 0.7 IBIAS and 1.1 V: typical, fast     -5.94 %, -6.61 %    -2.31 %, -2.21 %
+Gap at slow (already 1.1 V)                 -5.42 %             -1.61 %
+Overshoot, 1.1 IBIAS and 1.32 V, slow                           +1.98 %
+Step 0 to 1, typical, slow, fast            2.23 2.25 2.16 %    2.18 2.20 2.12 %
+f(30) slow, f(1) fast, 1.2 V, 27 C (MHz)    2.122, 1.842        2.101, 1.852
+Supply current, typical, code 31            5.571 uA            5.650 uA
+Worst period from the third after EN        within 1 %          0.46 % (fast)
+Code 31 at fast, 1.1 V, -40 C, against      not run             -8.13 %
+1.2 V, 27 C
+==========================================  ==================  ==================
+
+The gap came inside 2.5% at every corner, the steps, the range, the
+start-up and the supply current held, but the drift of code 31 at the fast
+corner and -40 C reached -8.13%, beyond the binding 8%. The bias is PTAT,
+so at -40 C it falls by about a quarter, and the latch delay grew from
+15.5 to 24.7 ns and the comparator delay from 28.0 to 35.0 ns at code 16.
+The benches hold IBIAS at 1 uA at every temperature, so the built macro
+does not see this. Three variants did not mend it. A latch delay from an
+rppd and the MIM, which tracks R times C and does not move with
+temperature, kept the drift at fast within 2.1% at code 16, but charging
+the resistor's own capacitance raised the supply current at code 31 to
+5.78 uA and its inverters slowed at 1.1 V, so the gap at typical and fast
+reached -2.64% and -2.67%. Other latch sources (0.4/0.5 and 0.6/4 um)
+grew more at -40 C, and an inverter with a strong PMOS after the delay
+node cut the latch delay's growth at fast and -40 C only from 9.2 to
+7.5 ns. The change was reviewed before it was
+built (design review section 10), which measured -8.10% for the same case
+in the project's drift deck (RV-24), an early first edge at the fs corner
+(RV-25) and a disabled current of 42.5 nA (RV-26). It is not built. A bias that neither
+follows IBIAS nor falls at cold, for example the PTAT current with a CTAT
+part or a latch delay that ends on a PTAT threshold, is the next step, and
+``field_sag`` stays in the pending list until then.
+
+7.4 Finger devices and the width draw
+-------------------------------------
+
+The kit draws one width error on an instance's total width, and PSP
+divides the width by ng (tool notes), so a mirror device of 16 fingers
+carries a quarter of the width mismatch of 16 drawn units. The netlists of
+the sign-off hold the DAC's units as finger devices, in the schematic and
+in the extracted core alike, so the range bench's six samples understate
+the steps' spread. The DAC's DC mismatch run of ``make montecarlo`` now
+runs a copy of the DAC leaf in which ``montecarlo/units.py`` has split
+every finger device into one instance a finger. Two runs of
+``signoff sim montecarlo/dac.toml dac --corner typical --samples 200``
+(seeds 1 to 200) on the tree of commit 1f468b8, one with the unit instances and one
+with ``-D dac=build/sim/tansy_dac.spice``, gave the relative one-sigma
+spreads below.
+
+=====================  ===============  ===============  ====================
+Figure                 Unit instances   Finger devices   Own part, units
+                                                         against fingers
+=====================  ===============  ===============  ====================
+Shared mirror term     0.365 %          0.307 %
+Base (20 fingers)      0.600 %          0.409 %          0.477 % / 0.271 %
+Bit 0 (2 fingers)      1.145 %          0.865 %          1.085 % / 0.809 %
+Bit 1 (4 fingers)      0.830 %          0.568 %          0.746 % / 0.478 %
+Bit 2 (8 fingers)      0.646 %          0.445 %          0.534 % / 0.322 %
+Bit 3 (8 fingers)      0.727 %          0.508 %          0.629 % / 0.406 %
+Bit 4 (16 fingers)     0.566 %          0.409 %          0.433 % / 0.271 %
+VREF                   0.553 %          0.398 %          0.415 % / 0.254 %
+=====================  ===============  ===============  ====================
+
+The finger devices understate each bit's own spread by a factor of 1.3 to
+1.7. The step from code 15 to 16 turns bit 4 on and bits 0 to 3 off, and
+its current step is 19.0 nA, 1.94% of the 982.9 nA at code 15, in these
+runs. Its one-sigma error, the root sum of the five bits' own errors, is
+1.61 nA with the unit spreads and 1.02 nA with the finger devices. At
+three sigma the current step is 2.43% against 2.24%, and with the
+compression of about 11.5% at typical (note 2.8) the frequency step is
+about 2.15% against 1.98%, inside the 2.5% of range_step. The range bench's samples are a short fixed-seed check
+and keep the finger devices of the extracted core. ``make montecarlo``
+on commit ed87504 carries the unit spreads into the trim search over 1,000
+parts of the model (``doc/montecarlo.rst``). The largest step over all 32
+codes came to 2.312% at worst and 2.303% at the mean plus three sigma,
+against 2.289% and 2.283% with the finger spreads on commit ec90ec6, and
+the trim error to 1.489% at worst against 1.488%.

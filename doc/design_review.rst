@@ -428,8 +428,8 @@ review, with short runs of the extracted macro, and each finding below was
 seen in a run. The table gives the findings on the start-up bias, the
 crossings, the layout scripts, the controller, the bench runner and the
 flow, with their fixes and the runs that now cover them. The other
-findings of that review (RV-9, RV-12, RV-16, RV-19 and RV-23) are not fixed
-yet and are not in this table. Design notes 5.1 to 5.7 give the runs behind
+findings of that review (RV-9, RV-12, RV-16, RV-19 and RV-23) are not in
+this table, and section 9 gives RV-9, RV-12, RV-19 and RV-23. Design notes 5.1 to 5.7 give the runs behind
 the new boost and design note 6 those behind the controller.
 
 .. list-table::
@@ -749,3 +749,141 @@ findings and what was done with each.
        tie or at code 0. The trim bench stops 3 us after done, fails
        without done, and its limit of 240 us meets six windows.
      - ``trim`` at every corner.
+
+9 Field Gaps, Records, Unit Mismatch and Jitter
+===============================================
+
+Four findings of the review of the drawn core are answered below. RV-9 is
+covered by a bench and a row that still fails, because the bias change that
+would fix it was proposed and reviewed but not built (section 10). Design
+notes 7.1 to 7.4 give the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-9
+     - In a field gap the tag's supply falls to 1.1 V and IBIAS to 0.7
+       times. The comparators and the latch delays are biased from VBP, so
+       on the extracted core at code 16 the clock ran 5.95% slow through
+       the gap at typical, 5.38% at slow and 6.64% at fast.
+     - serious
+     - Not fixed. The ``field`` bench and the rows ``field_sag``,
+       ``field_overshoot``, ``field_ripple`` and ``field_boost`` hold the
+       gap, the overshoot, the ripple and the boost at every corner.
+       ``field_sag`` stands in the pending list. A bias from a beta
+       multiplier met the row on the schematic but missed the binding
+       drift row at fast and -40 C (section 10, design note 7.3).
+     - ``field`` at every corner, with the ideal core's bound for single
+       periods beside the worst period.
+   * - RV-12
+     - The kit draws one width error on an instance's total width, so the
+       DAC's finger devices understate the units' spreads: bit 4 (16
+       fingers) 0.271% of its own against 0.433% with unit instances in
+       200 samples at typical.
+     - minor
+     - ``make montecarlo`` runs the DAC leaf with one instance a finger
+       (``montecarlo/units.py``). Design note 7.4 gives both sets of
+       spreads and the three-sigma step from code 15 to 16, about 2.15%.
+       The range bench keeps the finger devices of the extracted core.
+     - ``make montecarlo`` (``doc/montecarlo.rst``), not in CI. Tests of
+       the splitter in ``montecarlo/test_montecarlo.py``, in CI.
+   * - RV-19
+     - Design notes 4.6 and 4.7 gave three attempts each for the supply
+       budget and the reference shift only as table figures, with no base
+       commit, patch, command or log, and one current split came from a
+       deck that was not kept, so the pending rows could not be reproduced.
+     - serious
+     - The six attempts were run again on commit 9a38c75, each as a patch
+       that changes the schematic and the layout alike, with DRC and LVS
+       clean, and are kept in ``records/attempts`` with every ``signoff
+       sim`` command and its figures. The notes' tables now give the
+       recorded figures, and the split that was not kept is no longer
+       quoted. The bias change of section 10 was not built, so the two
+       rows were not attempted again with a new design.
+     - ``records/attempts`` (rerun by hand, not in CI), design notes 4.6
+       and 4.7, ``signoff/pending``.
+   * - RV-23
+     - Neither the datasheet nor a bench gave the period jitter, and a
+       transient run of ngspice cannot show it.
+     - minor
+     - The ``noise`` bench estimates it from ``.noise`` at the crossings
+       of the extracted core (about 540 ps rms over one period at every
+       corner). A scratch ``.noise`` run of ``tansy_rref`` alone (not kept) with the default
+       solver gave 81.44 nV/sqrt(Hz) against 81.43 for 4kTR, so the rppd
+       is not silent. The datasheet gives the figure as an estimate.
+     - ``noise`` at every corner, row ``noise_jitter`` with no bound.
+
+10 Review of the Bias Change
+============================
+
+A bias that does not follow IBIAS changes the architecture, so the
+proposal of design note 7.3 was reviewed before it was built. The review
+had the specification, the architecture, the findings RV-9 and DR-9, the
+proposal with its scratch netlists and figures, and worked the corners,
+the crossings and a field gap through it with the project's own
+``field``, ``startup`` and ``drift`` decks on the schematic, a loop-gain
+run of the bias with its real loads and a mismatch run of the bias block.
+It did not run an extracted core, which the proposal does not have, the
+range bench with mismatch samples, drift at the crossings, supply ramps
+longer than 20 us, the field bench at the crossings, the supply bench over
+whole periods, or the trim and model rows. The table gives its three
+findings and what was done with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-24
+     - The bias is PTAT and lengthens every delay that it feeds at cold.
+       At ff with bcs passives, 1.1 V and -40 C, code 31 ran 8.10% below
+       its frequency at 1.2 V and 27 C in the ``drift`` deck, against the
+       locked 8%, where the built schematic gives +2.23%. The stretch row
+       of 4% fails at every corner's worst code.
+     - serious
+     - The change is not built. A delay current with a flat temperature
+       law is needed first (design note 7.3).
+     - ``drift`` at every corner, codes 0, 16 and 31, once a proposal is
+       built.
+   * - RV-25
+     - At fs the kick biases the comparators about 100 ns after EN, while
+       the boost still holds VREF and the ramps near 0 V, so a comparator
+       fires with both inputs near 0 V. The first edge came 0.137 us after
+       EN at fs, 1.1 V and -40 C, and the first period was 39.5% long at
+       code 0 and 91.1% at code 31. The kick loop rang at 18 to 22 MHz
+       while the boost was high.
+     - minor
+     - For a later proposal: hold the latch in reset while the boost is
+       high, and check the first edge at slow, code 0.
+     - ``startup`` and ``make crossings``, once a proposal is built.
+   * - RV-26
+     - With EN low at ff, 1.32 V and 85 C the macro drew 42.5 nA against
+       23.1 nA for the built schematic, 18.3 nA of it in the bias block's
+       long fourfold NMOS with its drain at VDD (DR-7).
+     - minor
+     - For a later proposal: an EN switch in series with that NMOS's
+       resistor leg, as DR-5 did for the VBPC diode.
+     - ``leakage``, once a proposal is built.
+
+The review found the proposal sound in the field gap on the schematic
+(gap -2.32%, -1.64% and -2.22% at typical, slow and fast, overshoot at
+most +1.95%, worst period under ripple at most 0.85%, one boost at
+start-up only, the bias held through the gap), in the start-up cases of
+the ``startup`` deck at the three corners and six crossings (settling at
+most 0.91%), in the bias loop's stability with its real loads (loop gain
+0.34 to 0.38 at low frequency, never above 0.37 in magnitude, over seven
+process, supply and temperature cases), in the steps from code 0 to 1
+(2.176%, 2.199% and 2.111%) and in the supply current (5.608 uA at
+typical, code 31, on the schematic). The bias block's own mismatch gave a
+bias current spread of 9.5 to 13.0% (one sigma), which moved f(30) at slow
+to 2.061 MHz for a 17% lower bias.

@@ -7,6 +7,7 @@ MC_SAMPLES  := 200
 MC_PARTS    := 1000
 MC_SEED     := 1117
 MC_SPREAD   := $(MC_DIR)/dac_spread.txt
+MC_UNITS    := $(MC_DIR)/tansy_dac_units.spice
 MODEL_PARAMS ?= $(MC_DIR)/tansy_model.params
 
 .PHONY: montecarlo dac-montecarlo montecarlo-test montecarlo-params
@@ -17,9 +18,14 @@ MODEL_PARAMS ?= $(MC_DIR)/tansy_model.params
 
 dac-montecarlo: $(MC_SPREAD)
 
+# the DAC leaf with one instance a drawn finger
+$(MC_UNITS): build/sim/tansy_dac.spice montecarlo/units.py
+	@mkdir -p $(MC_DIR)
+	$(PYTHON) montecarlo/units.py $< $@
+
 # One ngspice run a sample, on one core.
 $(MC_SPREAD): montecarlo/dac.toml montecarlo/dac.sp montecarlo/dac_stats.py benches/fixture.spice \
-              build/sim/tansy_dac.spice build/xschem/tansy_rref.spice
+              $(MC_UNITS) build/xschem/tansy_rref.spice
 	@mkdir -p $(MC_DIR)
 	signoff sim montecarlo/dac.toml dac --corner typical --samples $(MC_SAMPLES) -j 1 \
 	    --out $(MC_DIR)/dac > $(MC_DIR)/dac.log 2>&1 || { tail -20 $(MC_DIR)/dac.log; exit 1; }

@@ -474,7 +474,9 @@ def write_record(path, context, kit, dac, area_part, capacitors, figures, result
         "the code found, and the largest step is taken over all 32 codes of the same part. Every figure in "
         f"this record comes from the model. {context['origin']}")
     sources = (
-        "The DAC spreads come from a DC mismatch run of the tansy_dac schematic on transistors at typical, "
+        "The DAC spreads come from a DC mismatch run of the tansy_dac schematic on transistors, with every "
+        "finger device split into one instance a finger by montecarlo/units.py so that each drawn unit "
+        "carries its own width error, at typical, "
         f"1.2 V and 27 C ({dac['samples']} samples, signoff seeds {dac['seeds'][0]} to {dac['seeds'][1]}, "
         f"kit sections {libraries}). The bench sink fed 1 uA, both ramp nodes were held at 0.2 V and VREF "
         "was loaded by tansy_rref. Every output copies the one IBIAS diode, so the shared term is drawn "

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import dac_stats  # noqa: E402
 import montecarlo  # noqa: E402
+import units  # noqa: E402
 
 
 def ladder(start, ratios):
@@ -272,3 +273,33 @@ def test_values_garbled(tmp_path):
     write_values(path, full_rows(2) + [("base", 1, 7.0)])
     with pytest.raises(SystemExit):
         dac_stats.samples(str(path), 2)
+
+
+# ----------------------------------------------------------------------------
+# Unit instances
+# ----------------------------------------------------------------------------
+
+FINGERS = "XMbit4 bit4_d vbp vdd vdd sg13_lv_pmos w=4.8u l=20u ng=16 m=1"
+
+
+def test_units_split():
+    lines = units.split(FINGERS)
+    assert len(lines) == 16
+    assert lines[0] == "XMbit4_unit1 bit4_d vbp vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 m=1"
+    assert lines[-1].startswith("XMbit4_unit16 bit4_d vbp vdd vdd ")
+
+
+def test_units_keep_single_and_other_lines():
+    single = "XMsel4 sum trim4_n bit4_d vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1"
+    assert units.split(single) == [single]
+    assert units.split("cw_sum sum vss 4.0f") == ["cw_sum sum vss 4.0f"]
+    text, count = units.convert("\n".join([single, FINGERS.replace("ng=16", "ng=2")]))
+    assert count == 2
+    assert "w=2.4u" in text.splitlines()[1]
+
+
+def test_units_refuse_copies_and_garbled_widths():
+    with pytest.raises(ValueError):
+        units.split(FINGERS.replace("m=1", "m=2"))
+    with pytest.raises(ValueError):
+        units.split(FINGERS.replace("w=4.8u", "w={wide}"))

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import bisect
+import math
 import os
 import random
 import subprocess
@@ -423,3 +424,110 @@ def test_pulses_from_garbled_files(tmp_path):
     path.write_text(path.read_text() + " 1.0e-6\n")
     with pytest.raises(measure.MeasureError, match="expected 2 fields"):
         measure.read_columns(path)
+
+
+# -----------------------------------------------------------------------------
+# Delays between two edge lists
+# -----------------------------------------------------------------------------
+
+def test_delays_ramp_and_comparator():
+    # A ramp of 2 mV/ns crosses 350 and 400 mV, and an output falls 27 ns after the second.
+    slope = 2e-3 / NS
+    starts = [DELAY + cycle * PERIOD for cycle in range(CYCLES)]
+    crossings = [start + 0.4 / slope for start in starts]
+    falls = [crossing + 27 * NS for crossing in crossings]
+    approach = [start + 0.35 / slope for start in starts]
+    rises = measure.delays(approach, crossings)
+    assert 0.05 / (sum(rises) / len(rises)) == pytest.approx(slope, rel=1e-9)
+    assert measure.delays(crossings, falls) == pytest.approx([27 * NS] * CYCLES, rel=1e-9)
+
+
+@pytest.mark.parametrize("starts, ends, expected", [
+    ([1.0, 3.0, 5.0], [1.5, 3.2, 5.9], [0.5, 0.2, 0.9]),
+    ([1.0, 3.0, 5.0], [0.4, 1.5, 3.2, 5.9], [0.5, 0.2, 0.9]),
+    ([1.0, 3.0, 5.0], [1.5, 3.2], [0.5, 0.2]),
+    ([1.0, 3.0], [1.0, 3.0], [0.0, 0.0]),
+])
+def test_delays_known(starts, ends, expected):
+    assert measure.delays(starts, ends) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("starts, ends, message", [
+    ([1.0, 3.0, 5.0], [1.5, 5.9], "between the start edges at 3"),
+    ([1.0, 3.0], [0.5], "no end edge after the start edge at 1"),
+    ([1.0], [], "no delay from 1 start edges and 0 end edges"),
+    ([], [1.0], "no delay from 0 start edges"),
+    ([3.0, 1.0], [1.5, 3.5], "start edge times are not strictly increasing"),
+    ([1.0, 3.0], [3.5, 1.5], "end edge times are not strictly increasing"),
+    ([1.0, float("nan")], [1.5, 3.5], "start edge must be a finite number"),
+])
+def test_delays_bad_input_raises(starts, ends, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.delays(starts, ends)
+
+
+# -----------------------------------------------------------------------------
+# Band power of a noise density
+# -----------------------------------------------------------------------------
+
+DECADES = [1e3 * 10 ** (step / 4) for step in range(21)]   # 1 kHz to 100 MHz
+
+
+def test_band_power_white():
+    # 81.4 nV/rtHz, the 4kTR of 400 kohm at 27 C, from 2 to 20 MHz
+    density = 81.4e-9 ** 2
+    power = measure.band_power(DECADES, [density] * len(DECADES), 2e6, 20e6)
+    assert power == pytest.approx(density * 18e6, rel=1e-12)
+    assert math.sqrt(power) == pytest.approx(345.3e-6, rel=1e-3)
+
+
+def test_band_power_power_laws():
+    # 1/f gives the log of the band ratio, f^2 and 1/f^2 their own primitives.
+    flicker = [4e-12 / point for point in DECADES]
+    assert measure.band_power(DECADES, flicker, 2e3, 5e5) == pytest.approx(4e-12 * math.log(250), rel=1e-9)
+    rising = [1e-30 * point ** 2 for point in DECADES]
+    assert measure.band_power(DECADES, rising, 1e4, 3e4) == pytest.approx(1e-30 * (3e4 ** 3 - 1e4 ** 3) / 3, rel=1e-9)
+    falling = [1e-3 / point ** 2 for point in DECADES]
+    assert measure.band_power(DECADES, falling, 1e3, 1e8) == pytest.approx(1e-3 * (1 / 1e3 - 1 / 1e8), rel=1e-9)
+
+
+def test_band_power_inside_one_segment_and_additive():
+    # A band between two samples, and two bands that add up to their union
+    frequency, density = [1e6, 1e7], [1e-14, 1e-16]
+    inner = measure.band_power(frequency, density, 2e6, 3e6)
+    assert inner == pytest.approx(1e-14 * 1e12 * (1 / 2e6 - 1 / 3e6), rel=1e-9)
+    flicker = [4e-12 / point for point in DECADES]
+    parts = measure.band_power(DECADES, flicker, 2e3, 7e4) + measure.band_power(DECADES, flicker, 7e4, 5e7)
+    assert parts == pytest.approx(measure.band_power(DECADES, flicker, 2e3, 5e7), rel=1e-12)
+
+
+@pytest.mark.parametrize("frequency, density, low, high, message", [
+    ([1e3, 1e4], [1e-15, 1e-15], 2e4, 3e3, "empty band"),
+    ([1e3, 1e4], [1e-15, 1e-15], 5e2, 5e3, "outside the data"),
+    ([1e3, 1e4], [1e-15, 1e-15], 2e3, 2e4, "outside the data"),
+    ([1e3, 1e4], [1e-15], 2e3, 5e3, "frequency has 2 samples, density has 1"),
+    ([1e3], [1e-15], 1e3, 1e3, "needs two samples"),
+    ([1e4, 1e3], [1e-15, 1e-15], 2e3, 5e3, "not strictly increasing"),
+    ([1e3, 1e4], [1e-15, 0.0], 2e3, 5e3, "must be positive"),
+    ([1e3, 1e4], [1e-15, -1e-15], 2e3, 5e3, "must be positive"),
+    ([1e3, 1e4], [1e-15, float("nan")], 2e3, 5e3, "density must be a finite number"),
+    ([1e3, 1e4], [1e-15, 1e-15], 2e3, None, "high must be a finite number"),
+])
+def test_band_power_bad_input_raises(frequency, density, low, high, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.band_power(frequency, density, low, high)
+
+
+def test_noise_file_reading(tmp_path):
+    # A noise spectrum is read with frequency as its scale, and not as a waveform.
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency         onoise_spectrum  \n"
+                    " 1.0000000000e+05  1.0000000000e-14 \n"
+                    " 1.0000000000e+06  1.0000000000e-14 \n")
+    columns = measure.read_columns(path, scale="frequency")
+    assert measure.band_power(columns["frequency"], columns["onoise_spectrum"], 2e5, 4e5) == pytest.approx(2e-9)
+    with pytest.raises(measure.MeasureError, match="header has no time column"):
+        measure.read_columns(path)
+    path.write_text(path.read_text() + " 5.0000000000e+05  1.0000000000e-14 \n")
+    with pytest.raises(measure.MeasureError, match=":4: frequency goes backwards"):
+        measure.read_columns(path, scale="frequency")

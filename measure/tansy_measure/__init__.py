@@ -4,8 +4,10 @@
 
 from .errors import MeasureError
 from .pulses import pulses, refires
+from .spectra import band_power
 from .timing import (
     crossings,
+    delays,
     frequency,
     last_period,
     mean_between,
@@ -18,8 +20,10 @@ from .wrdata import column, read_columns
 
 __all__ = [
     "MeasureError",
+    "band_power",
     "column",
     "crossings",
+    "delays",
     "frequency",
     "last_period",
     "mean_between",

@@ -97,6 +97,35 @@ def last_period(time, values, level, start, stop, hysteresis=None):
     return edges[-1] - edges[-2]
 
 
+def delays(starts, ends):
+    """Return the time from each start edge to the first end edge at or after it.
+
+    Both lists hold edge times in increasing order. An end edge must come
+    before the next start edge. A last start edge after the last end edge is
+    left out, because the data ends before its end edge.
+    """
+    for name, edges in (("start", starts), ("end", ends)):
+        for edge in edges:
+            _check_number(f"{name} edge", edge)
+        if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+            raise MeasureError(f"{name} edge times are not strictly increasing")
+
+    result = []
+    for index, start in enumerate(starts):
+        position = bisect.bisect_left(ends, start)
+        if position == len(ends):
+            if index == len(starts) - 1:
+                break
+            raise MeasureError(f"no end edge after the start edge at {start:.6e} s")
+        end = ends[position]
+        if index + 1 < len(starts) and end >= starts[index + 1]:
+            raise MeasureError(f"no end edge between the start edges at {start:.6e} s and {starts[index + 1]:.6e} s")
+        result.append(end - start)
+    if not result:
+        raise MeasureError(f"no delay from {len(starts)} start edges and {len(ends)} end edges")
+    return result
+
+
 def worst_deviation(periods, reference):
     """Return (index, signed fraction) of the period farthest from reference."""
     _check_number("reference", reference)

@@ -16,8 +16,12 @@ PROBE     = re.compile(r"([vi])\((.+)\)")
 # File reading
 # -----------------------------------------------------------------------------
 
-def read_columns(path):
-    """Read a wrdata file into a dict of lowercase column name to values."""
+def read_columns(path, scale="time"):
+    """Read a wrdata file into a dict of lowercase column name to values.
+
+    scale names the first column, which must not go backwards: time for a
+    transient, frequency for an AC or noise analysis.
+    """
     try:
         with open(path, encoding="utf-8") as handle:
             lines = handle.read().splitlines()
@@ -35,8 +39,8 @@ def read_columns(path):
     names = [name.lower() for name in names]
     if NUMBER.fullmatch(names[0]) or names[0].lstrip("+-") in NONFINITE:
         raise MeasureError(f"{path}:{number}: no header line, the first line holds numbers")
-    if names[0] != "time":
-        where = "time must be the first column" if "time" in names else "header has no time column"
+    if names[0] != scale:
+        where = f"{scale} must be the first column" if scale in names else f"header has no {scale} column"
         raise MeasureError(f"{path}:{number}: {where}")
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
@@ -55,10 +59,10 @@ def read_columns(path):
             values.append(_parse(field, path, number))
 
         # Equal times are accepted because ngspice can write a breakpoint twice.
-        time = lists[0][-1]
-        if previous is not None and time < previous:
-            raise MeasureError(f"{path}:{number}: time goes backwards ({time:.8e} s after {previous:.8e} s)")
-        previous = time
+        point = lists[0][-1]
+        if previous is not None and point < previous:
+            raise MeasureError(f"{path}:{number}: {scale} goes backwards ({point:.8e} after {previous:.8e})")
+        previous = point
 
     return columns
 

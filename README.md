@@ -86,7 +86,7 @@ Every transistor figure below comes from the extracted core, none from the schem
 | Boost pulses after the first release, every start-up case | at most 0 | 0 | every corner | met |
 | First rising CLK edge after EN, drawn and extracted core | at most 1 us | 0.778 us | slow | met |
 
-In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck and LVS matched 159 devices and 11 ports. The two stretch rows that are missed stand in `signoff/pending` with their best figures: the analysis and three attempts of design notes 4.6 and 4.7 show them out of reach in this architecture, though those notes give the attempts as figures only, with no patch, command or log kept. In the same run the trim search found code 14 at typical, 25 at slow and 5 at fast, with done 187.0, 188.0 and 224.0 us after the reset release, and no stall in any of the 44 simulated runs. At fast the pair 5 and 6 tied, a sixth window counted code 6 again, and code 5 was kept at 1.153% low, inside the 1.93% bound of datasheet section 6.3. The boost fired once in every start-up case at every corner. The disabled current of 22.95 nA splits into DAC 8.8 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.74% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.39% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3), and fell to 5.50 uA with the one-shot boost, which draws nothing once it has released, where the earlier detector drew a standing current. All six planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.196% at typical, 2.220% at slow and 2.150% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5693ff2). The figures behind each change of the drawn core are in design notes 3.1 to 3.6 and 5.1 to 5.8.
+In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck and LVS matched 159 devices and 11 ports. The two stretch rows that are missed stand in `signoff/pending` with their best figures: the analysis and three attempts of design notes 4.6 and 4.7 show them out of reach in this architecture, and each attempt is kept as a patch with its commands and figures in `records/attempts`. In the same run the trim search found code 14 at typical, 25 at slow and 5 at fast, with done 187.0, 188.0 and 224.0 us after the reset release, and no stall in any of the 44 simulated runs. At fast the pair 5 and 6 tied, a sixth window counted code 6 again, and code 5 was kept at 1.153% low, inside the 1.93% bound of datasheet section 6.3. The boost fired once in every start-up case at every corner. The disabled current of 22.95 nA splits into DAC 8.8 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.74% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.39% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3), and fell to 5.50 uA with the one-shot boost, which draws nothing once it has released, where the earlier detector drew a standing current. All six planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.196% at typical, 2.220% at slow and 2.150% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5693ff2). The figures behind each change of the drawn core are in design notes 3.1 to 3.6 and 5.1 to 5.8.
 
 The model bench's comparison in the same run is given below, model against extracted core. The model's parameters come from the bench's block runs of the leaf schematics at the same corner and from the extracted core's wiring, never from a fit to the core.
 
@@ -96,7 +96,7 @@ The model bench's comparison in the same run is given below, model against extra
 | slow | 1.3252 / 1.3175 | 1.7721 / 1.7621 | 2.1677 / 2.1415 | 1.224 % |
 | fast | 1.8016 / 1.7868 | 2.3891 / 2.3723 | 2.8897 / 2.8741 | 0.828 % |
 
-The controller's bench ran 63 cases with 268 checks and no failure, and 37 of its 43 searches on the model ended on the nearest code, the rest within two counts of it. Its scoreboard compared 343 windows, 53 of which read 127 or 128, and saw 5 picks of the upper code, 4 sixth windows at code 0 (one of which led to code 1) and 11 after a tie. A 2.016 MHz source read 129 at all 48 phases, where twice the rising count would have read 128 at 24. The routed controller has 712 standard cells (10,397 um² of cells, 30,464 um² of core, 1,836 fillers) with 283.01 ns of setup slack and 0.116 ns of hold slack at the worse of the slow and fast corners, with a 5% derate. The Monte Carlo of the trim search over 1,000 parts of the model (`doc/montecarlo.rst`, commit ec90ec6, before the benches moved to reltol 3e-4) gave a trim error of 1.300% at three sigma and 1.488% at worst, and a worst step of 2.289%.
+The controller's bench ran 63 cases with 268 checks and no failure, and 37 of its 43 searches on the model ended on the nearest code, the rest within two counts of it. Its scoreboard compared 343 windows, 53 of which read 127 or 128, and saw 5 picks of the upper code, 4 sixth windows at code 0 (one of which led to code 1) and 11 after a tie. A 2.016 MHz source read 129 at all 48 phases, where twice the rising count would have read 128 at 24. The routed controller has 712 standard cells (10,397 um² of cells, 30,464 um² of core, 1,836 fillers) with 283.01 ns of setup slack and 0.116 ns of hold slack at the worse of the slow and fast corners, with a 5% derate. The Monte Carlo of the trim search over 1,000 parts of the model (`doc/montecarlo.rst`, commit ed87504, with the DAC's spreads from unit instances) gave a trim error of 1.337% at three sigma and 1.489% at worst, and a worst step of 2.312%.
 
 ![Frequency against trim code at each corner and sample, extracted core](doc/range.png)
 
@@ -167,6 +167,8 @@ The trim controller ports are listed below.
 
 Every row of the specification has one bench in `benches/`, named as its figure (`trim.error_pct`, `range.max_step_pct` and so on). A bench is a plain ngspice deck with a Python script that reads the waveforms through the measurement package in `measure/`, which has its own tests. The IBIAS reference comes from a low-voltage cascode sink of kit NMOS devices fed by the corner's `iref`, EN and TRIM come through 2 kohm with 1 ns edges, and CLK drives a kit buffer and 20 fF. The trim bench runs the controller in the loop through ngspice's d_cosim with a Verilator model built by `make cosim`. Besides its figures, every bench prints the sink current that it delivered (`ibias_ua`), its simulated time (`sim_us`) and the CPU time of its transients (`cpu_s`). The project's own row `startup_state` holds every start-up case to the bias state of the EN step within 1%. The startup bench runs EN steps at codes 0 and 31, EN drops of 50 ns, 200 ns and 1 us, and supply ramps of 1 and 20 us with EN tied to the supply, which count for settling and bias state but give no first edge, because CLK can run before the supply reaches 1.1 V. Two more cases print under their own names: IBIAS at 0.7 times `iref` from the start (`low`), and IBIAS arriving 2 us after EN (`late`), whose first edge is timed from the arrival. The bench counts the boost pulses of every case against half of the supply at each moment, and the project's row `startup_boost_refires` holds the pulses after the first release of each case (`startup.boost_refires`) at 0 at every corner.
 
+The `field` bench runs the macro at code 16 through one field gap of the tag (supply to 1.1 V and IBIAS to 0.7 times over 1 us, held 13.1 us, then 1.32 V and 1.1 times for 3 us) and then under 50 mV of supply ripple at 13.56 MHz and 320 kHz, and the project's rows `field_sag`, `field_overshoot`, `field_ripple` and `field_boost` hold the means of the gap and the overshoot and the worst period under ripple within 2.5% of the steady frequency and the boost at no pulse. The `noise` bench estimates the period jitter from `.noise` at the ramp crossings (`noise.jitter_ps`, held by the row `noise_jitter`, which has no bound and gates nothing), because ngspice's devices are silent in transient.
+
 Two configurations sign the design off. `signoff/tansy.toml` (kind models) holds every row of the macro and simulates the extracted core (`layout` and `extracted` keys of `tansy_core`) with the resistor as its schematic. `signoff/tansy_core.toml` (kind analog) holds the drawn core to DRC and LVS and its own row `startup_drawn`, with the startup bench loading VREF with the resistor's schematic as the core's next stage. The range bench runs all 32 codes in one transient, each held about 2.2 periods of its group's slowest code (the slow corner's holds, scaled for typical and fast), and checks the code at the middle of every hold. The leakage bench splits the disabled current by block with the leaf schematics on supplies of their own beside the whole macro. The leaf schematics carry wire loads on every net, from `spice/wires/`, which `layout/wires.py` sets to each net's wiring in the extracted core. The build inserts them into copies of the netlists under `build/sim/`, so the netlists of the cells stay free of them for LVS.
 
 The model bench (`benches/model.py`) gives the real-number model its parameters at each corner from block runs of the leaf schematics, wired as in the core with both ramps forced by sources, and from the ramp and core wiring of the extracted netlist. It then runs the whole macro on the extracted core at codes 0, 16 and 31 in one transient, code 0 from the EN step and then TRIM stepped to 16 and to 31, and the model in Icarus Verilog at the same codes, and prints the worst difference (`model.error_pct`). The leaf schematics carry the couplings of the extracted core inside each leaf, which the delays need (design note 4.1). The logic bench (`benches/logic.py`) runs the controller in Icarus Verilog against the model on synthetic parameter sets that put 2.00 MHz nearest each code, beside the lower midpoint of four codes and beyond both ends, with the oscillator stopped high, low, in mid-window and with only one of the two synchronised gates opened or closed, resets and test-mode drops in mid-search, and a reset test that starts every flop at X. Its scoreboard counts the clk_osc edges that find the controller's gate high, predicts each trial code, the sixth window and the final code from its own counts and target, and fails on any difference from the controller, or when no window read 127 or 128, no search took the upper code of the pair or no sixth window ran at code 0 and after a tie. Count cases replace the model by a clock source of the bench's own whose frequency follows TRIM from a table of exact counts, which forces each kind of pick, and a 2.016 MHz source at 48 phases must read 129 or 130 in every window. The flow bench (`flow/run.py`) takes the controller through the kit's stock OpenROAD flow and times the routed design at the slow and fast corners with a 5% derate.
@@ -189,7 +191,7 @@ The full trim search on transistors, with the controller in the loop through d_c
 
     make trim
 
-The Monte Carlo of the trim search over 1,000 virtual parts of the model, with the DAC's spreads from a DC mismatch run on transistors (`make dac-montecarlo`, 200 samples), writes `doc/montecarlo.rst` and `doc/montecarlo.png` and takes about 10 minutes on one core. A TRIM change while CLK runs, for the datasheet, is `make code-change`. `make flow` runs the controller's flow on its own and `make logic` its bench.
+The Monte Carlo of the trim search over 1,000 virtual parts of the model, with the DAC's spreads from a DC mismatch run on transistors with one instance a drawn unit (`make dac-montecarlo`, 200 samples), writes `doc/montecarlo.rst` and `doc/montecarlo.png` and takes about 25 minutes on one core. A TRIM change while CLK runs, for the datasheet, is `make code-change`. `make flow` runs the controller's flow on its own and `make logic` its bench.
 
     make montecarlo
 
