@@ -329,7 +329,7 @@ ripple (peak to peak) at 13.56 MHz and at 320 kHz, centred 25 mV inside
 the supply range where the corner sits at its end. The table below gives
 each figure against the steady frequency before the gap, from ``signoff
 sim signoff/tansy.toml field`` at each corner on the tree of commit
-9a38c75. The limits are the project's own rows.
+a15e850. The limits are the project's own rows.
 
 .. list-table::
    :header-rows: 1

@@ -734,14 +734,14 @@ timing is unchanged.
 
 The enabled current is 5.496 uA at typical and code 31 against the stretch
 budget of 4.5 uA (``signoff sim``, supply, typical, on the extracted core of
-commit 9a38c75). The reference that the tag sinks from IBIAS takes 1.00 uA,
+commit a15e850). The reference that the tag sinks from IBIAS takes 1.00 uA,
 its copy into the 400 kohm resistor 1.00 uA and the charging current
 1.26 uA, which the specification sets at I0 (0.72 + 0.018 code). These
 3.26 uA leave 1.24 uA for the comparators, the latch, the cascode bias and
 the start-up circuit, and the latch charges its phase, reset and clock nets
 and passes the crowbar current of its delay inverters. Three attempts on
 the extracted core, each with the schematic and the layout changed alike,
-are listed below. Each is a patch against commit 9a38c75, clean in DRC and
+are listed below. Each is a patch against commit a15e850, clean in DRC and
 LVS, run with ``signoff sim`` supply at typical and range at slow at 1.2 V
 and 27 C without mismatch. The patches, the commands and the printed
 figures are kept in ``records/attempts/attempts.toml``.
@@ -770,7 +770,7 @@ figures are kept in ``records/attempts/attempts.toml``.
      - no result
      - no result
      - no result
-   * - As built (commit 9a38c75)
+   * - As built (commit a15e850)
      - 5.496
      - 1.3287
      - 2.1229
@@ -795,7 +795,7 @@ later architecture change with its own review.
 
 A 30% move of the bench reference moves the frequency by 7.695% at fast
 against the stretch limit of 1% (``signoff sim``, iref, fast, on the
-extracted core of commit 9a38c75). The ramp term does not depend on Iref,
+extracted core of commit a15e850). The ramp term does not depend on Iref,
 but the comparator and latch delays are biased
 from VBP, so they scale as 1/Iref. With a delay share a of the half period,
 Iref at 0.7 of nominal moves the frequency by about a (1/0.7 - 1) = 0.43 a,
@@ -804,7 +804,7 @@ below 2.3%, but the steps stay below 2.5% only with the compression that
 the delay gives (DR-4, at least 5%), which puts the shift at 2.1% or more
 with every bias taken from IBIAS. Three attempts on the extracted core,
 each with the schematic and the layout changed alike, are listed below.
-Each is a patch against commit 9a38c75, clean in DRC and LVS, run with
+Each is a patch against commit a15e850, clean in DRC and LVS, run with
 ``signoff sim`` iref at fast (1.32 V, 85 C) and range at slow and fast
 (1.2 V, 27 C), without mismatch, and kept with its commands and figures in
 ``records/attempts/attempts.toml``. The latch's delay capacitors are
@@ -835,7 +835,7 @@ cut by current only.
      - 1.9615
      - 2.2612
      - 2.300
-   * - As built (commit 9a38c75)
+   * - As built (commit a15e850)
      - 7.695
      - 1.8422
      - 2.1229
@@ -1074,7 +1074,7 @@ gap of the tag: the supply to 1.1 V and IBIAS to 0.7 times the reference
 over 1 us, held for 13.1 us, then 1.32 V and 1.1 times for 3 us, then back
 to the corner's values and 50 mV of ripple at 13.56 MHz and at 320 kHz.
 ``signoff sim`` runs of the bench at each corner on the tree of commit
-9a38c75 gave the figures below, each against the steady frequency before
+a15e850 gave the figures below, each against the steady frequency before
 the gap.
 
 ==========  ==========  ==========  ==========  ============  ============

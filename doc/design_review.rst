@@ -799,7 +799,7 @@ notes 7.1 to 7.4 give the runs.
        commit, patch, command or log, and one current split came from a
        deck that was not kept, so the pending rows could not be reproduced.
      - serious
-     - The six attempts were run again on commit 9a38c75, each as a patch
+     - The six attempts were run again on commit a15e850, each as a patch
        that changes the schematic and the layout alike, with DRC and LVS
        clean, and are kept in ``records/attempts`` with every ``signoff
        sim`` command and its figures. The notes' tables now give the

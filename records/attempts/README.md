@@ -2,7 +2,7 @@
 
 ## 1 Contents
 
-The two stretch rows `supply_budget` and `iref_shift` are out of reach, as design notes 4.6 and 4.7 argue. Each of the six attempts behind that argument is kept here as a patch against commit 9a38c75, which changes the schematic and the core layout alike. `attempts.toml` gives for each attempt, and for the unchanged head as the reference, the DRC and LVS result, every `signoff sim` command as it was run, its figures, copied from the line that the run printed in its `command.log`, and its CPU time.
+The two stretch rows `supply_budget` and `iref_shift` are out of reach, as design notes 4.6 and 4.7 argue. Each of the six attempts behind that argument is kept here as a patch against commit a15e850, which changes the schematic and the core layout alike. `attempts.toml` gives for each attempt, and for the unchanged head as the reference, the DRC and LVS result, every `signoff sim` command as it was run, its figures, copied from the line that the run printed in its `command.log`, and its CPU time.
 
 The attempts are listed below.
 
@@ -23,7 +23,7 @@ An attempt needs a clone of its own, because the build and every run folder are 
 
 ```
 attempts=$PWD/records/attempts
-git worktree add --detach ../tansy_supply_1 9a38c75
+git worktree add --detach ../tansy_supply_1 a15e850
 cd ../tansy_supply_1
 git apply $attempts/supply_1_comparators_half.patch
 make netlists layout
@@ -33,4 +33,4 @@ signoff sim signoff/tansy.toml range --corner slow --samples 0 --at vdd=1.2 --at
     --out /tmp/tansy_attempts/supply_1/range_slow_at
 ```
 
-The commands start in the project's root. The tree at 9a38c75 does not hold this folder, so the patch is read from the present one. The figures are in `spec/BENCH/CORNER/command.log` under each `--out` folder (the folder is `slow_temp_27.0_vdd_1.2` for a run with `--at`). `signoff sim` prints only the first figures of a range run. A range run takes about 4 CPU minutes, a supply or iref run about 1.5.
+The commands start in the project's root. The patch is read from the present tree, so that the recorded patch is the one applied. The figures are in `spec/BENCH/CORNER/command.log` under each `--out` folder (the folder is `slow_temp_27.0_vdd_1.2` for a run with `--at`). `signoff sim` prints only the first figures of a range run. A range run takes about 4 CPU minutes, a supply or iref run about 1.5.
