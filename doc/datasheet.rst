@@ -400,7 +400,7 @@ which noise moves both half periods alike and is wander rather than jitter,
 to 1/(2 td) with the comparator delay td, divides the rms voltage by the
 ramp slope at the crossing and adds the two crossings of a period in power.
 The figures come from ``signoff sim signoff/tansy.toml noise`` at each
-corner on the tree of commit ed87504, code 16.
+corner on the tree of commit a15e850, code 16.
 
 .. list-table::
    :header-rows: 1
@@ -694,7 +694,7 @@ mismatch run of the DAC on transistors with one instance a drawn unit
 (``make dac-montecarlo``), and the
 resistor and capacitor from the kit's statistical spreads, with fixed
 seeds. The table below gives the distributions from the record, which
-``make montecarlo`` made on commit ed87504 from the model bench's
+``make montecarlo`` made on commit a15e850 from the model bench's
 parameters at typical. Every figure in it comes from the model, and the
 limits are the specification's. The record, with every spread and its
 source, is ``doc/montecarlo.rst``.

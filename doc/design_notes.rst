@@ -1179,7 +1179,7 @@ the steps' spread. The DAC's DC mismatch run of ``make montecarlo`` now
 runs a copy of the DAC leaf in which ``montecarlo/units.py`` has split
 every finger device into one instance a finger. Two runs of
 ``signoff sim montecarlo/dac.toml dac --corner typical --samples 200``
-(seeds 1 to 200) on the tree of commit 1f468b8, one with the unit instances and one
+(seeds 1 to 200) on the tree of commit a15e850, one with the unit instances and one
 with ``-D dac=build/sim/tansy_dac.spice``, gave the relative one-sigma
 spreads below.
 
@@ -1206,7 +1206,7 @@ three sigma the current step is 2.43% against 2.24%, and with the
 compression of about 11.5% at typical (note 2.8) the frequency step is
 about 2.15% against 1.98%, inside the 2.5% of range_step. The range bench's samples are a short fixed-seed check
 and keep the finger devices of the extracted core. ``make montecarlo``
-on commit ed87504 carries the unit spreads into the trim search over 1,000
+on commit a15e850 carries the unit spreads into the trim search over 1,000
 parts of the model (``doc/montecarlo.rst``). The largest step over all 32
 codes came to 2.312% at worst and 2.303% at the mean plus three sigma,
 against 2.289% and 2.283% with the finger spreads on commit ec90ec6, and

@@ -96,7 +96,7 @@ The model bench's comparison in the same run is given below, model against extra
 | slow | 1.3252 / 1.3175 | 1.7721 / 1.7621 | 2.1677 / 2.1415 | 1.224 % |
 | fast | 1.8016 / 1.7868 | 2.3891 / 2.3723 | 2.8897 / 2.8741 | 0.828 % |
 
-The controller's bench ran 63 cases with 268 checks and no failure, and 37 of its 43 searches on the model ended on the nearest code, the rest within two counts of it. Its scoreboard compared 343 windows, 53 of which read 127 or 128, and saw 5 picks of the upper code, 4 sixth windows at code 0 (one of which led to code 1) and 11 after a tie. A 2.016 MHz source read 129 at all 48 phases, where twice the rising count would have read 128 at 24. The routed controller has 712 standard cells (10,397 um² of cells, 30,464 um² of core, 1,836 fillers) with 283.01 ns of setup slack and 0.116 ns of hold slack at the worse of the slow and fast corners, with a 5% derate. The Monte Carlo of the trim search over 1,000 parts of the model (`doc/montecarlo.rst`, commit ed87504, with the DAC's spreads from unit instances) gave a trim error of 1.337% at three sigma and 1.489% at worst, and a worst step of 2.312%.
+The controller's bench ran 63 cases with 268 checks and no failure, and 37 of its 43 searches on the model ended on the nearest code, the rest within two counts of it. Its scoreboard compared 343 windows, 53 of which read 127 or 128, and saw 5 picks of the upper code, 4 sixth windows at code 0 (one of which led to code 1) and 11 after a tie. A 2.016 MHz source read 129 at all 48 phases, where twice the rising count would have read 128 at 24. The routed controller has 712 standard cells (10,397 um² of cells, 30,464 um² of core, 1,836 fillers) with 283.01 ns of setup slack and 0.116 ns of hold slack at the worse of the slow and fast corners, with a 5% derate. The Monte Carlo of the trim search over 1,000 parts of the model (`doc/montecarlo.rst`, commit a15e850, with the DAC's spreads from unit instances) gave a trim error of 1.337% at three sigma and 1.489% at worst, and a worst step of 2.312%.
 
 ![Frequency against trim code at each corner and sample, extracted core](doc/range.png)
 
