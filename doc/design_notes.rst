@@ -790,8 +790,8 @@ row to save 0.37 uA and still draw 5.13 uA. The budget stays
 printed and unmet. Meeting it needs a latch with less switched charge, a
 later architecture change with its own review.
 
-4.7 Reference-current shift out of reach
-----------------------------------------
+4.7 Reference-current shift with a bias from IBIAS
+--------------------------------------------------
 
 A 30% move of the bench reference moves the frequency by 7.695% at fast
 against the stretch limit of 1% (``signoff sim``, iref, fast, on the
@@ -848,7 +848,9 @@ lifts f(1) at fast to 1.962 MHz without mismatch, where the six samples at
 fast of the CI run of commit cfeac17 lay up to 0.035 MHz above their
 nominal, so the binding range_low would be at risk. The
 row stays printed and unmet (DR-9). A comparator and delay bias that does
-not follow IBIAS is a later architecture change with its own review.
+not follow IBIAS is an architecture change with its own review. The drawn
+bias change of note 7.3 met the row at every corner (at most 0.587%), but
+it is not adopted, so the built core's figure stands.
 
 4.8 Sign-off cost with the model, controller and flow
 -----------------------------------------------------
@@ -1151,21 +1153,64 @@ corner and -40 C reached -8.13%, beyond the binding 8%. The bias is PTAT,
 so at -40 C it falls by about a quarter, and the latch delay grew from
 15.5 to 24.7 ns and the comparator delay from 28.0 to 35.0 ns at code 16.
 The benches hold IBIAS at 1 uA at every temperature, so the built macro
-does not see this. Three variants did not mend it. A latch delay from an
-rppd and the MIM, which tracks R times C and does not move with
-temperature, kept the drift at fast within 2.1% at code 16, but charging
-the resistor's own capacitance raised the supply current at code 31 to
-5.78 uA and its inverters slowed at 1.1 V, so the gap at typical and fast
-reached -2.64% and -2.67%. Other latch sources (0.4/0.5 and 0.6/4 um)
-grew more at -40 C, and an inverter with a strong PMOS after the delay
-node cut the latch delay's growth at fast and -40 C only from 9.2 to
-7.5 ns. The change was reviewed before it was
-built (design review section 10), which measured -8.10% for the same case
-in the project's drift deck (RV-24), an early first edge at the fs corner
-(RV-25) and a disabled current of 42.5 nA (RV-26). It is not built. A bias that neither
-follows IBIAS nor falls at cold, for example the PTAT current with a CTAT
-part or a latch delay that ends on a PTAT threshold, is the next step, and
-``field_sag`` stays in the pending list until then.
+does not see this. A latch delay from an rppd and the MIM, which tracks R
+times C, kept the drift at fast within 2.1% at code 16, but charging the
+resistor's own capacitance raised the supply current at code 31 to 5.78 uA
+and the gap at typical and fast reached -2.64% and -2.67%. This first
+proposal was reviewed before it was built (design review section 10,
+RV-24 to RV-26).
+
+A second proposal kept the beta multiplier and changed the delays that it
+feeds. Each latch delay node is precharged to a replica level, an NMOS
+diode fed with half the bias current, and charged by four times the bias
+current into the MIM. An NMOS detector whose load carries half the bias
+current trips n Vt ln 4 above the replica level, so the delay is R C ln 4
+over four times ln 4 and tracks R times C to first order. In scratch
+steady runs of the schematic (code 16 unless noted) this took the drift of
+code 31 at ff, bcs passives, 1.1 V and -40 C from -8.39% to -4.37%, but the
+steady shift at 1.1 V and 0.7 times IBIAS stayed at -2.43% at typical,
+because the comparator's delay follows the ramp slope whatever biases it.
+A comparator input pair of unequal size (VREF side twice the ramp side)
+trips about n Vt ln 2 (24 mV) below VREF. That offset does not scale with
+IBIAS, so when IBIAS falls the ramp's share shortens by about as much as
+the comparator's delay grows. With that offset and the comparator tails
+cut to 0.51/2 um for the supply current, the steady shift fell to -0.87%,
+-0.32% and -0.24% at typical, slow and fast. The latch and the comparators are held
+while the boost runs (RV-25), and the resistor leg has its EN switch
+(RV-26).
+
+The second proposal was drawn and extracted, clean in DRC and LVS, and is
+kept as a patch with its commands and figures in ``records/bias_change``.
+On its extracted core the field gap came to 1.049%, 0.315% and 0.351% at
+typical, slow and fast, the reference shift to at most 0.587% (the 1%
+stretch row met at every corner, against 7.695% at fast for the built
+core), the start-up rows held (settling at most 1.563%), the model agreed
+within 0.147% at typical and the supply current was 5.606 uA at code 31.
+Three results keep it out of the product.
+
+* The overshoot after the gap reached 3.174% at slow, against 2.5%. The
+  bias current follows the supply, because the drains of the PMOS mirror
+  and of the fourfold NMOS move with VDD while their diodes' do not; the
+  review's schematic run saw the bias resistor's voltage rise 8.6% from
+  the gap to the overshoot.
+* One of the six mismatch samples at slow gave 1.9877 MHz at code 30,
+  against at least 2.00 MHz. The compression rose to about 17% against
+  about 11% for the built core, which the architecture's 12% bound on the
+  delay share already forbids, and the deliberate offset spreads by
+  7.4 mV (one sigma) in 30 schematic copies.
+* The worst drift, 2.501% for the built core, became 6.708% at fast,
+  1.1 V and -40 C, inside the locked 8% but beyond the 4% stretch row.
+
+Two further variants did not help. Larger bias devices, which would cut
+the bias block's own mismatch, settled too slowly after the kick, because
+the kick pulls VBIAS far below its level before the heavier NMOS gate
+rises (start-up settling 2.2% to 5.0% against 2%). A larger input pair
+(2/1 and 4/1 um) slowed the comparator and moved f(30) at slow to
+2.0155 MHz without mismatch. The next step is a loop whose current does
+not follow the supply (a cascode on both legs), a kick that releases at
+the operating point so that larger devices can be used, and a comparator
+fast enough to bring the compression back under 12% within the supply
+current. ``field_sag`` stays in the pending list until then.
 
 7.4 Finger devices and the width draw
 -------------------------------------

@@ -754,9 +754,10 @@ findings and what was done with each.
 ===============================================
 
 Four findings of the review of the drawn core are answered below. RV-9 is
-covered by a bench and a row that still fails, because the bias change that
-would fix it was proposed and reviewed but not built (section 10). Design
-notes 7.1 to 7.4 give the runs.
+covered by a bench and a row that still fails, because neither bias change
+that would fix it is in the product: the first was reviewed and not built
+(section 10), the second was reviewed, drawn and not adopted (section 11).
+Design notes 7.1 to 7.4 give the runs.
 
 .. list-table::
    :header-rows: 1
@@ -778,7 +779,10 @@ notes 7.1 to 7.4 give the runs.
        gap, the overshoot, the ripple and the boost at every corner.
        ``field_sag`` stands in the pending list. A bias from a beta
        multiplier met the row on the schematic but missed the binding
-       drift row at fast and -40 C (section 10, design note 7.3).
+       drift row at fast and -40 C (section 10). A second proposal, drawn
+       and kept in ``records/bias_change``, met it on its extracted core
+       at every corner but missed the overshoot at slow and a range row
+       (section 11, design note 7.3), so it is not adopted.
      - ``field`` at every corner, with the ideal core's bound for single
        periods beside the worst period.
    * - RV-12
@@ -804,8 +808,10 @@ notes 7.1 to 7.4 give the runs.
        clean, and are kept in ``records/attempts`` with every ``signoff
        sim`` command and its figures. The notes' tables now give the
        recorded figures, and the split that was not kept is no longer
-       quoted. The bias change of section 10 was not built, so the two
-       rows were not attempted again with a new design.
+       quoted. The drawn second bias change (section 11) met the
+       reference shift at every corner (at most 0.587%) but is not
+       adopted, so both pending entries still rest on the attempts on the
+       built core. The supply budget was not attempted again.
      - ``records/attempts`` (rerun by hand, not in CI), design notes 4.6
        and 4.7, ``signoff/pending``.
    * - RV-23
@@ -851,10 +857,13 @@ findings and what was done with each.
        locked 8%, where the built schematic gives +2.23%. The stretch row
        of 4% fails at every corner's worst code.
      - serious
-     - The change is not built. A delay current with a flat temperature
-       law is needed first (design note 7.3).
-     - ``drift`` at every corner, codes 0, 16 and 31, once a proposal is
-       built.
+     - The second proposal times the latch delays from a replica level to
+       a threshold n Vt ln 4 above it, so that they track R times C. Its
+       extracted core gave -6.708% at fast, 1.1 V and -40 C, inside the
+       locked 8% but not the 4% stretch row. It is not adopted (section
+       11).
+     - ``drift`` at fast, 1.1 V and -40 C on the record
+       ``records/bias_change``, not in CI.
    * - RV-25
      - At fs the kick biases the comparators about 100 ns after EN, while
        the boost still holds VREF and the ramps near 0 V, so a comparator
@@ -863,17 +872,19 @@ findings and what was done with each.
        code 0 and 91.1% at code 31. The kick loop rang at 18 to 22 MHz
        while the boost was high.
      - minor
-     - For a later proposal: hold the latch in reset while the boost is
-       high, and check the first edge at slow, code 0.
-     - ``startup`` and ``make crossings``, once a proposal is built.
+     - The second proposal holds the latch and, after RV-27, the
+       comparators while the boost is high. Its first edge came 0.568 to
+       0.805 us after EN at the three corners.
+     - ``startup`` at every corner on the record, not in CI. ``make
+       crossings`` was not run on it.
    * - RV-26
      - With EN low at ff, 1.32 V and 85 C the macro drew 42.5 nA against
        23.1 nA for the built schematic, 18.3 nA of it in the bias block's
        long fourfold NMOS with its drain at VDD (DR-7).
      - minor
-     - For a later proposal: an EN switch in series with that NMOS's
-       resistor leg, as DR-5 did for the VBPC diode.
-     - ``leakage``, once a proposal is built.
+     - The second proposal has an EN switch in that leg. Its extracted
+       core drew 32.061 nA at fast, 6.587 nA of it in the bias block.
+     - ``leakage`` at fast on the record, not in CI.
 
 The review found the proposal sound in the field gap on the schematic
 (gap -2.32%, -1.64% and -2.22% at typical, slow and fast, overshoot at
@@ -887,3 +898,130 @@ process, supply and temperature cases), in the steps from code 0 to 1
 typical, code 31, on the schematic). The bias block's own mismatch gave a
 bias current spread of 9.5 to 13.0% (one sigma), which moved f(30) at slow
 to 2.061 MHz for a 17% lower bias.
+
+11 Review of the Revised Bias Change
+====================================
+
+The second proposal of design note 7.3 was reviewed on its schematic
+before it was drawn. The review had the specification, the architecture,
+the findings RV-9 and RV-24 to RV-26, the proposal with its prototype
+netlists and figures, and ran the project's ``field``, ``startup``,
+``drift``, ``range`` (with the six mismatch samples at slow), ``supply``,
+``iref`` and ``leakage`` benches on the schematic core, scratch decks of
+the start-up at ten process, passive, supply and temperature crossings,
+a 30-copy mismatch run of one comparator's trip point and runs with IBIAS
+missing and EN toggled during the boost. It did not run an extracted core,
+the range samples at typical and fast, drift or the field gap at the
+crossings or with mismatch, the trim, model and noise benches, a DC sweep
+of the loop broken at VBIAS or any AC run of the loop. The table gives its
+findings. The change was then drawn with the fixes of RV-27 and RV-31, and
+the figures of its extracted core are in ``records/bias_change``. It is not
+adopted, so every fix below is in that record only, and none is covered
+in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-27
+     - At EN the ramps and VREF are both near 0 V, so the deliberate offset
+       trips both comparators, and the latch's hold forces only Q_N. CLK
+       went high from 0.277 to 0.616 us at typical while the boost ran,
+       and the start-up bench timed this pulse as the first edge.
+     - serious
+     - The comparators are enabled by RUN (EN and not the boost) like the
+       latch. The first edge then came after the first ramp, 0.568 to
+       0.805 us after EN. A start-up check that fails on a CLK edge under
+       the boost comes with the change.
+     - ``startup`` at every corner on the record.
+   * - RV-28
+     - The bias current follows the supply: from the gap at 1.1 V to the
+       overshoot at 1.32 V the bias resistor's voltage rose 8.6% at slow,
+       and the overshoot came to 2.937% against 2.5%.
+     - serious
+     - Open. The drawn change gave 3.174%. A cascode on both legs of the
+       loop is proposed.
+     - ``field`` at slow on the record.
+   * - RV-29
+     - Two of the six mismatch samples at slow gave f(30) below 2.00 MHz
+       (1.9680 and 1.9980 MHz). The compression rose to 16 to 17%, beyond
+       the architecture's 12% bound on the delay share.
+     - serious
+     - Open. The drawn change gave 1.9877 MHz in one sample.
+     - ``range`` at slow with samples on the record.
+   * - RV-30
+     - With IBIAS missing the boost never ends, the kick keeps the loop
+       overdriven, CLK stays high and the macro draws 7.34 uA at typical
+       and 8.61 uA at ff, 1.32 V and 85 C.
+     - minor
+     - RUN now holds CLK low while the boost runs. The current was not
+       run again.
+     - Not covered.
+   * - RV-31
+     - The leakage bench's block split still named the DAC's old ports, so
+       the disabled current could not be measured.
+     - minor
+     - The record's leakage bench takes the new ports and gives the bias
+       block a share: 32.061 nA at fast, 6.587 nA of it in the bias
+       block.
+     - ``leakage`` at fast on the record.
+   * - RV-32
+     - Drift at ff, 1.1 V and -40 C, code 31, reached -6.469%, with 1.5
+       points of margin to the locked 8%, and code 31 at fast moves from
+       -6.47% at -40 C to +4.98% at 85 C.
+     - minor
+     - Open. The drawn change gave -6.708%.
+     - ``drift`` at fast, 1.1 V and -40 C on the record.
+   * - RV-33
+     - The deliberate offset is n Vt ln 2, so it grows with temperature
+       (-17.6 mV at -40 C to -27.8 mV at 85 C at tt), and it spreads by
+       7.4 mV (one sigma) over 30 mismatch copies.
+     - minor
+     - Open. A larger input pair (2/1 and 4/1 um) slowed the comparator
+       (design note 7.3).
+     - Not covered.
+   * - RV-34
+     - VBIAS moves by 33 mV peak to peak within each period at tt and
+       37 mV at ff, code 31, from the drains that swing beside it.
+     - note
+     - Open. A MIM from VBIAS to VDD or a leg of its own for the latch.
+     - Not covered.
+   * - RV-35
+     - The replica level takes each delay node's charge at reset and
+       rises to 0.287 V at tt against 0.156 V. At ff, code 31, it has not
+       settled when the next delay starts.
+     - note
+     - Open. A replica for each side or a MIM on it.
+     - Not covered.
+   * - RV-36
+     - The kick pulls VBIAS to 0.14 V, and the loop then takes about
+       1 us to settle.
+     - note
+     - Open. Larger bias devices settled too slowly because of it
+       (design note 7.3), so a kick that releases at the operating point
+       is needed first.
+     - ``startup`` settling on the record.
+   * - RV-37
+     - The 1.2 Mohm bias resistor sits inside the loop but outside the
+       drawn core, where no locked row sees its layout.
+     - note
+     - Open. The record keeps it outside like ``tansy_rref``.
+     - Not covered.
+   * - RV-38
+     - The supply current had about 0.115 uA of margin to 5.641 uA by
+       estimate.
+     - note
+     - The drawn change drew 5.606 uA at typical, code 31, after its bias
+       resistor grew to 1.35 Mohm.
+     - ``supply`` at typical on the record.
+
+The review found the proposal sound in the field gap's mean and ripple at
+every corner, in the loop's start in every case of the start-up bench and
+at all ten crossings, in the reference shift (0.282%, 0.457% and 0.213% at
+typical, slow and fast) and in a restart after EN was toggled while the
+boost ran.

@@ -86,7 +86,7 @@ Every transistor figure below comes from the extracted core, none from the schem
 | Boost pulses after the first release, every start-up case | at most 0 | 0 | every corner | met |
 | First rising CLK edge after EN, drawn and extracted core | at most 1 us | 0.778 us | slow | met |
 
-In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck and LVS matched 159 devices and 11 ports. The two stretch rows that are missed stand in `signoff/pending` with their best figures: the analysis and three attempts of design notes 4.6 and 4.7 show them out of reach in this architecture, and each attempt is kept as a patch with its commands and figures in `records/attempts`. In the same run the trim search found code 14 at typical, 25 at slow and 5 at fast, with done 187.0, 188.0 and 224.0 us after the reset release, and no stall in any of the 44 simulated runs. At fast the pair 5 and 6 tied, a sixth window counted code 6 again, and code 5 was kept at 1.153% low, inside the 1.93% bound of datasheet section 6.3. The boost fired once in every start-up case at every corner. The disabled current of 22.95 nA splits into DAC 8.8 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.74% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.39% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3), and fell to 5.50 uA with the one-shot boost, which draws nothing once it has released, where the earlier detector drew a standing current. All six planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.196% at typical, 2.220% at slow and 2.150% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5693ff2). The figures behind each change of the drawn core are in design notes 3.1 to 3.6 and 5.1 to 5.8.
+In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck and LVS matched 159 devices and 11 ports. The two stretch rows that are missed stand in `signoff/pending` with their best figures: the analysis and three attempts of design notes 4.6 and 4.7 show them out of reach while the comparators and latch delays are biased from IBIAS, and each attempt is kept as a patch with its commands and figures in `records/attempts`. A drawn bias change that leaves IBIAS, kept the same way in `records/bias_change`, met the reference shift and the field gap but missed two other rows and is not adopted (design note 7.3). In the same run the trim search found code 14 at typical, 25 at slow and 5 at fast, with done 187.0, 188.0 and 224.0 us after the reset release, and no stall in any of the 44 simulated runs. At fast the pair 5 and 6 tied, a sixth window counted code 6 again, and code 5 was kept at 1.153% low, inside the 1.93% bound of datasheet section 6.3. The boost fired once in every start-up case at every corner. The disabled current of 22.95 nA splits into DAC 8.8 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.74% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.39% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3), and fell to 5.50 uA with the one-shot boost, which draws nothing once it has released, where the earlier detector drew a standing current. All six planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.196% at typical, 2.220% at slow and 2.150% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5693ff2). The figures behind each change of the drawn core are in design notes 3.1 to 3.6 and 5.1 to 5.8.
 
 The model bench's comparison in the same run is given below, model against extracted core. The model's parameters come from the bench's block runs of the leaf schematics at the same corner and from the extracted core's wiring, never from a fit to the core.
 

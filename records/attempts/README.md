@@ -2,7 +2,7 @@
 
 ## 1 Contents
 
-The two stretch rows `supply_budget` and `iref_shift` are out of reach, as design notes 4.6 and 4.7 argue. Each of the six attempts behind that argument is kept here as a patch against commit a15e850, which changes the schematic and the core layout alike. `attempts.toml` gives for each attempt, and for the unchanged head as the reference, the DRC and LVS result, every `signoff sim` command as it was run, its figures, copied from the line that the run printed in its `command.log`, and its CPU time.
+The two stretch rows `supply_budget` and `iref_shift` are out of reach of the built core, whose comparators and latch delays are biased from IBIAS, as design notes 4.6 and 4.7 argue. Each of the six attempts behind that argument is kept here as a patch against commit a15e850, which changes the schematic and the core layout alike. `attempts.toml` gives for each attempt, and for the unchanged head as the reference, the DRC and LVS result, every `signoff sim` command as it was run, its figures, copied from the line that the run printed in its `command.log`, and its CPU time.
 
 The attempts are listed below.
 
