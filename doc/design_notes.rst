@@ -1206,11 +1206,15 @@ the bias block's own mismatch, settled too slowly after the kick, because
 the kick pulls VBIAS far below its level before the heavier NMOS gate
 rises (start-up settling 2.2% to 5.0% against 2%). A larger input pair
 (2/1 and 4/1 um) slowed the comparator and moved f(30) at slow to
-2.0155 MHz without mismatch. The next step is a loop whose current does
-not follow the supply (a cascode on both legs), a kick that releases at
-the operating point so that larger devices can be used, and a comparator
-fast enough to bring the compression back under 12% within the supply
-current. ``field_sag`` stays in the pending list until then.
+2.0155 MHz without mismatch. DC sweeps of the loop alone from 1.1 to
+1.32 V put the supply dependence in the fourfold NMOS, whose drain moves
+with VDD (+8.66% at ss and -40 C). A diode stacked on the NMOS diode and a
+cascode on the fourfold NMOS gated from it cut that to at most 0.78% at
+the three corners in the same sweeps, which were not run in the oscillator
+(``records/bias_change``). The next step is that cascode, a kick that
+releases at the operating point so that larger devices can be used, and a
+comparator fast enough to bring the compression back under 12% within the
+supply current. ``field_sag`` stays in the pending list until then.
 
 7.4 Finger devices and the width draw
 -------------------------------------

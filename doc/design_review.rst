@@ -944,8 +944,9 @@ in CI.
        overshoot at 1.32 V the bias resistor's voltage rose 8.6% at slow,
        and the overshoot came to 2.937% against 2.5%.
      - serious
-     - Open. The drawn change gave 3.174%. A cascode on both legs of the
-       loop is proposed.
+     - Open. The drawn change gave 3.174%. DC sweeps of the loop alone
+       traced it to the fourfold NMOS's drain, and a cascode there cut the
+       current's rise to at most 0.78% (design note 7.3). It is not drawn.
      - ``field`` at slow on the record.
    * - RV-29
      - Two of the six mismatch samples at slow gave f(30) below 2.00 MHz

@@ -58,7 +58,7 @@ Not run on the change: `range` at typical, `drift` at typical and slow and at th
 
 ## 4 What is open
 
-- The bias current follows the supply. From the gap at 1.1 V to the overshoot at 1.32 V at slow it rose by 8.6 % in the review's schematic run, because the mirror's and the fourfold NMOS's drains move with VDD and their diodes' do not. A cascode on both legs, or longer devices, is the next step.
+- The bias current follows the supply. From the gap at 1.1 V to the overshoot at 1.32 V at slow it rose by 8.6 % in the review's schematic run. DC sweeps of the loop alone with its 27 resistor segments, from 1.1 to 1.32 V (scratch decks, not kept), put the cause in the fourfold NMOS, whose drain moves with VDD: its current rose 8.66 % at ss and -40 C and 7.03 % at tt and 27 C, and doubling the NMOS or the PMOS lengths left 7.5 to 9.1 %. An NMOS diode of 0.5/1 um stacked on the NMOS diode and a 2/1 um cascode on the fourfold NMOS, gated from that stack, cut the rise to 0.76 % at ss and -40 C, 0.58 % at tt and 0.78 % at ff and 85 C, and the current fell from 37.3 to 30.2 nA at tt, so the resistor would shrink to about 22 segments. That cascode has not been drawn or run in the oscillator.
 - The range lost margin. The nominal compression rose to about 17 %, against the 11 % of the built core, and the comparator's deliberate offset spreads by 7.4 mV (one sigma) in 30 schematic copies, so one of the six samples at slow fell below 2.00 MHz at code 30. A larger input pair (2/1 and 4/1 um) was drawn and run in scratch steady decks with no mismatch, and it slowed the comparator, which moved f(30) at slow, 1.2 V and 27 C to 2.0155 MHz.
 - Larger bias devices, which would cut the bias block's own mismatch, settle too slowly after the kick, because the kick pulls VBIAS far below its level before the heavier NMOS gate has risen. With the mirror at 0.6/16 um the start-up bench's settling read 4.644 % at typical and 5.004 % at slow, and with all four devices at twice the area (0.3/8, 1.4/2.8 and 5.6/2.8 um) 2.412 % and 2.188 %, against 2 %. The first of these ran on the extracted core with the two sizes edited in its netlist, the second on a layout of its own.
 - The worst drift of the built core is 2.501 %. The change reached 6.708 % at fast, 1.1 V and -40 C, beyond the 4 % stretch row, because the bias is PTAT and the comparator's delay still follows it.
