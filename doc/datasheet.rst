@@ -765,9 +765,9 @@ architecture. The project's own row for the mean frequency through a field
 gap is missed at every corner for the same reason (section 3.4) and stands
 in ``signoff/pending`` as well. A bias change that takes the comparators
 and the latch delays off IBIAS was drawn and met the field gap and the
-reference shift on its extracted core, but it missed the overshoot after
-the gap and a range row at slow and is not part of this macro (design note
-7.3, ``records/bias_change``).
+reference shift on its extracted core, but it missed a range row with
+mismatch and the start-up settling and is not part of this macro (design
+note 7.3, ``records/bias_change``).
 
 The specification's crossings of its ranges ran once on the extracted
 core, 32 crossings with every figure met (``make crossings`` on commit

@@ -849,8 +849,8 @@ fast of the CI run of commit cfeac17 lay up to 0.035 MHz above their
 nominal, so the binding range_low would be at risk. The
 row stays printed and unmet (DR-9). A comparator and delay bias that does
 not follow IBIAS is an architecture change with its own review. The drawn
-bias change of note 7.3 met the row at every corner (at most 0.587%), but
-it is not adopted, so the built core's figure stands.
+bias change of note 7.3 met the row at every corner (at most 0.646% in its
+second state), but it is not adopted, so the built core's figure stands.
 
 4.8 Sign-off cost with the model, controller and flow
 -----------------------------------------------------
@@ -1179,42 +1179,49 @@ cut to 0.51/2 um for the supply current, the steady shift fell to -0.87%,
 while the boost runs (RV-25), and the resistor leg has its EN switch
 (RV-26).
 
-The second proposal was drawn and extracted, clean in DRC and LVS, and is
-kept as a patch with its commands and figures in ``records/bias_change``.
-On its extracted core the field gap came to 1.049%, 0.315% and 0.351% at
-typical, slow and fast, the reference shift to at most 0.587% (the 1%
-stretch row met at every corner, against 7.695% at fast for the built
-core), the start-up rows held (settling at most 1.563%), the model agreed
-within 0.147% at typical and the supply current was 5.606 uA at code 31.
-Three results keep it out of the product.
+The second proposal was drawn and extracted twice, clean in DRC and LVS
+each time, and both states are kept as patches with their commands and
+figures in ``records/bias_change``. On the first state's extracted core
+the field gap came to 1.049%, 0.315% and 0.351% at typical, slow and
+fast, the reference shift to at most 0.587% (the 1% stretch row, against
+7.695% at fast for the built core), the start-up rows held (settling at
+most 1.563%), the model agreed within 0.147% at typical and the supply
+current was 5.606 uA at code 31. But the overshoot after the gap reached
+3.174% at slow, against 2.5%, because the bias current follows the
+supply. DC sweeps of the loop alone from 1.1 to 1.32 V put that in the
+fourfold NMOS, whose drain moves with VDD (+8.66% at ss and -40 C), while
+doubling the NMOS or the PMOS lengths left 7.5 to 9.1%. A diode stacked on
+the NMOS diode gates a cascode on the fourfold NMOS in the second state,
+which cut the rise to at most 0.78% in the same sweeps, and its kick feeds
+the NMOS diode instead of pulling VBIAS to VSS.
 
-* The overshoot after the gap reached 3.174% at slow, against 2.5%. The
-  bias current follows the supply, because the drains of the PMOS mirror
-  and of the fourfold NMOS move with VDD while their diodes' do not; the
-  review's schematic run saw the bias resistor's voltage rise 8.6% from
-  the gap to the overshoot.
-* One of the six mismatch samples at slow gave 1.9877 MHz at code 30,
-  against at least 2.00 MHz. The compression rose to about 17% against
-  about 11% for the built core, which the architecture's 12% bound on the
-  delay share already forbids, and the deliberate offset spreads by
-  7.4 mV (one sigma) in 30 schematic copies.
-* The worst drift, 2.501% for the built core, became 6.708% at fast,
+On the second state's extracted core the field rows were met at every
+corner (gap at most 0.670%, overshoot at most 2.201%, ripple at most
+1.413%), the reference shift came to at most 0.646%, the supply current to
+5.599 uA and the model to 0.153% at typical. Three results keep it out of
+the product.
+
+* One of the six mismatch samples at slow gave 1.9925 MHz at code 30,
+  against at least 2.00 MHz. The compression came to 16.25% to 17.19%
+  on the review's schematic and 14.61% to 24.71% over the six samples at
+  slow, against about 11% for the built core, which the architecture's
+  12% bound on the delay share already forbids. The comparator runs slower on its PTAT tail, the latch
+  delay node steps up from the coupling of its own enable when the delay
+  starts, and the deliberate offset spreads by 7.4 mV (one sigma) in 30
+  schematic copies.
+* The start-up settling at fast came to 2.416%, against 2%, because the
+  kick still overdrives the loop.
+* The worst drift, 2.501% for the built core, became 5.424% at fast,
   1.1 V and -40 C, inside the locked 8% but beyond the 4% stretch row.
 
-Two further variants did not help. Larger bias devices, which would cut
-the bias block's own mismatch, settled too slowly after the kick, because
-the kick pulls VBIAS far below its level before the heavier NMOS gate
-rises (start-up settling 2.2% to 5.0% against 2%). A larger input pair
-(2/1 and 4/1 um) slowed the comparator and moved f(30) at slow to
-2.0155 MHz without mismatch. DC sweeps of the loop alone from 1.1 to
-1.32 V put the supply dependence in the fourfold NMOS, whose drain moves
-with VDD (+8.66% at ss and -40 C). A diode stacked on the NMOS diode and a
-cascode on the fourfold NMOS gated from it cut that to at most 0.78% at
-the three corners in the same sweeps, which were not run in the oscillator
-(``records/bias_change``). The next step is that cascode, a kick that
-releases at the operating point so that larger devices can be used, and a
-comparator fast enough to bring the compression back under 12% within the
-supply current. ``field_sag`` stays in the pending list until then.
+Larger bias devices, which would cut the bias block's own mismatch,
+settled too slowly after the kick (start-up settling 2.2% to 5.0% against
+2% in the first state), and a larger input pair (2/1 and 4/1 um) slowed
+the comparator and moved f(30) at slow to 2.0155 MHz without mismatch.
+The next step is a kick that releases at the operating point, so that
+larger devices can be used, and a comparator fast enough to bring the
+compression back under 12% within the supply current. ``field_sag``
+stays in the pending list until then.
 
 7.4 Finger devices and the width draw
 -------------------------------------

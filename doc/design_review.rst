@@ -781,7 +781,7 @@ Design notes 7.1 to 7.4 give the runs.
        multiplier met the row on the schematic but missed the binding
        drift row at fast and -40 C (section 10). A second proposal, drawn
        and kept in ``records/bias_change``, met it on its extracted core
-       at every corner but missed the overshoot at slow and a range row
+       at every corner but missed a range row and the start-up settling
        (section 11, design note 7.3), so it is not adopted.
      - ``field`` at every corner, with the ideal core's bound for single
        periods beside the worst period.
@@ -809,7 +809,7 @@ Design notes 7.1 to 7.4 give the runs.
        sim`` command and its figures. The notes' tables now give the
        recorded figures, and the split that was not kept is no longer
        quoted. The drawn second bias change (section 11) met the
-       reference shift at every corner (at most 0.587%) but is not
+       reference shift at every corner (at most 0.646%) but is not
        adopted, so both pending entries still rest on the attempts on the
        built core. The supply budget was not attempted again.
      - ``records/attempts`` (rerun by hand, not in CI), design notes 4.6
@@ -859,7 +859,7 @@ findings and what was done with each.
      - serious
      - The second proposal times the latch delays from a replica level to
        a threshold n Vt ln 4 above it, so that they track R times C. Its
-       extracted core gave -6.708% at fast, 1.1 V and -40 C, inside the
+       extracted core gave 5.424% at fast, 1.1 V and -40 C, inside the
        locked 8% but not the 4% stretch row. It is not adopted (section
        11).
      - ``drift`` at fast, 1.1 V and -40 C on the record
@@ -873,8 +873,8 @@ findings and what was done with each.
        while the boost was high.
      - minor
      - The second proposal holds the latch and, after RV-27, the
-       comparators while the boost is high. Its first edge came 0.568 to
-       0.805 us after EN at the three corners.
+       comparators while the boost is high. Its first edge came 0.574 to
+       0.811 us after EN at the three corners in the second state.
      - ``startup`` at every corner on the record, not in CI. ``make
        crossings`` was not run on it.
    * - RV-26
@@ -883,7 +883,7 @@ findings and what was done with each.
        long fourfold NMOS with its drain at VDD (DR-7).
      - minor
      - The second proposal has an EN switch in that leg. Its extracted
-       core drew 32.061 nA at fast, 6.587 nA of it in the bias block.
+       core drew 31.995 nA at fast, 6.515 nA of it in the bias block.
      - ``leakage`` at fast on the record, not in CI.
 
 The review found the proposal sound in the field gap on the schematic
@@ -915,7 +915,8 @@ the range samples at typical and fast, drift or the field gap at the
 crossings or with mismatch, the trim, model and noise benches, a DC sweep
 of the loop broken at VBIAS or any AC run of the loop. The table gives its
 findings. The change was then drawn with the fixes of RV-27 and RV-31, and
-the figures of its extracted core are in ``records/bias_change``. It is not
+again with that of RV-28, and the figures of both extracted cores are in
+``records/bias_change``. It is not
 adopted, so every fix below is in that record only, and none is covered
 in CI.
 
@@ -935,8 +936,8 @@ in CI.
        and the start-up bench timed this pulse as the first edge.
      - serious
      - The comparators are enabled by RUN (EN and not the boost) like the
-       latch. The first edge then came after the first ramp, 0.568 to
-       0.805 us after EN. A start-up check that fails on a CLK edge under
+       latch. The first edge then came after the first ramp, 0.574 to
+       0.811 us after EN. A start-up check that fails on a CLK edge under
        the boost comes with the change.
      - ``startup`` at every corner on the record.
    * - RV-28
@@ -944,16 +945,17 @@ in CI.
        overshoot at 1.32 V the bias resistor's voltage rose 8.6% at slow,
        and the overshoot came to 2.937% against 2.5%.
      - serious
-     - Open. The drawn change gave 3.174%. DC sweeps of the loop alone
-       traced it to the fourfold NMOS's drain, and a cascode there cut the
-       current's rise to at most 0.78% (design note 7.3). It is not drawn.
+     - The first drawn state gave 3.174%. DC sweeps of the loop alone
+       traced it to the fourfold NMOS's drain. The second state cascodes
+       that drain from a stacked diode, which cut the current's rise to at
+       most 0.78% in the sweeps and the overshoot at slow to 2.201%.
      - ``field`` at slow on the record.
    * - RV-29
      - Two of the six mismatch samples at slow gave f(30) below 2.00 MHz
        (1.9680 and 1.9980 MHz). The compression rose to 16 to 17%, beyond
        the architecture's 12% bound on the delay share.
      - serious
-     - Open. The drawn change gave 1.9877 MHz in one sample.
+     - Open. The second drawn state gave 1.9925 MHz in one sample.
      - ``range`` at slow with samples on the record.
    * - RV-30
      - With IBIAS missing the boost never ends, the kick keeps the loop
@@ -968,15 +970,15 @@ in CI.
        the disabled current could not be measured.
      - minor
      - The record's leakage bench takes the new ports and gives the bias
-       block a share: 32.061 nA at fast, 6.587 nA of it in the bias
-       block.
+       block a share: 31.995 nA at fast, 6.515 nA of it in the bias
+       block, in the second state.
      - ``leakage`` at fast on the record.
    * - RV-32
      - Drift at ff, 1.1 V and -40 C, code 31, reached -6.469%, with 1.5
        points of margin to the locked 8%, and code 31 at fast moves from
        -6.47% at -40 C to +4.98% at 85 C.
      - minor
-     - Open. The drawn change gave -6.708%.
+     - Open. The second drawn state gave 5.424%.
      - ``drift`` at fast, 1.1 V and -40 C on the record.
    * - RV-33
      - The deliberate offset is n Vt ln 2, so it grows with temperature
@@ -1003,9 +1005,10 @@ in CI.
      - The kick pulls VBIAS to 0.14 V, and the loop then takes about
        1 us to settle.
      - note
-     - Open. Larger bias devices settled too slowly because of it
-       (design note 7.3), so a kick that releases at the operating point
-       is needed first.
+     - Open. The second state's kick feeds the NMOS diode instead, which
+       brought the settling at typical to 1.615%, but at fast it read
+       2.416% against 2%. Larger bias devices settled too slowly (design
+       note 7.3).
      - ``startup`` settling on the record.
    * - RV-37
      - The 1.2 Mohm bias resistor sits inside the loop but outside the
@@ -1017,8 +1020,7 @@ in CI.
      - The supply current had about 0.115 uA of margin to 5.641 uA by
        estimate.
      - note
-     - The drawn change drew 5.606 uA at typical, code 31, after its bias
-       resistor grew to 1.35 Mohm.
+     - The drawn states drew 5.606 and 5.599 uA at typical, code 31.
      - ``supply`` at typical on the record.
 
 The review found the proposal sound in the field gap's mean and ripple at
