@@ -53,7 +53,7 @@ The table gives each bench that was run, its figures and the rows' verdicts. The
 | `signoff sim signoff/tansy.toml iref --corner fast --samples 0` | 0.445 % | stretch `iref_shift` met | 91.2 |
 | `signoff sim signoff/tansy.toml leakage --corner fast` | 31.995 nA, of it 6.515 nA in the bias block | met | |
 | `signoff sim signoff/tansy.toml model --corner typical` | 0.153 % | met | |
-| `signoff run signoff/tansy.toml --only faults` | model_match 10.602 to 18.846 % with the comparators on VBPC, supply_off 1039.322 nA with the IBIAS switches tied on, and the three controller faults failing `logic_bench` | all five faults caught | |
+| `signoff run signoff/tansy.toml --only faults` | model_match 10.602 to 18.846 % with the comparators on VBPC, supply_off 1039.322 nA with the IBIAS switches tied on, and the three controller faults failing `logic_bench`, each in its own faulted run; the run was stopped during its run of the clean design, which it makes one bench at a time | each of the five rows failed on its fault | |
 
 Not run on the change: `range` at typical, `drift` at typical and slow and at the other supply and temperature ends of fast, `trim`, `noise`, the model at slow and fast, `make crossings` and `make montecarlo`.
 
