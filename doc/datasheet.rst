@@ -431,15 +431,14 @@ corner on the tree of commit a15e850, code 16.
      - 535
      - 543
 
-The jitter is about 0.05% of the period, rms. The mirror that copies IBIAS
-into VREF carries most of VREF's noise in the band, the resistor about 12%
-at typical. The estimate leaves out the charging current's noise on the
-capacitor (about 100 ps a half period above 2 MHz by a scratch run), the
-reset noise of each capacitor (about 45 ps) and the noise that the tag's
-IBIAS brings, and it counts the VREF noise that the charging current shares
-through the mirror, which would partly cancel. A band that ends at the
-comparator's unity-gain frequency instead, about 80 MHz, gives about
-940 ps at typical.
+The jitter is about 0.05% of the period, rms. The estimate leaves out the
+charging current's noise on the capacitor (about 100 ps a half period above
+2 MHz in a scratch run, not kept), the reset noise of each capacitor (about
+45 ps) and the noise that the tag's IBIAS brings, and it counts the VREF
+noise that the charging current shares through the mirror, which would
+partly cancel. A band that ends at the comparator's unity-gain frequency
+instead, about 80 MHz, gave about 940 ps at typical in a scratch variant of
+the bench, not kept.
 
 4 Typical Characteristics
 =========================

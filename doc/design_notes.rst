@@ -1175,9 +1175,9 @@ trips about n Vt ln 2 (24 mV) below VREF. That offset does not scale with
 IBIAS, so when IBIAS falls the ramp's share shortens by about as much as
 the comparator's delay grows. With that offset and the comparator tails
 cut to 0.51/2 um for the supply current, the steady shift fell to -0.87%,
--0.32% and -0.24% at typical, slow and fast. The latch and the comparators are held
-while the boost runs (RV-25), and the resistor leg has its EN switch
-(RV-26).
+-0.32% and -0.24% at typical, slow and fast. The latch is held while the
+boost runs (RV-25), and after the review the comparators too (RV-27), and
+the resistor leg has its EN switch (RV-26).
 
 The second proposal was drawn and extracted twice, clean in DRC and LVS
 each time, and both states are kept as patches with their commands and
