@@ -80,7 +80,8 @@ The macro's pins are listed below. Digital levels are VSS and VDD.
    * - IBIAS
      - input
      - 1 uA reference sunk by the tag's bias generator, cut inside while EN
-       is low
+       is low. Added capacitance on IBIAS slows the settling after EN; 1 pF
+       fails the 2% settling at the fast and typical corners (section 3.1)
    * - EN
      - input
      - 1 runs the oscillator. 0 stops it, resets both capacitors and holds
@@ -172,8 +173,17 @@ also the condition of the trim search. The range rows run at 1.2 V and
      - 85 C
      - low resistance, low capacitance
 
-Every bench feeds IBIAS from a cascode sink of kit NMOS at 1 uA, EN and TRIM
-through 2 kohm with 1 ns edges, and loads CLK with a kit buffer and 20 fF.
+Every bench feeds IBIAS from a cascode sink of kit NMOS at 1 uA, with no
+capacitance added on the pin, EN and TRIM through 2 kohm with 1 ns edges,
+and loads CLK with a kit buffer and 20 fF. With 1 pF added from IBIAS to
+VSS, the worst period from the third on after an EN step at code 31 was
+3.466% at typical, 9.457% at fast and 0.928% at slow, against the start-up
+row's 2%, with the first edge 0.379, 0.316 and 0.489 us after EN (extracted
+core; scratch runs of the startup bench's EN step at code 31 alone, 16 us
+with no EN drop, ``signoff sim`` on the tree of commit 1a57a74, not kept).
+While EN is low the sink pulls the pin toward VSS, and after EN the macro
+charges the added capacitance back to its running voltage while the bias
+settles.
 
 3.2 Macro
 ---------

@@ -753,7 +753,8 @@ findings and what was done with each.
 9 Field Gaps, Records, Unit Mismatch and Jitter
 ===============================================
 
-Four findings of the review of the drawn core are answered below. RV-9 is
+Four findings of the review of the drawn core, and IB-1 from a later
+start-up run, are answered below. RV-9 is
 covered by a bench and a row that still fails, because neither bias change
 that would fix it is in the product: the first was reviewed and not built
 (section 10), the second was reviewed, drawn and not adopted (section 11).
@@ -824,6 +825,13 @@ Design notes 7.1 to 7.4 give the runs.
        solver gave 81.44 nV/sqrt(Hz) against 81.43 for 4kTR, so the rppd
        is not silent. The datasheet gives the figure as an estimate.
      - ``noise`` at every corner, row ``noise_jitter`` with no bound.
+   * - IB-1
+     - With 1 pF on IBIAS, the EN step at code 31 settled to 9.457% at
+       fast and 3.466% at typical against 2%.
+     - note
+     - Datasheet sections 2.1 and 3.1 state the pin condition and the
+       runs.
+     - Scratch runs, not kept; no bench.
 
 10 Review of the Bias Change
 ============================

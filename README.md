@@ -144,7 +144,7 @@ The macro ports are listed below. Digital levels are VSS and VDD.
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.1 to 1.32 V |
-| IBIAS | input | 1 uA reference sunk by the tag's bias generator, cut inside when EN is low |
+| IBIAS | input | 1 uA reference sunk by the tag's bias generator, cut inside when EN is low. Added capacitance on IBIAS slows the settling after EN; 1 pF fails the 2% settling at the fast and typical corners (datasheet section 3.1) |
 | EN | input | 1 runs the oscillator, 0 stops it, resets both capacitors and holds CLK low |
 | TRIM[4:0] | input | trim code, static while running |
 | CLK | output | oscillator clock |
