@@ -826,12 +826,11 @@ Design notes 7.1 to 7.4 give the runs.
        is not silent. The datasheet gives the figure as an estimate.
      - ``noise`` at every corner, row ``noise_jitter`` with no bound.
    * - IB-1
-     - With 1 pF on IBIAS, the EN step at code 31 settled to 9.457% at
-       fast and 3.466% at typical against 2%.
+     - 1 pF on IBIAS: worst period from the third on 9.457% off at fast,
+       3.466% at typical, EN step, code 31, extracted core.
      - note
-     - Datasheet sections 2.1 and 3.1 state the pin condition and the
-       runs.
-     - Scratch runs, not kept; no bench.
+     - Pin condition and runs in datasheet sections 2.1 and 3.1.
+     - Scratch runs, not kept.
 
 10 Review of the Bias Change
 ============================
