@@ -95,9 +95,12 @@ build/lvs/tansy_core.spice: spice/tansy_core.spice $(addprefix build/xschem/,$(a
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-# The committed wire loads must be those of the present extraction.
+# The committed wire loads must be those of the present extraction, and
+# the core must keep the space beside wide metal that the kit's KLayout
+# deck does not check between two wide shapes (layout/wide_space.py).
 test: all
 	$(PYTHON) layout/wires.py --check build/layout/tansy_core.spice
+	$(PYTHON) layout/wide_space.py build/layout/tansy_core.gds tansy_core
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests flow/test_run.py montecarlo/test_montecarlo.py
 	$(MAKE) test-trim
 

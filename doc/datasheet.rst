@@ -283,8 +283,9 @@ code 14 at typical, 25 at slow and 5 at fast. Done came 187.0 and 188.0 us
 after the reset release at typical and slow, and 224.0 us at fast, where
 the pair tied and a sixth window counted the upper code again. The drawn
 core's own
-configuration gave the same first edge, 0.778 us at slow, with DRC clean
-and LVS matched (159 devices, 11 pins). The disabled current splits into
+configuration gave the same first edge, 0.778 us at slow, with no
+violation in the kit's KLayout deck, which does not see the capacitor
+plates' space (section 9), and LVS matched (159 devices, 11 pins). The disabled current splits into
 8.8 nA in the DAC, 13.6 nA in the latch and 0.35 nA in each comparator.
 The start-up figures hold at 32 crossings of the process, supply,
 temperature and passive ranges as well (``doc/crossings.rst``, ``make
@@ -756,6 +757,15 @@ common-centroid array of unit fingers with dummies, the comparators are
 mirror images about the axis that the capacitors share, and the ramps and
 VREF are routed behind supply tracks, away from logic. The floorplan and
 matching plan are in ``doc/layout.rst``. The resistor is not drawn.
+
+The two capacitors' bottom plates, Metal5 18.8 um wide, stand 0.6 um
+apart, the space that M5.f asks beside Metal5 wider than 10 um over a run
+of more than 10 um. The kit's KLayout deck, which the sign-off runs, does
+not report that rule between two wide shapes, so ``layout/wide_space.py``
+checks it in ``make test``, with M1.e, M1.f, Mn.e and Mn.f on every metal
+up to Metal5. The layouts of commit 791b234 and earlier, from which every
+extracted-core figure in this datasheet comes, have the two plates 0.4 um
+apart, which M5.f forbids.
 
 10 Verification Status
 ======================

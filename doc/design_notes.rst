@@ -741,8 +741,10 @@ its copy into the 400 kohm resistor 1.00 uA and the charging current
 the start-up circuit, and the latch charges its phase, reset and clock nets
 and passes the crowbar current of its delay inverters. Three attempts on
 the extracted core, each with the schematic and the layout changed alike,
-are listed below. Each is a patch against commit a15e850, clean in DRC and
-LVS, run with ``signoff sim`` supply at typical and range at slow at 1.2 V
+are listed below. Each is a patch against commit a15e850, clean in the
+kit's KLayout deck and in LVS, with the capacitor plates 0.4 um apart as at
+that commit, which M5.f forbids and the deck does not report (datasheet
+section 9), run with ``signoff sim`` supply at typical and range at slow at 1.2 V
 and 27 C without mismatch. The patches, the commands and the printed
 figures are kept in ``records/attempts/attempts.toml``.
 
@@ -804,8 +806,9 @@ below 2.3%, but the steps stay below 2.5% only with the compression that
 the delay gives (DR-4, at least 5%), which puts the shift at 2.1% or more
 with every bias taken from IBIAS. Three attempts on the extracted core,
 each with the schematic and the layout changed alike, are listed below.
-Each is a patch against commit a15e850, clean in DRC and LVS, run with
-``signoff sim`` iref at fast (1.32 V, 85 C) and range at slow and fast
+Each is a patch against commit a15e850, clean in the kit's KLayout deck
+and in LVS, with the capacitor plates 0.4 um apart as at that commit
+(datasheet section 9), run with ``signoff sim`` iref at fast (1.32 V, 85 C) and range at slow and fast
 (1.2 V, 27 C), without mismatch, and kept with its commands and figures in
 ``records/attempts/attempts.toml``. The latch's delay capacitors are
 already at the 2 um minimum of the kit's Magic generator, so the delay was
@@ -1179,8 +1182,9 @@ cut to 0.51/2 um for the supply current, the steady shift fell to -0.87%,
 boost runs (RV-25), and after the review the comparators too (RV-27), and
 the resistor leg has its EN switch (RV-26).
 
-The second proposal was drawn and extracted twice, clean in DRC and LVS
-each time, and both states are kept as patches with their commands and
+The second proposal was drawn and extracted twice, clean in the kit's
+KLayout deck and in LVS each time, with the capacitor plates 0.4 um apart
+as at its base commit (datasheet section 9), and both states are kept as patches with their commands and
 figures in ``records/bias_change``. On the first state's extracted core
 the field gap came to 1.049%, 0.315% and 0.351% at typical, slow and
 fast, the reference shift to at most 0.587% (the 1% stretch row, against

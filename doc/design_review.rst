@@ -805,8 +805,9 @@ Design notes 7.1 to 7.4 give the runs.
        deck that was not kept, so the pending rows could not be reproduced.
      - serious
      - The six attempts were run again on commit a15e850, each as a patch
-       that changes the schematic and the layout alike, with DRC and LVS
-       clean, and are kept in ``records/attempts`` with every ``signoff
+       that changes the schematic and the layout alike, clean in the kit's
+       KLayout deck and in LVS with the capacitor plates 0.4 um apart as at
+       that commit (datasheet section 9), and are kept in ``records/attempts`` with every ``signoff
        sim`` command and its figures. The notes' tables now give the
        recorded figures, and the split that was not kept is no longer
        quoted. The drawn second bias change (section 11) met the

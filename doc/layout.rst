@@ -69,7 +69,8 @@ The table below lists the rows from the south edge to the north edge.
      - A gradient shifts the two thresholds in opposite directions, so
        their sum, which sets the period, keeps it only to second order
    * - Capacitors
-     - The two 17.6 um MIMs side by side with the same surroundings
+     - The two 17.6 um MIMs side by side with the same surroundings, their
+       Metal5 bottom plates 0.6 um apart (M5.f)
      - Equal plates and equal neighbours for the two half periods
 
 The rows of the cascodes, the comparators and the capacitors share one

@@ -76,7 +76,10 @@ proc mos {name type w l nets {fingers 1}} {
 
 # Both pins of a MIM lie north of its plate: the top plate through a
 # TopMetal1 strap and a stack from Metal5, the bottom plate through a stack
-# in the plate's margin outside the MIM layer.
+# in the plate's margin outside the MIM layer. The bottom plate, Metal5,
+# reaches 0.6 um beyond the MIM; the box reaches 0.1 um further east and
+# west, so that with the row's device gap two plates stand 0.6 um apart
+# (M5.f: Metal5 wider than 10 um over a run of more than 10 um).
 proc cap {name w nets} {
     global device devices
     set cell [generated "cap $w" {} sg13g2::cap_cmim generated_cell w $w l $w]
@@ -89,8 +92,8 @@ proc cap {name w nets} {
     set device($name,nets) [dict create T [dict get $nets t] B [dict get $nets b]]
     set device($name,at,B) [list [expr {-$half + 0.3}] [expr {$half + 0.3}]]
     set device($name,at,T) [list [expr {-$half + 1.3}] [expr {$half + 2.0}]]
-    set device($name,box) [list [expr {-$half - 0.6}] [expr {-$half - 0.6}] \
-                              [expr {$half + 0.6}] [expr {$half + 2.9}]]
+    set device($name,box) [list [expr {-$half - 0.7}] [expr {-$half - 0.6}] \
+                              [expr {$half + 0.7}] [expr {$half + 2.9}]]
     lappend devices $name
 }
 

@@ -55,6 +55,8 @@ The core is drawn in Magic by `layout/tansy_core.tcl`, which places the kit's de
 
 The core measures 212.6 by 270.9 um (57,597 um², the `tansy_core.area_um2` figure of the CI run below). `make layout` writes the GDS, the netlist for LVS, Magic's extraction through `signoff extract` and the netlist that the rows simulate, all under `build/`. Magic extracts 347 devices, with every unit finger and dummy on its own. `layout/merge.py` writes each group of parallel fingers of one width as one device of the whole width, as the schematic draws it, drops the dummies and keeps all 989 wire capacitors, so the simulated core has the schematic's 154 MOS and 5 MIMs. A simulated microsecond of it costs about a quarter more than one of the first circuit's schematic (design note 3.4). `make layout` also prints the wiring of the ramps and VREF and their largest coupling from a logic net (`layout/parasitics.py`). In the build of the CI run below the ramps carried 16.4 and 20.0 fF and VREF 23.8 fF. The largest coupling from a logic net was 0.25 fF on a ramp, from EN, which is static while the oscillator runs, and 2.4 fF on VREF, from phi2_n, which switches at every steering edge. The schematic's wire loads in `spice/wires/` are written from this extraction by `make wires`, and `make test` fails when they differ from it.
 
+The two capacitors' bottom plates, Metal5 18.8 um wide, stand 0.6 um apart, the space that M5.f asks beside Metal5 wider than 10 um over a run of more than 10 um. The kit's KLayout deck, which signoff's drc runs, reports that rule where a narrow line faces a wide shape but not where two wide shapes face each other: in scratch runs of the kit's `run_drc.py` on drawn tests, two 18.8 um plates 0.4 um apart passed and a 1 um line 0.4 um from one plate failed. `layout/wide_space.py` therefore checks M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5 of the built core in `make test`, with the values of the kit's rule table, and `tests/test_wide_space.py` plants plates 0.4 um apart in a copy of the layout and expects M5.f. The layouts of commit 791b234 and earlier, from which the figures in section 3 come, and the drawn states in `records/attempts` and `records/bias_change` have these plates 0.4 um apart, which that check reports as M5.f.
+
 ![Core layout, drawn by layout/png.py (make layout-png) from the GDS of make layout](doc/layout.png)
 
 ## 3 Results
@@ -86,7 +88,7 @@ Every transistor figure below comes from the extracted core, none from the schem
 | Boost pulses after the first release, every start-up case | at most 0 | 0 | every corner | met |
 | First rising CLK edge after EN, drawn and extracted core | at most 1 us | 0.778 us | slow | met |
 
-In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck and LVS matched 159 devices and 11 ports. The two stretch rows that are missed stand in `signoff/pending` with their best figures: the analysis and three attempts of design notes 4.6 and 4.7 show them out of reach while the comparators and latch delays are biased from IBIAS, and each attempt is kept as a patch with its commands and figures in `records/attempts`. A drawn bias change that leaves IBIAS, kept the same way in `records/bias_change`, met the reference shift and the field gap but missed two other rows and is not adopted (design note 7.3). In the same run the trim search found code 14 at typical, 25 at slow and 5 at fast, with done 187.0, 188.0 and 224.0 us after the reset release, and no stall in any of the 44 simulated runs. At fast the pair 5 and 6 tied, a sixth window counted code 6 again, and code 5 was kept at 1.153% low, inside the 1.93% bound of datasheet section 6.3. The boost fired once in every start-up case at every corner. The disabled current of 22.95 nA splits into DAC 8.8 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.74% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.39% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3), and fell to 5.50 uA with the one-shot boost, which draws nothing once it has released, where the earlier detector drew a standing current. All six planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.196% at typical, 2.220% at slow and 2.150% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5693ff2). The figures behind each change of the drawn core are in design notes 3.1 to 3.6 and 5.1 to 5.8.
+In `signoff/tansy_core.toml` DRC found no violation in the kit's KLayout deck, which does not see the capacitor plates' space of section 2, and LVS matched 159 devices and 11 ports. The two stretch rows that are missed stand in `signoff/pending` with their best figures: the analysis and three attempts of design notes 4.6 and 4.7 show them out of reach while the comparators and latch delays are biased from IBIAS, and each attempt is kept as a patch with its commands and figures in `records/attempts`. A drawn bias change that leaves IBIAS, kept the same way in `records/bias_change`, met the reference shift and the field gap but missed two other rows and is not adopted (design note 7.3). In the same run the trim search found code 14 at typical, 25 at slow and 5 at fast, with done 187.0, 188.0 and 224.0 us after the reset release, and no stall in any of the 44 simulated runs. At fast the pair 5 and 6 tied, a sixth window counted code 6 again, and code 5 was kept at 1.153% low, inside the 1.93% bound of datasheet section 6.3. The boost fired once in every start-up case at every corner. The disabled current of 22.95 nA splits into DAC 8.8 nA, latch 13.6 nA and 0.35 nA for each comparator (`leakage` bench, the split from the leaf schematics). The bench sink delivered its reference within 0.74% in every run, and the resistor read 400.06 kohm at typical (435.81 kohm at slow, 364.13 kohm at fast) with VREF within 0.39% of the delivered current times R. The enabled current rose from 4.33 uA on the first circuit's schematic to 5.64 uA, because the comparators and latch delays were given the currents that their drawn loads need (design note 3.3), and fell to 5.50 uA with the one-shot boost, which draws nothing once it has released, where the earlier detector drew a standing current. All six planted faults were caught. Without mismatch, the step from code 0 to 1 on the extracted core was 2.196% at typical, 2.220% at slow and 2.150% at fast, also its largest step at each corner (`signoff sim` range runs with `--samples 0` on the tree of commit 5693ff2). The figures behind each change of the drawn core are in design notes 3.1 to 3.6 and 5.1 to 5.8.
 
 The model bench's comparison in the same run is given below, model against extracted core. The model's parameters come from the bench's block runs of the leaf schematics at the same corner and from the extracted core's wiring, never from a fit to the core.
 
@@ -199,7 +201,7 @@ The core's layout, its LVS netlist, the extraction and the merged netlist for si
 
     make layout
 
-The tests (measurement code, the wiring report, the model bench's readings, the flow's report reading, the Monte Carlo's scripts and the controller's own testbench and d_cosim runs) pass with the command below. CI runs it through `.ci/run`, followed by `signoff run` on every configuration in `signoff/`.
+The tests (measurement code, the wiring report, the space beside wide metal of the built core, with the Python klayout module that `.ci/run` installs, the model bench's readings, the flow's report reading, the Monte Carlo's scripts and the controller's own testbench and d_cosim runs) pass with the command below. CI runs it through `.ci/run`, followed by `signoff run` on every configuration in `signoff/`.
 
     make test
 

@@ -2,7 +2,7 @@
 
 ## 1 Contents
 
-`bias_change.patch` holds a bias and delay change of the core that takes the comparators and the latch delays off IBIAS (design note 7.3). It applies to commit 91d9eec and changes the schematics, the core layout, the wire loads, the benches that name the core's nets and the planted comparator fault alike. The change was drawn and extracted, and it is clean in DRC and LVS, but it is not adopted: it meets the field gap and the reference shift at every corner, and misses the code 30 frequency of one mismatch sample at slow, the start-up settling at fast and the drift stretch row, with a compression well beyond the architecture's bound. Design review section 11 gives the review that was run on its schematic before it was drawn.
+`bias_change.patch` holds a bias and delay change of the core that takes the comparators and the latch delays off IBIAS (design note 7.3). It applies to commit 91d9eec and changes the schematics, the core layout, the wire loads, the benches that name the core's nets and the planted comparator fault alike. The change was drawn and extracted, and it is clean in the kit's KLayout deck and in LVS, with the two timing capacitors' Metal5 plates 0.4 um apart as at its base commit, which M5.f forbids and that deck does not report (datasheet section 9), but it is not adopted: it meets the field gap and the reference shift at every corner, and misses the code 30 frequency of one mismatch sample at slow, the start-up settling at fast and the drift stretch row, with a compression well beyond the architecture's bound. Design review section 11 gives the review that was run on its schematic before it was drawn.
 
 The patch makes these changes.
 
