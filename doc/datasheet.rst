@@ -289,8 +289,8 @@ plates' space (section 9), and LVS matched (159 devices, 11 pins). The disabled 
 8.8 nA in the DAC, 13.6 nA in the latch and 0.35 nA in each comparator.
 The start-up figures hold at 32 crossings of the process, supply,
 temperature and passive ranges as well (``doc/crossings.rst``, ``make
-crossings`` on commit 5693ff2, at the benches' earlier setting of reltol
-1e-4).
+crossings`` on commit a880bb3, whose layout has the capacitor plates
+0.6 um apart).
 
 3.3 Trim controller
 -------------------
@@ -763,9 +763,11 @@ apart, the space that M5.f asks beside Metal5 wider than 10 um over a run
 of more than 10 um. The kit's KLayout deck, which the sign-off runs, does
 not report that rule between two wide shapes, so ``layout/wide_space.py``
 checks it in ``make test``, with M1.e, M1.f, Mn.e and Mn.f on every metal
-up to Metal5. The layouts of commit 791b234 and earlier, from which every
-extracted-core figure in this datasheet comes, have the two plates 0.4 um
-apart, which M5.f forbids.
+up to Metal5. The layouts of the commits that this datasheet cites other
+than a880bb3 of the crossings, all 791b234 or earlier, from which its
+other extracted-core figures come, have the two plates 0.4 um apart,
+which M5.f forbids (each rebuilt in a scratch copy and checked, not
+kept).
 
 10 Verification Status
 ======================
@@ -790,6 +792,6 @@ note 7.3, ``records/bias_change``).
 
 The specification's crossings of its ranges ran once on the extracted
 core, 32 crossings with every figure met (``make crossings`` on commit
-5693ff2 at reltol 1e-4, ``doc/crossings.rst``). The controller's routed block was not taken
+a880bb3, ``doc/crossings.rst``). The controller's routed block was not taken
 through the kit's DRC or LVS, and the resistor has no layout. The model
 leaves out the effects listed in section 5.4.

@@ -308,7 +308,8 @@ its five findings, the fix of each and the run that covers it.
      - No corridor. Every spine lies over its own devices, the cascode,
        comparator and capacitor rows share one axis, and each channel has
        its analog tracks next to the row, behind the supply tracks. The
-       extracted ramps carry 16.4 and 20.0 fF.
+       extracted ramps carry 16.4 and 19.6 fF (``make layout`` on commit
+       a880bb3).
      - ``make layout`` prints the wiring of both ramps and of VREF
        (``layout/parasitics.py``, with its tests). ``range`` on the
        extracted core.

@@ -53,9 +53,9 @@ The datasheet is `doc/datasheet.rst`.
 
 The core is drawn in Magic by `layout/tansy_core.tcl`, which places the kit's device generators (`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`) from one device file a block (`layout/tansy_dac.tcl`, `tansy_comp.tcl`, `tansy_ramp.tcl`, `tansy_latch.tcl`) and wires them with the steps in `layout/draw.tcl`. Devices sit in rows with a tap strip each. Every terminal rises or drops on Metal2 to a Metal3 track of its net in the channel above or below its row, and a net that leaves its channel has a Metal4 spine over its own devices. The DAC mirror is an array of 0.3 um unit fingers in three groups by gate length, each filled in point-symmetric pairs with dummies around it, and the comparators are mirror images about the axis that the capacitors share. `doc/layout.rst` gives the floorplan and the matching plan, and section 4 of `doc/design_review.rst` its review. The resistor is not drawn.
 
-The core measures 212.6 by 270.9 um (57,597 um², the `tansy_core.area_um2` figure of the CI run below). `make layout` writes the GDS, the netlist for LVS, Magic's extraction through `signoff extract` and the netlist that the rows simulate, all under `build/`. Magic extracts 347 devices, with every unit finger and dummy on its own. `layout/merge.py` writes each group of parallel fingers of one width as one device of the whole width, as the schematic draws it, drops the dummies and keeps all 989 wire capacitors, so the simulated core has the schematic's 154 MOS and 5 MIMs. A simulated microsecond of it costs about a quarter more than one of the first circuit's schematic (design note 3.4). `make layout` also prints the wiring of the ramps and VREF and their largest coupling from a logic net (`layout/parasitics.py`). In the build of the CI run below the ramps carried 16.4 and 20.0 fF and VREF 23.8 fF. The largest coupling from a logic net was 0.25 fF on a ramp, from EN, which is static while the oscillator runs, and 2.4 fF on VREF, from phi2_n, which switches at every steering edge. The schematic's wire loads in `spice/wires/` are written from this extraction by `make wires`, and `make test` fails when they differ from it.
+The core measures 212.6 by 270.9 um (57,597 um², the `tansy_core.area_um2` figure of the CI run below). `make layout` writes the GDS, the netlist for LVS, Magic's extraction through `signoff extract` and the netlist that the rows simulate, all under `build/`. Magic extracts 347 devices, with every unit finger and dummy on its own. `layout/merge.py` writes each group of parallel fingers of one width as one device of the whole width, as the schematic draws it, drops the dummies and keeps every wire capacitor (986 in the build of commit a880bb3, 989 in that of the CI run below), so the simulated core has the schematic's 154 MOS and 5 MIMs. A simulated microsecond of it costs about a quarter more than one of the first circuit's schematic (design note 3.4). `make layout` also prints the wiring of the ramps and VREF and their largest coupling from a logic net (`layout/parasitics.py`). In the build of commit a880bb3 the ramps carried 16.4 and 19.6 fF and VREF 23.8 fF, where the build of the CI run below gave 20.0 fF on the second ramp. In both the largest coupling from a logic net was 0.25 fF on a ramp, from EN, which is static while the oscillator runs, and 2.4 fF on VREF, from phi2_n, which switches at every steering edge. The schematic's wire loads in `spice/wires/` are written from this extraction by `make wires`, and `make test` fails when they differ from it.
 
-The two capacitors' bottom plates, Metal5 18.8 um wide, stand 0.6 um apart, the space that M5.f asks beside Metal5 wider than 10 um over a run of more than 10 um. The kit's KLayout deck, which signoff's drc runs, reports that rule where a narrow line faces a wide shape but not where two wide shapes face each other: in scratch runs of the kit's `run_drc.py` on drawn tests, two 18.8 um plates 0.4 um apart passed and a 1 um line 0.4 um from one plate failed. `layout/wide_space.py` therefore checks M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5 of the built core in `make test`, with the values of the kit's rule table, and `tests/test_wide_space.py` plants plates 0.4 um apart in a copy of the layout and expects M5.f. The layouts of commit 791b234 and earlier, from which the figures in section 3 come, and the drawn states in `records/attempts` and `records/bias_change` have these plates 0.4 um apart, which that check reports as M5.f.
+The two capacitors' bottom plates, Metal5 18.8 um wide, stand 0.6 um apart, the space that M5.f asks beside Metal5 wider than 10 um over a run of more than 10 um. The kit's KLayout deck, which signoff's drc runs, reports that rule where a narrow line faces a wide shape but not where two wide shapes face each other: in scratch runs of the kit's `run_drc.py` on drawn tests, two 18.8 um plates 0.4 um apart passed and a 1 um line 0.4 um from one plate failed. `layout/wide_space.py` therefore checks M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5 of the built core in `make test`, with the values of the kit's rule table, and `tests/test_wide_space.py` plants plates 0.4 um apart in a copy of the layout and expects M5.f. The layouts of every commit up to 791b234 that these documents cite, from which the figures in section 3 come, the crossings' of commit a880bb3 aside, and the drawn states in `records/attempts` and `records/bias_change` have these plates 0.4 um apart, which that check reports as M5.f (each rebuilt in a scratch copy and checked, not kept).
 
 ![Core layout, drawn by layout/png.py (make layout-png) from the GDS of make layout](doc/layout.png)
 
@@ -108,7 +108,7 @@ The controller's bench ran 63 cases with 268 checks and no failure, and 37 of it
 
 The plots are made by `make plots` (doc/plots.py) from the run folders of the CI run that each names. The datasheet, `doc/datasheet.rst`, collects these results with the model, the controller's operation and the tester procedure.
 
-The shortest benches ran once at 32 crossings of the specification's process, supply, temperature and passive ranges on the extracted core (`make crossings` on commit 5693ff2, with the benches at their earlier setting of reltol 1e-4, design note 6.4): the twelve crossings of the MOS corners with supply and temperature, ss, ff and tt against the other passives at both ends of the supply and temperature ranges, and four passive crossings at 1.2 V and 27 C for the range. All 172 figures with a limit were met. The first edge came at most 0.778 us after EN, the worst later period was 1.680% and the bias state within 0.153%, no case fired the boost after its first release, and the disabled current was at most 22.95 nA. At the passive crossings f(1) was at most 1.8671 MHz, f(30) at least 2.1002 MHz and the largest step 2.238% without mismatch. At ss with bcs passives, -40 C and 1.1 V, where the earlier boost fired every 0.29 us, the boost fired once in each case and the worst later period was 0.939%. The table is `doc/crossings.rst`.
+The shortest benches ran once at 32 crossings of the specification's process, supply, temperature and passive ranges on the extracted core (`make crossings` on commit a880bb3, with the benches at their present setting of reltol 3e-4): the twelve crossings of the MOS corners with supply and temperature, ss, ff and tt against the other passives at both ends of the supply and temperature ranges, and four passive crossings at 1.2 V and 27 C for the range. All 172 figures with a limit were met. The first edge came at most 0.778 us after EN, the worst later period was 1.689% and the bias state within 0.153%, the boost fired once in each of the 288 start-up cases and never after its first release, and the disabled current was at most 22.95 nA. At the passive crossings f(1) was at most 1.867 MHz, f(30) at least 2.0988 MHz and the largest step 2.237% without mismatch. At ss with bcs passives, -40 C and 1.1 V, where the earlier boost fired every 0.29 us, the worst later period was 0.94%. The table is `doc/crossings.rst`.
 
 Two `.ci/run`s on clean clones were made for the present controller. The first, on commit ccf4876 with the benches at reltol 1e-4, ended with SIGNOFF PASS on both configurations but took 35.0 minutes and 206.6 CPU-minutes of signoff time (design note 6.4). The final run, on commit fc093d0 with the benches at reltol 3e-4, gives the figures above and the sign-off's cost below. The whole `.ci/run` took 24.8 minutes on 8 cores, and the machine's own count of busy CPU time (`/proc/stat`, every process) over it, the build and tests included, was 138.6 CPU-minutes. The `signoff run`s, which ran at once, took 24.5 and 2.5 minutes and 131.8 and 5.2 CPU-minutes of user time (0.9 and 0.05 of system time) on `signoff/tansy.toml`, faults included, and `signoff/tansy_core.toml`, inside the aims of 30 minutes and 200 CPU-minutes.
 
@@ -209,7 +209,7 @@ The integration setting of the benches is checked against a reference with the c
 
     make accuracy
 
-The shortest benches run at the 32 crossings of the process, supply, temperature and passive ranges on the extracted core with the command below, which writes `doc/crossings.rst`. It took about 33 minutes with six cores and 170 CPU-minutes on commit 5693ff2.
+The shortest benches run at the 32 crossings of the process, supply, temperature and passive ranges on the extracted core with the command below, which writes `doc/crossings.rst`. It took 31 minutes with seven cores and 178 CPU-minutes on commit a880bb3.
 
     make crossings
 
